@@ -1,0 +1,155 @@
+# ============================================================================
+# test_rom_image.py  Golden image, MISR and words file checks
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+import scipy.signal
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import rom_image  # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Coefficients and words
+# ----------------------------------------------------------------------------
+def test_filter_is_symmetric():
+    values = rom_image.coefficients()
+    assert len(values) == 64
+    assert all(isinstance(value, int) for value in values)
+    assert values == values[::-1]
+
+
+def test_centre_taps_full_scale():
+    values = rom_image.coefficients()
+    assert values[31] == values[32] == 32767
+    assert max(values) == 32767
+    assert rom_image.words()[31] == rom_image.words()[32] == 0b0111
+
+
+def test_unity_dc_gain():
+    taps = scipy.signal.firwin(64, 0.25)
+    expected = 32767 / numpy.max(taps)
+
+    # 64 roundings move the sum by 32 at most
+    assert abs(sum(rom_image.coefficients()) - expected) <= 32
+
+
+def test_twos_complement_codes():
+    assert rom_image.twos_complement(-1) == 0xFFFF
+    assert rom_image.twos_complement(-42) == 0xFFD6
+    assert rom_image.twos_complement(32767) == 0x7FFF
+    assert rom_image.twos_complement(-32768) == 0x8000
+    with pytest.raises(ValueError):
+        rom_image.twos_complement(32768)
+
+
+def test_word_bit_order_and_sign():
+    values = rom_image.coefficients()
+    image = rom_image.words()
+
+    # -42 is 0xffd6, 15605 is 0x3cf5, -6710 is 0xe5ca
+    assert values[0] == -42 and image[0] == 0b1111
+    assert values[29] == 15605 and image[29] == 0b0011
+    assert values[26] == -6710 and image[26] == 0b1110
+
+    for value, word in zip(values, image):
+        assert bool(word & 0b1000) == (value < 0)
+
+
+def test_cell_location():
+    # word 29 (0011) is row 7, column 1; word 26 (1110) is row 6, column 2
+    assert [rom_image.cell_bit(group, 1, 7) for group in range(4)] == [1, 1, 0, 0]
+    assert [rom_image.cell_bit(group, 2, 6) for group in range(4)] == [0, 1, 1, 1]
+    with pytest.raises(ValueError):
+        rom_image.cell_bit(0, 4, 0)
+
+
+def test_read_order():
+    order = rom_image.read_order()
+    assert order[:10] == [0, 4, 1, 5, 2, 6, 3, 7, 8, 12]
+    assert sorted(order) == list(range(64))
+
+
+# ----------------------------------------------------------------------------
+# MISR
+# ----------------------------------------------------------------------------
+def test_misr_first_step():
+    # taps 15, 14, 12 and 3 are all 1, so feedback is 0; shifted 0xfffe xor 0101
+    assert rom_image.misr_step(0xFFFF, 0b0101) == 0xFFFB
+
+
+@pytest.mark.parametrize("bit, expected", [(15, 0x0001), (14, 0x8001), (13, 0x4000),
+                                           (12, 0x2001), (3, 0x0011), (2, 0x0008)])
+def test_misr_taps(bit, expected):
+    assert rom_image.misr_step(1 << bit, 0) == expected
+
+
+def test_signature_sees_every_bit():
+    golden = rom_image.signature()
+    assert golden == 0x6474
+
+    golden_image = rom_image.words()
+    for address in range(64):
+        for bit in range(4):
+            image = list(golden_image)
+            image[address] ^= 1 << bit
+            assert rom_image.signature(image) != golden, (address, bit)
+
+
+# ----------------------------------------------------------------------------
+# Words file
+# ----------------------------------------------------------------------------
+def test_words_file_round_trip(tmp_path):
+    path = tmp_path / "rom.words"
+    rom_image.write_words(path)
+    lines = path.read_text().splitlines()
+
+    assert lines[0].startswith("#") and "scripts/rom_image.py" in lines[0]
+    assert len(lines) == 65
+    assert lines[1] == "00 f"
+    assert lines[30] == "1d 3"
+    assert rom_image.load_words(path) == rom_image.words()
+
+
+def test_words_file_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        rom_image.load_words(tmp_path / "absent.words")
+
+
+@pytest.mark.parametrize("line, replacement", [
+    ("3f f", None),
+    ("1d 3", "1d g"),
+    ("1d 3", "1d 1f"),
+    ("1d 3", "1e 3"),
+])
+def test_words_file_garbled(tmp_path, line, replacement):
+    path = tmp_path / "rom.words"
+    rom_image.write_words(path)
+    lines = path.read_text().splitlines()
+    index = lines.index(line)
+    if replacement is None:
+        del lines[index]
+    else:
+        lines[index] = replacement
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(ValueError):
+        rom_image.load_words(path)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def test_command_line(tmp_path, capsys):
+    path = tmp_path / "rom.words"
+    assert rom_image.main(["words", str(path)]) == 0
+    assert rom_image.load_words(path) == rom_image.words()
+
+    rom_image.main(["show"])
+    output = capsys.readouterr().out
+    assert "     1f        32767  7fff  0111" in output
+    assert output.rstrip().endswith("signature 6474")
