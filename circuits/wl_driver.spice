@@ -21,4 +21,8 @@ XMP_tm    wlt_p tm_rb  vdd    vdd  sg13_lv_pmos w=4.0u l=0.13u
 XMP_wlt   wlt   wl_b   wlt_p  vdd  sg13_lv_pmos w=3.0u l=0.13u
 XMN_wlt   wlt   wl_b   vss    vss  sg13_lv_nmos w=1.0u l=0.13u
 XMN_tm    wlt   tm_rb  vss    vss  sg13_lv_nmos w=0.6u l=0.13u
+
+* estimated wire loads, 25 um of wl and of wlt across the row
+CW_wl     wl    vss    5f
+CW_wlt    wlt   vss    5f
 .ends wl_driver

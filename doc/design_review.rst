@@ -1,0 +1,140 @@
+==============================
+tiller-rom design review table
+==============================
+
+1 Findings
+==========
+
+The plan of the slice was reviewed by working concrete cases through it
+before any circuit existed. The table below holds each fault that was shown,
+its severity, the fix now in the design, and the bench or run that covers it.
+Runs are named by the bench of ``signoff/tiller_rom.toml`` and the corners at
+which CI runs it. Every figure quoted is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - 1.1
+     - A bitline left unselected for many accesses creeps above its
+       reference, and the NMOS mux keeps the excess from the equalizer, so a
+       stored 1 loses most of its split.
+     - serious
+     - A DIS pulse grounds every data and reference bitline after the
+       wordline falls, so every precharge starts from 0 V.
+     - ``precharge`` at every corner (eq_mv and bitline_to_ref_mv, column
+       change at every access, first access from the crept operating
+       point); ``margin`` reads a never-selected column as a stored 1.
+   * - 1.2
+     - The split of a stored 1 was budgeted for a constant cell current, but
+       the cell is resistive below its saturation voltage and the split peaks
+       at 0.25 Vp.
+     - serious
+     - SAE is placed near 1.3 bitline time constants by the delay line, and
+       the latch pair is 4/0.5 um.
+     - ``margin`` at every corner under 20 mismatch samples (split0_mv,
+       split1_mv, sae_tau); ``offset`` with 30 samples.
+   * - 1.3
+     - After a long idle the crept bitline starves the PMOS input pair, so a
+       stored 0 does not resolve.
+     - serious
+     - The precharge followers are minimum length, which gives the lowest Vp
+       of the lengths tried (0.69 V after 3.4 ns, 0.88 V after 1 us at tt),
+       and SAE sits late enough that the lower input is near 0.3 to 0.5 Vp.
+     - ``read`` starts with 1 us of CE low and reads address 4 (0000)
+       first; ``margin`` starts its stored-0 read from the fully crept
+       operating point.
+   * - 1.4
+     - PRE and EQ fall before the column select settles, and the select edge
+       couples onto SA_IN after EQ has opened.
+     - serious
+     - PRE and EQ fall from G, which is the buffered clock delayed by a
+       replica of the register and decoder path.
+     - ``precharge`` at every corner prints eq_after_cs_ns, the time from
+       the last column-select sample out of its band (decode glitches
+       included) to EQ falling.
+   * - 1.5
+     - A sequential walk repeats most words, so a latch that never fires
+       still passes.
+     - serious
+     - The read bench visits {n[5:3], n[0], n[2:1]}, and a word counts only
+       if every latch resolved in that access.
+     - ``read`` and the planted fault ``latch_never_fires``, which must fail
+       read_typical.
+   * - 1.6
+     - The CI run time was underestimated by about a factor of three.
+     - serious
+     - The margin bench is a short path deck, the read bench idles with the
+       clock stopped, and the planted fault targets the one-corner row.
+     - The wall time of ``.ci/run`` is recorded in the README.
+   * - 2.1
+     - SA_IN carries four switch drains and SA_REF one.
+     - minor
+     - Three dummy switches, held off, load SA_REF.
+     - ``weakcell`` at tt.
+   * - 2.2
+     - With TM high a nominal stored 1 keeps only about 37 mV of split at
+       ss_cold, so self-test at a slow corner can fail a good slice.
+     - minor
+     - The margin-read screen is specified at the typical corner, and the
+       datasheet states that self-test is run at typical.
+     - ``margin`` prints split_tm_mv at every corner.
+   * - 2.3
+     - A quarter leg behind a TM switch leaves a floating node that takes
+       charge from the reference.
+     - minor
+     - Each quarter leg is one device on WLT, the wordline gated by TM.
+     - ``weakcell`` at tt, with TM changed between accesses.
+
+2 Cases of the second review
+============================
+
+The second review of the plan gave five more cases. They are entered here
+with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Resolution
+   * - 1
+     - CE taken low at the edge after a read. The registered CE is still high
+       when CLK rises, so CLK AND CE gives a runt pulse into the chains and a
+       short SAE can rewrite Q.
+     - The timing block gates the access with the clock delayed by the
+       replica path (about 0.35 ns at tt), which is longer than the CE flop's
+       clock-to-Q. The read bench has a CE-low cycle after the read of word 0
+       (1111) and after the second read of word 4 (0000), each presenting the
+       opposite word on A, and a word counts only if Q holds through them.
+   * - 2
+     - The first read after idle was of a stored 1. A stored 0 is the hard
+       case for the PMOS pair when Vp has crept.
+     - The read bench reads address 4 (0000) first after the idle time and
+       again in its place in the order. Word 4 counts only if both reads are
+       good.
+   * - 3
+     - The self-test path through the input register was never simulated on
+       transistors, so a wrong TM forcing gate would pass every row.
+     - The TM-high reads of the weakcell bench go through BA with BSEL high,
+       the CE and TM pins low and A at another address. The TM-low reads use
+       the pins.
+   * - 4
+     - A second self-test without reset has no defined seed, DONE or ST
+       behaviour.
+     - The self-test logic is not built yet. Its rule is written in the
+       datasheet: a rising edge of the sampled ST while idle clears DONE and
+       the counter and loads the MISR with 0xFFFF, and a held ST starts one
+       run. Its bench case stands in ``signoff/pending``.
+   * - 5
+     - Hold from the self-test logic into the input register is outside
+       every timing check.
+     - The flow is not built yet. BA and BSEL are to be constrained as
+       outputs with the input register's setup and hold referred to the CLK
+       pin. The case stands in ``signoff/pending``.
