@@ -35,12 +35,15 @@ XMP_g      g       gb      vdd     vdd  sg13_lv_pmos w=1.20u l=0.13u
 XMN_g      g       gb      vss     vss  sg13_lv_nmos w=0.60u l=0.13u
 
 * delay line from G, even taps in phase with G
+* t3 to t8 place SAE about 1.3 bitline time constants after the wordline
 XMP_t1     t1      g       vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
 XMN_t1     t1      g       vss     vss  sg13_lv_nmos w=0.30u l=0.13u
 XMP_t2     t2      t1      vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
 XMN_t2     t2      t1      vss     vss  sg13_lv_nmos w=0.30u l=0.13u
-XT3        t2      t3      vdd vss timing_delay
-XT4        t3      t4      vdd vss timing_delay
+XMP_t3     t3      t2      vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
+XMN_t3     t3      t2      vss     vss  sg13_lv_nmos w=0.30u l=0.13u
+XMP_t4     t4      t3      vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
+XMN_t4     t4      t3      vss     vss  sg13_lv_nmos w=0.30u l=0.13u
 XT5        t4      t5      vdd vss timing_delay
 XT6        t5      t6      vdd vss timing_delay
 XT7        t6      t7      vdd vss timing_delay

@@ -1,0 +1,105 @@
+sense latch input offset
+* ============================================================================
+* offset.sp  Sense latch input offset by bisection
+* ============================================================================
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+* vcm is the reference column at sense enable (0.45 V at tt), where a bitline
+* and the reference cross. vos is an offset planted in series with in, so the
+* result moves by +vos. preset is the first read's split, storing a 1.
+.param vcm    = 0.45
+.param vdiff  = 0
+.param vos    = 0
+.param preset = -0.2
+.param rbl    = 3k
+.param cbl    = 12f
+
+* ----------------------------------------------------------------------------
+* Supply and inputs
+* ----------------------------------------------------------------------------
+Vdd  vdd  0    {vdd}
+
+* bitline and mux model: 3 kohm of mux and 12 fF on each input
+Vpre spre 0    pwl(0 {preset} 1.8n {preset} 1.9n 0)
+Vin  sin  spre {vcm+vdiff/2}
+Vref sref 0    {vcm-vdiff/2}
+Rin  sin  in   {rbl}
+Rref sref ref  {rbl}
+Cin  in   0    {cbl}
+Cref ref  0    {cbl}
+Vos  in   ins  {vos}
+
+* first read at 0.5 ns sets the keeper, the judged read starts at 3.5 ns
+Vsae ssae 0    pulse(0 {vdd} 0.5n 100p 100p 1.1n 3n)
+Rsae ssae sae  50
+
+* ----------------------------------------------------------------------------
+* Latch and keeper
+* ----------------------------------------------------------------------------
+Xsa  ins ref sae d db vdd 0 sense_amp
+Xkp  d   db  q   vdd 0  keeper
+Cq   q   0   20f
+
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Bisection
+* ----------------------------------------------------------------------------
+* Both end points must decide fully, or nothing is printed. Inside the range
+* the sign of d - db is taken, because a trial that lands on the offset can
+* still be resolving when it is read.
+.control
+let lo    = -0.1
+let hi    = 0.1
+let mid   = lo
+let step  = -2
+let fails = 0
+
+while step < 12
+  alterparam vdiff = $&mid
+  reset
+  set ratio = 0
+  tran 10p 4.6n
+  let last  = length(time) - 1
+  let split = (v(d)[last] - v(db)[last])/v(vdd)[last]
+  set ratio = "$&split"
+  setplot const
+  let ratio = $ratio
+  if ratio = 0
+    let fails = fails + 1
+  end
+
+  if step = -2
+    if ratio < 0.5
+      let fails = fails + 1
+    end
+    let mid = hi
+  else
+    if step = -1
+      if ratio > -0.5
+        let fails = fails + 1
+      end
+    else
+      if ratio > 0
+        let lo = mid
+      else
+        let hi = mid
+      end
+    end
+    let mid = (lo + hi)/2
+  end
+  let step = step + 1
+end
+
+if fails = 0 and hi - lo < 1e-4
+  let offset_mv = 1000*(lo + hi)/2
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset search failed"
+end
+.endc
+
+.end

@@ -1,0 +1,59 @@
+=========================
+tiller-rom design failures
+=========================
+
+Each entry is a failure met while designing the slice, with its cause and
+the fix now in the design. Figures are from the schematic.
+
+1 Operating point at -40 C
+==========================
+
+The whole-slice decks stopped at ss_cold with "Transient op failed,
+timestep too small" after gmin and source stepping had failed. The cause is
+the stored-0 cells, whose sources have no contact and float, so at -40 C a
+few hundred nodes are held only by junction leakage. The fix is a 1 Tohm
+shunt on every node (``rshunt`` in the ``[spice]`` options of the
+configuration), which carries at most 1.3 pA and lets source stepping find
+the operating point in about 15 s.
+
+2 Precharge level too high with long followers
+==============================================
+
+With 0.5 um and 1.0 um followers the bitlines precharged to 0.82 V in 3.4 ns
+and crept to about 1.0 V after 1 us of idle at tt. That leaves the PMOS
+input pair of the latch about 0.2 V of gate drive at 1.2 V and less at
+1.08 V, where a stored 0 after a long idle must still resolve. Minimum-length
+followers precharge to 0.72 V and creep to 0.90 V, so they are used.
+
+3 Undersized TM driver
+======================
+
+The tm_rb driver was sized for 20 fF, but it drives the NOR inputs of 16
+wordline drivers, about 110 fF of gate and 12 fF of wire. It settled 0.79 ns
+after CLK at tt, later than the row predecode. It is now 8/4 um and settles
+in 0.43 ns.
+
+4 Slow register clock-to-Q
+==========================
+
+The flops took 0.33 ns from ck to ra at tt, because the local ckb inverter
+was small and the slave waited on it. The ckb inverter, slave pass gate and
+output drivers were widened, which gives 0.19 ns.
+
+5 Column decode glitch
+======================
+
+When A[1:0] changes from 01 to 10, CS0 rises briefly while the two address
+bits cross. The first measurement of the time from column select settled to
+EQ falling took the first crossing of each select line and so read the glitch
+as the settling edge. The measurement now takes the last sample between the
+clock edge and EQ falling at which any select is out of its band, so a decode
+glitch counts. The glitch itself ends while PRE and EQ are still on.
+
+6 Read testbench run time
+=========================
+
+The first read testbench ran the clock through the 1 us of CE low. It had not
+finished after 30 minutes of one core at tt, so it would not fit in CI. The
+clock now stops through the idle time except for its last four cycles, and a
+run takes about 25 minutes.
