@@ -7,9 +7,11 @@ sense latch input offset
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-* vcm is the reference column at sense enable (0.45 V at tt), where a bitline
-* and the reference cross. vos is an offset planted in series with in, so the
-* result moves by +vos. preset is the first read's split, storing a 1.
+* vcm is where the decision is taken: the reference column and the bitline
+* cross near the top of the 0.2-0.5 V window of the lower input at sense
+* enable. The offset grows at lower vcm (more overdrive, less integration).
+* vos is planted in series with in, so the result moves by +vos. preset is
+* the first read's split, storing a 1.
 .param vcm    = 0.45
 .param vdiff  = 0
 .param vos    = 0

@@ -4,21 +4,18 @@
 .subckt keeper d db q vdd vss
 
 * set side
-* The series PMOS pair lifts qb on a 0 read, the slow edge of the latch, so it
-* is 2.5 um: that takes 95 ps off the falling Q at ss_cold.
-XMP1 set   d     vdd   vdd sg13_lv_pmos w=2.5u l=0.13u
-XMP2 qb    qhold set   vdd sg13_lv_pmos w=2.5u l=0.13u
-XMN1 qb    d     vss   vss sg13_lv_nmos w=1u   l=0.13u
+XMP1 set   d     vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+XMP2 qb    qhold set   vdd sg13_lv_pmos w=1u   l=0.13u
+XMN1 qb    d     vss   vss sg13_lv_nmos w=0.5u l=0.13u
 XMN2 qb    qhold vss   vss sg13_lv_nmos w=0.5u l=0.13u
 
 * reset side
-XMP3 reset db    vdd   vdd sg13_lv_pmos w=2.5u l=0.13u
-XMP4 qhold qb    reset vdd sg13_lv_pmos w=2.5u l=0.13u
-XMN3 qhold db    vss   vss sg13_lv_nmos w=1u   l=0.13u
+XMP3 reset db    vdd   vdd sg13_lv_pmos w=1u   l=0.13u
+XMP4 qhold qb    reset vdd sg13_lv_pmos w=1u   l=0.13u
+XMN3 qhold db    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 XMN4 qhold qb    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Q driver
-* 20 fF edges of 65-130 ps over the corners
 XMP5 q     qb    vdd   vdd sg13_lv_pmos w=3u   l=0.13u
 XMN5 q     qb    vss   vss sg13_lv_nmos w=1.5u l=0.13u
 .ends keeper

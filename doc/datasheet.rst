@@ -1,0 +1,80 @@
+====================
+tiller-rom datasheet
+====================
+
+1 Description
+=============
+
+tiller-rom is a 64-word by 4-bit mask-programmed NOR ROM slice on IHP SG13G2
+sg13_lv devices, reading at 200 MHz from 1.2 V. It holds bits 15 to 12 of
+the coefficients of a 64-tap low-pass filter (``scipy.signal.firwin(64,
+0.25)``, largest tap scaled to 32767, 16-bit two's complement). Word k sits
+in row k >> 2 and column k & 3 of every group, and a stored 1 is a cell with
+its source contacted to VSS.
+
+The bitlines are precharged by minimum-length NMOS followers, so they settle
+near VDD minus Vt (0.72 V 3.4 ns after the discharge at tt, creeping to
+0.9 V after a long idle). Every access ends with a discharge pulse (DIS), so
+every precharge starts from 0 V whatever the history of its column.
+
+2 Read sequence
+===============
+
+Every access follows the order below, started by the rising clock edge when
+CE is registered high. The times are the targets of the timing block at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Event
+   * - 1
+     - CLK rises. A, CE and TM are registered, and the new column select
+       turns on while PRE and EQ are still on.
+   * - 2
+     - G rises when the clock, delayed by the replica of the register and
+       decoder path, meets the registered CE. PRE and EQ fall.
+   * - 3
+     - WLEN rises two inverter delays after G, and one wordline rises.
+   * - 4
+     - SAE rises about 1.3 bitline time constants after the wordline.
+   * - 5
+     - The latches resolve and the keepers drive Q.
+   * - 6
+     - WLEN falls. DIS grounds every bitline once the wordline is low.
+   * - 7
+     - DIS and SAE fall, and PRE and EQ rise.
+
+The sequence runs while CLK is high, so CLK must stay high for at least
+2.0 ns. Between accesses and while CE is low the array stays precharged with
+EQ on, and Q holds.
+
+3 Electrical characteristics
+============================
+
+The figures below come from the sign-off run named in each row, on the
+schematic with estimated wire loads. RESULTS_PLACEHOLDER
+
+4 Margin read and self-test
+===========================
+
+With TM high every reference column adds a quarter-strength leg, so a stored
+1 must pull its bitline down faster to read correctly. A cell of 60% width
+reads correctly with TM low and fails with TM high at tt. The margin-read
+screen is specified at the typical corner, and self-test must be run there
+(at ss_cold the TM-high split of a nominal cell is the smallest figure of the
+margin bench).
+
+The self-test logic is not built yet. It will take the address port through
+BA with BSEL high, which forces CE and TM high inside the input register. A
+rising edge of the sampled ST while the logic is idle clears DONE and the
+address counter and loads the MISR with 0xFFFF, and ST held high starts one
+run only. The MISR is next = {m[14:0], m[15] ^ m[14] ^ m[12] ^ m[3]} xor Q,
+captured on the clock edge after each address, and the golden signature of
+the image in the order {n[5:3], n[0], n[2:1]} is 0x6474.
+
+5 Plots
+=======
+
+Figure 1 shows the first accesses of the read testbench after the idle time.
+PLOT_PLACEHOLDER
