@@ -57,3 +57,24 @@ The first read testbench ran the clock through the 1 us of CE low. It had not
 finished after 30 minutes of one core at tt, so it would not fit in CI. The
 clock now stops through the idle time except for its last four cycles, and a
 run takes about 25 minutes.
+
+7 Slow sense latch
+==================
+
+The first cut of the latch resolved a 20 mV split in 0.51 ns at tt and
+1.28 ns at ss_cold, so the access time at the slow corner was near 3 ns. Its
+internal nodes xd and xdb were reset to ground, and the pair then had to
+charge them before the cross-coupled PMOS could conduct. The reset now only
+ties xd to xdb, the input pair is 8/0.25 um in four fingers (the same gate
+area, so the same Vt mismatch, with 1.5 times the current at fs_cold), and
+the enable inverter is skewed towards a fast tail turn-on. A 20 mV split now
+resolves in 0.25 ns at tt and 0.54 ns at ss_cold (offset bench fixture, 0.5 V lower input). The tail is kept at 2 um,
+because a wider tail gives an offset sigma above 10 mV at ff_hot.
+
+8 Wider keeper inputs slowed the read
+=====================================
+
+Widening the keeper's input devices to 2.5 um made its own falling edge
+95 ps faster when driven from a source, but in the slice the extra load on
+d and db slowed the latch by about 120 ps at ss_cold, so Q came later on
+both edges. The keeper is back at its first-cut sizes.
