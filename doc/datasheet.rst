@@ -52,8 +52,103 @@ EQ on, and Q holds.
 3 Electrical characteristics
 ============================
 
-The figures below come from the sign-off run named in each row, on the
-schematic with estimated wire loads. RESULTS_PLACEHOLDER
+The figures below come from the whole sign-off run
+(``signoff run signoff/tiller_rom.toml``) on the schematic with estimated
+wire loads, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot
+(1.32 V, 85 C), sf_hot (1.08 V, 85 C) and fs_cold (1.08 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Limit
+   * - Words read at 200 MHz
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+   * - Clock-to-Q access time (ns)
+     - 2.02
+     - 2.99
+     - 1.51
+     - 2.57
+     - 2.40
+     - 3.0 max
+   * - Words read at 250 MHz
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64 (stretch)
+   * - Supply power reading at 200 MHz (mW)
+     - 0.389
+     - 0.286
+     - 0.527
+     - 0.312
+     - 0.300
+     - 0.6 max at tt
+   * - Stored-0 split at SAE, worst of 20 samples (mV)
+     - 171
+     - 53
+     - 248
+     - 91
+     - 183
+     - 50 min (stretch)
+   * - Stored-1 split at SAE, worst of 20 samples (mV)
+     - 143
+     - 108
+     - 124
+     - 106
+     - 118
+     - 50 min (stretch)
+   * - Stored-1 split with TM high, worst of 20 samples (mV)
+     - 95
+     - 72
+     - 83
+     - 77
+     - 73
+     -
+   * - SAE after the wordline, bitline time constants
+     - 1.21 to 1.36
+     - 1.38 to 1.75
+     - 1.07 to 1.16
+     - 1.04 to 1.19
+     - 1.50 to 1.81
+     - 0.8 to 2.0
+   * - Latch offset sigma, 30 samples (mV)
+     - 5.1
+     - 2.9
+     - 8.6
+     - 5.1
+     - 3.1
+     - 10 max (stretch)
+   * - Sense input to reference at the wordline's 10% (mV)
+     - 6.0
+     - 10.9
+     - 5.0
+     - 9.7
+     - 7.9
+     - 20 max
+   * - Column select settled to EQ falling (ns)
+     - 0.21
+     - 0.26
+     - 0.18
+     - 0.28
+     - 0.22
+     - above 0
+
+The sense margin of a stored 0 (split less three sigma of offset, taking the
+worst corner of each) is 27.5 mV against a limit of 50 mV and stands open.
+The margin-read screen (60% cell reads with TM low, fails with TM high,
+nominal cells read with TM high) passes at tt.
 
 4 Margin read and self-test
 ===========================
@@ -76,5 +171,12 @@ the image in the order {n[5:3], n[0], n[2:1]} is 0x6474.
 5 Plots
 =======
 
-Figure 1 shows the first accesses of the read testbench after the idle time.
-PLOT_PLACEHOLDER
+Figure 1 shows the first accesses of the read testbench after the 1 us of
+CE low, from the tt run of the read bench in the whole sign-off run, on the
+schematic: address 4 (0000), address 0 (1111), a CE-low cycle in which Q
+holds, address 4 again, another CE-low cycle, and address 1. It is drawn by
+``scripts/plot_read.py`` from that run's ``read.dat``.
+
+.. figure:: plots/read_tt.png
+
+   Figure 1. Clock, latch 0 outputs and Q at tt (schematic).

@@ -56,7 +56,7 @@ glitch counts. The glitch itself ends while PRE and EQ are still on.
 The first read testbench ran the clock through the 1 us of CE low. It had not
 finished after 30 minutes of one core at tt, so it would not fit in CI. The
 clock now stops through the idle time except for its last four cycles, and a
-run takes about 25 minutes.
+run takes about 20 minutes of one core.
 
 7 Slow sense latch
 ==================
@@ -78,3 +78,12 @@ Widening the keeper's input devices to 2.5 um made its own falling edge
 95 ps faster when driven from a source, but in the slice the extra load on
 d and db slowed the latch by about 120 ps at ss_cold, so Q came later on
 both edges. The keeper is back at its first-cut sizes.
+
+9 Weak cell sequence that a dead latch could pass
+=================================================
+
+The first weakcell sequence read nominal word 1 (1111) through BA right after
+word 0 (1111) on the pins, so a latch that never fired would have kept Q and
+passed that read. The sequence test found it. The sequence now places a read
+of other data before every counted read, and the TM-high read of the weak
+cell follows a 1111, so its failing bit must fall from 1.

@@ -49,8 +49,32 @@ committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
 
-The table below holds the figures of the last whole sign-off run, from the
-schematic with estimated wire loads. RESULTS_PLACEHOLDER
+The table below holds the figures of the whole sign-off run
+(`signoff run signoff/tiller_rom.toml`), every one from the schematic with
+estimated wire loads. Worst is over the five corners (tt, ss_cold, ff_hot,
+sf_hot, fs_cold) and, where the row has samples, over the fixed-seed
+mismatch samples.
+
+| Row | Limit | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| read_typical, words read at 200 MHz | at least 64 | 64 words | tt | met |
+| read_corners, words read at 200 MHz | at least 64 | 64 words | every corner | met |
+| access_time, clock to Q | at most 3.0 ns | 2.986 ns (tt 2.02 ns) | ss_cold | met |
+| read_250mhz (stretch) | at least 64 | 64 words | every corner | met |
+| bitline_split_0 (stretch), 20 samples | at least 50 mV | 53.2 mV | ss_cold | met |
+| bitline_split_1 (stretch), 20 samples | at least 50 mV | 105.6 mV | sf_hot | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 8.58 mV | ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 27.5 mV | ss_cold, ff_hot | unmet, pending |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 79.9 mV | sf_hot, ff_hot | met |
+| equalization | at most 20 mV | 10.9 mV | ss_cold | met |
+| weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
+| read_power | at most 0.6 mW | 0.389 mW | tt | met |
+| model, self-test and flow rows | | not measured | | not built, pending |
+
+The precharge bench also prints the selected bitline against its reference
+bitline when the wordline reaches 10% (at most 77 mV, at ff_hot, which the
+equalizer removes from the sense inputs) and the time from column select
+settled to EQ falling (at least 0.18 ns, at ff_hot).
 
 ## 3 Ports
 
