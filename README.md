@@ -133,7 +133,11 @@ make test           # the unit tests alone
 ```
 
 `make` builds the image and netlists and runs the read testbench at tt, and
-`make check` runs what CI runs. CI_TIME_PLACEHOLDER
+`make check` runs what CI runs. On this machine (8 cores) `.ci/run` took
+49 minutes on a clean clone with an empty HOME, and ended with SIGNOFF OPEN
+(everything that failed is on the open list). Most of that time is the ten
+read runs, about 20 minutes each, and the planted fault, which reruns the
+read bench at tt after them. That is over the 30-minute aim.
 
 ## 7 Documents
 
