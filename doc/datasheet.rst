@@ -13,8 +13,10 @@ in row k >> 2 and column k & 3 of every group, and a stored 1 is a cell with
 its source contacted to VSS.
 
 The bitlines are precharged by minimum-length NMOS followers, so they settle
-near VDD minus Vt (0.72 V 3.4 ns after the discharge at tt, creeping to
-0.9 V after a long idle). Every access ends with a discharge pulse (DIS), so
+near VDD minus Vt. At tt the margin bench of the whole sign-off run finds
+0.73 to 0.77 V at the end of a 4 ns precharge (schematic, 20 samples), and a
+two-bitline schematic deck run once outside CI found 0.9 V after 1 us of
+idle. Every access ends with a discharge pulse (DIS), so
 every precharge starts from 0 V whatever the history of its column.
 
 2 Read sequence

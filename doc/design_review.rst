@@ -44,7 +44,8 @@ which CI runs it. Every figure quoted is from the schematic.
        stored 0 does not resolve.
      - serious
      - The precharge followers are minimum length, which gives the lowest Vp
-       of the lengths tried (0.69 V after 3.4 ns, 0.88 V after 1 us at tt),
+       of the lengths tried (0.69 V after 3.4 ns, 0.88 V after 1 us at tt, from a
+       two-bitline schematic deck run once outside CI),
        and SAE sits late enough that the lower input is near 0.3 to 0.5 Vp.
      - ``read`` starts with 1 us of CE low and reads address 4 (0000)
        first; ``margin`` starts its stored-0 read from the fully crept

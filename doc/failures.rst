@@ -3,7 +3,14 @@ tiller-rom design failures
 =========================
 
 Each entry is a failure met while designing the slice, with its cause and
-the fix now in the design. Figures are from the schematic.
+the fix now in the design. Every figure is from the schematic. Unless an
+entry names the whole sign-off run (``signoff run signoff/tiller_rom.toml``),
+it comes from a design-time deck run once with ``signoff sim`` or ngspice
+outside CI: a two-bitline precharge deck (entries 2 and 6), the front-end
+characterisation deck of clk_buffer, input_register, predecoder and the
+wordline drivers (entries 3 and 4), the offset bench and a latch resolution
+deck (entries 7 and 8), the read bench (entries 1, 6 and 10) and the
+precharge bench (entry 5). Those design-time decks are not committed.
 
 1 Operating point at -40 C
 ==========================
@@ -87,3 +94,16 @@ word 0 (1111) on the pins, so a latch that never fired would have kept Q and
 passed that read. The sequence test found it. The sequence now places a read
 of other data before every counted read, and the TM-high read of the weak
 cell follows a 1111, so its failing bit must fall from 1.
+
+10 Access time over the plan
+============================
+
+The first whole-slice read at tt took 2.33 ns from CLK to Q, against 1.35 ns
+in the plan, and a shortened read at ss_cold took 3.04 ns on its first access
+after idle, over the 3.0 ns limit. The replica path had three slow stages
+where two cover the register and decoder, SAE came 1.5 to 1.7 bitline time
+constants after the wordline instead of 1.3, and the latch was slow
+(entry 7). One replica stage and two of the slow stages before SAE were
+replaced by plain inverters, which puts SAE at 1.2 to 1.4 time constants at
+tt. In the whole sign-off run the access time is 2.02 ns at tt and 2.986 ns
+at ss_cold, which meets the limit with little reserve.

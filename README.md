@@ -104,8 +104,9 @@ The plan is followed with these changes.
   ahead of the flops and needs none of its own.
 - The precharge followers are minimum length (0.13 um). Longer followers
   gave a higher Vp (0.82 V against 0.72 V after 3.4 ns at tt, about 1.0 V
-  against 0.9 V after 1 us), which leaves the PMOS pair too little overdrive
-  for a stored 0 after a long idle at the low supply.
+  against 0.9 V after 1 us, from a two-bitline schematic deck run once at tt
+  outside CI), which leaves the PMOS pair too little overdrive for a stored 0
+  after a long idle at the low supply.
 - The access is gated by the buffered clock delayed past the CE flop's
   clock-to-Q, so a CE-low edge after a read cannot start a runt access.
 - The read testbench keeps CE low for 1 us with the clock stopped except for
