@@ -70,7 +70,7 @@ XSA3  in3 ref3 sae d3 db3 vdd vss sense_amp
 * Figures
 * ----------------------------------------------------------------------------
 .control
-save v(vdd) v(clk) v(sae) v(wl1) v(wl2) v(in0) v(ref0) v(xcore.bl0_1) v(pre)
+save v(vdd) v(clk) v(sae) v(wl1) v(wl2) v(in0) v(ref0) v(xcore.bl0_0) v(xcore.bl0_1) v(xcore.rbl0) v(pre)
 run
 let half = 0.5*v(vdd)[0]
 meas tran t_sae0 when v(sae)=$&half rise=1
@@ -97,5 +97,10 @@ echo "split_tm_mv = $&split_tm_mv"
 echo "precharge_mv = $&precharge_mv"
 echo "tau_ns = $&tau_ns"
 echo "sae_tau = $&sae_tau"
+
+* first read after idle, for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata margin.dat v(sae) v(wl1) v(in0) v(ref0) v(xcore.bl0_0) v(xcore.rbl0)
 .endc
 .end

@@ -7,12 +7,13 @@ sense latch input offset
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-* vcm is where the decision is taken: the reference column and the bitline
-* cross near the top of the 0.2-0.5 V window of the lower input at sense
-* enable. The offset grows at lower vcm (more overdrive, less integration).
-* vos is planted in series with in, so the result moves by +vos. preset is
-* the first read's split, storing a 1.
+* benches/offset.py sets vcm, trise and thigh from the short slice path at
+* the same corner and sample: the sense inputs' common mode at SAE and the
+* SAE edge and high time. vos is planted in series with in, so the result
+* moves by +vos. preset is the first read's split, storing a 1.
 .param vcm    = 0.45
+.param trise  = 60p
+.param thigh  = 1.1n
 .param vdiff  = 0
 .param vos    = 0
 .param preset = -0.2
@@ -35,7 +36,7 @@ Cref ref  0    {cbl}
 Vos  in   ins  {vos}
 
 * first read at 0.5 ns sets the keeper, the judged read starts at 3.5 ns
-Vsae ssae 0    pulse(0 {vdd} 0.5n 100p 100p 1.1n 3n)
+Vsae ssae 0    pulse(0 {vdd} 0.5n {trise} {trise} {thigh} 3n)
 Rsae ssae sae  50
 
 * ----------------------------------------------------------------------------
@@ -52,19 +53,22 @@ Cq   q   0   20f
 * ----------------------------------------------------------------------------
 * Both end points must decide fully, or nothing is printed. Inside the range
 * the sign of d - db is taken, because a trial that lands on the offset can
-* still be resolving when it is read.
+* still be resolving when it is read. Each trial is read at tread, 20 ps
+* before the judged SAE pulse starts to fall (3.5 ns + trise + thigh - 20 ps),
+* which benches/offset.py writes beside the parameters.
 .control
 let lo    = -0.1
 let hi    = 0.1
 let mid   = lo
 let step  = -2
 let fails = 0
+let tread = 4.64e-9
 
 while step < 12
   alterparam vdiff = $&mid
   reset
   set ratio = 0
-  tran 10p 4.6n
+  tran 10p $&tread
   let last  = length(time) - 1
   let split = (v(d)[last] - v(db)[last])/v(vdd)[last]
   set ratio = "$&split"
