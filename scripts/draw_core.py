@@ -47,6 +47,7 @@ SWITCH_DRAIN  = 300     # drain contact to gate, clears the rbl bar
 SWITCH_INSET  = 200
 EQ_OFFSET     = 260     # contact to gate, so three stubs fit side by side
 TIE_PITCH     = 1000
+GROUP_GAP     = 600     # room for the VSS shield between two groups' edge bitlines
 
 
 def nm(microns):
@@ -167,8 +168,12 @@ class Plan:
         # columns of one group: (kind, column, left net, right net)
         order = [("data", 0, "bl", "vss"), ("data", 1, "vss", "bl"), ("half", None, "vss", "rbl"),
                  ("quarter", None, "rbl", "vss"), ("data", 2, "bl", "vss"), ("data", 3, "vss", "bl")]
-        self.columns, x = [], 0
+        self.columns, self.shields, x = [], [], 0
         for group in range(rom_image.GROUPS):
+            if group:
+                # the edge bitlines of two groups face each other here
+                x += GROUP_GAP
+                self.shields.append(x - (GROUP_GAP + ACT_SPACE) // 2)
             for kind, column, left, right in order:
                 length = self.quarter[1] if kind == "quarter" else self.half[1] if kind == "half" else self.cell[1]
                 span = 2 * (ACT_ENCLOSE + CONT + NECK_GATE) + length
@@ -345,7 +350,9 @@ def draw_precharge(canvas, plan, vss_lines):
 # ----------------------------------------------------------------------------
 # Column mux, reference switches, equalizers
 # ----------------------------------------------------------------------------
-TRACKS = ["vdd", "vss", "ref", "cs0", "cs1", "cs2", "cs3", "in", "eq", "eqb"]
+# in and ref each lie between two VSS shields, so both see the same wiring
+TRACKS = ["vdd", "vss", "cs0", "cs1", "cs2", "cs3", "vss_ref", "ref", "vss_mid", "in", "vss_low", "eq", "eqb"]
+SHIELDS = [name for name in TRACKS if name.startswith("vss")]
 
 
 def vertical_switch(canvas, x, top, width, length, inward, tab=True):
@@ -463,7 +470,7 @@ def draw_mux(canvas, plan, vss_lines, vdd_rail):
             continue
         end = plan.width + 1200 if name == "vdd" else right
         canvas.box("metal2", -1000, y - M2_WIDTH // 2, end, y + M2_WIDTH // 2)
-        if name not in ("vdd", "vss"):
+        if name != "vdd" and name not in SHIELDS:
             canvas.label("metal2", name, -900, y)
     # sense inputs: both span the whole group, so in and ref carry the same wire
     for group in range(rom_image.GROUPS):
@@ -482,7 +489,8 @@ def draw_mux(canvas, plan, vss_lines, vdd_rail):
     canvas.box("metal1", -300, tie[0], plan.width + 300, tie[1])
     for x0, x1 in vss_lines:
         canvas.box("metal1", x0, tie[0], x1, 0)
-        canvas.via1((x0 + x1) // 2, tracks["vss"], along="x")
+        for name in SHIELDS:
+            canvas.via1((x0 + x1) // 2, tracks[name], along="x")
 
     # VDD strap from the precharge rail to both VDD tracks
     strap = plan.width + 1000
@@ -513,6 +521,7 @@ def vss_lines(plan):
                 continue
             x = column["x0"] + ACT_ENCLOSE + CONT // 2 if side == "left" else column["x1"] - ACT_ENCLOSE - CONT // 2
             lines.append([x - CONT // 2, x + CONT // 2])
+    lines += [[x - CONT // 2, x + CONT // 2] for x in plan.shields]
     lines.sort()
     merged = [lines[0]]
     for line in lines[1:]:
