@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 # OpenBLAS would start a busy thread for every core at import, and the
@@ -314,6 +315,15 @@ def measure_spacing(layout, top):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+def check_netlist(path, name):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise KitRulesError(f"cannot read {path}: {error.strerror}") from None
+    if not re.search(rf"^\.subckt\s+{re.escape(name)}\b", text, re.IGNORECASE | re.MULTILINE):
+        raise KitRulesError(f"{path} has no subcircuit {name}, so the GDS is not the cell signed off")
+
+
 def point_um(point, dbu):
     return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
 
@@ -326,10 +336,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Own measurement of LU.b and wide-metal spacing")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist that must hold a subcircuit of the top cell's name")
     arguments = parser.parse_args(argv)
 
     try:
         layout, top = load_top(arguments.gds, arguments.cell)
+        if arguments.netlist:
+            check_netlist(arguments.netlist, top.name)
         if all(shapes(layout, top, layer).is_empty() for layer in MEASURED_LAYERS):
             raise KitRulesError(f"cell {top.name} has no Activ or metal to measure")
         lu_b = measure_lu_b(layout, top)

@@ -4,7 +4,7 @@
 
 import contextlib
 import io
-import os
+import random
 import subprocess
 import sys
 from pathlib import Path
@@ -280,7 +280,7 @@ def test_garbled_gds_fails(tmp_path, damage):
     good = write_gds(tmp_path / "good.gds", tie(-2, 0, -1, 1) + nplus(0, 0, 1, 1)).read_bytes()
     content = {
         "truncated":   good[: len(good) // 2],
-        "random":      os.urandom(600),
+        "random":      random.Random("garbled gds").randbytes(600),
         "text":        b"lu_b_worst_um = 1.0\n",
         "zero_length": b"",
     }[damage]
@@ -311,3 +311,21 @@ def test_several_top_cells_need_a_choice(tmp_path):
     layout.write(str(path))
     assert_fails(run_script(path))
     assert run_script(path, "--cell", "B").returncode == 0
+
+
+def test_netlist_of_the_same_cell_passes(tmp_path):
+    path = write_gds(tmp_path / "ok.gds", tie(-2, 0, -1, 1) + nplus(0, 0, 1, 1), cell="rom_core")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT rom_core a b\n.ends\n")
+    result = run_script(path, "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["lu_b_worst_um = 2.000", "spacing_violations = 0"]
+
+
+@pytest.mark.parametrize("text", [".subckt rom_core_weak a b\n.ends\n", "* rom_core\n", None])
+def test_netlist_without_the_cell_fails(tmp_path, text):
+    path = write_gds(tmp_path / "ok.gds", tie(-2, 0, -1, 1) + nplus(0, 0, 1, 1), cell="rom_core")
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    assert_fails(run_script(path, "--netlist", netlist))
