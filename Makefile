@@ -14,7 +14,7 @@ all: netlists decks read
 # -----------------------------------------------------------------------------
 # Generated netlists and decks
 # -----------------------------------------------------------------------------
-netlists: circuits/rom_core.spice circuits/rom_core_weak.spice build/rom_words.txt
+netlists: circuits/rom_core.spice circuits/rom_core_weak.spice
 
 circuits/rom_core.spice: scripts/rom_image.py
 	$(PYTHON) scripts/rom_image.py core $@
@@ -22,14 +22,10 @@ circuits/rom_core.spice: scripts/rom_image.py
 circuits/rom_core_weak.spice: scripts/rom_image.py
 	$(PYTHON) scripts/rom_image.py core --weak $@
 
-build/rom_words.txt: scripts/rom_image.py
-	mkdir -p build
-	$(PYTHON) scripts/rom_image.py words $@
-
 decks: $(DECKS)
 
 $(DECKS): benches/slice_decks.py benches/read_sequence.py scripts/rom_image.py
-	$(PYTHON) benches/slice_decks.py $(basename $(notdir $@))
+	$(PYTHON) -m benches.slice_decks $(basename $(notdir $@))
 
 # -----------------------------------------------------------------------------
 # Read bench at the typical corner

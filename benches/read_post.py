@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ============================================================================
 # read_post.py  Read bench figures from the slice waveforms
 # ============================================================================
@@ -11,11 +10,7 @@ from pathlib import Path
 
 import numpy
 
-BENCHES = Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(BENCHES.parent / "scripts"))
-
-import rom_image  # noqa: E402
+from scripts import rom_image
 
 BITS          = 4
 ADDRESSES     = 64
@@ -269,7 +264,7 @@ def main(sequence=None, environ=None):
             raise BenchError("SIGNOFF_DIR is not set")
         if sequence is None:
             try:
-                from read_sequence import accesses
+                from benches.read_sequence import accesses
             except ImportError as error:
                 raise BenchError(f"no access sequence: {error}") from None
             sequence = accesses()

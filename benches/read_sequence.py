@@ -2,14 +2,13 @@
 # read_sequence.py  Access sequence of the read testbench
 # ============================================================================
 
-import os
-import sys
+from scripts import rom_image
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
-
-import rom_image
-
-IDLE_SECONDS = 1e-6
+# The run starts from the operating point with CE low, which is an unbounded
+# idle: the bleeders hold every bitline at its DC level and the latch tails sit
+# at their resting level. Only the four clocked cycles with CE low before the
+# first access are simulated.
+IDLE_SECONDS = 20e-9
 
 # A CE-low cycle presents the address of the opposite word, so a runt access
 # would show on Q instead of rewriting the same word.

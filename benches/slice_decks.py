@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ============================================================================
 # slice_decks.py  Writes the slice-level testbench decks
 # ============================================================================
@@ -6,13 +5,8 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-
-import read_sequence
-
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
-
-import rom_image
+from benches import read_sequence
+from scripts import rom_image
 
 HERE       = os.path.dirname(os.path.abspath(__file__))
 CLOCK_HIGH = 2e-9

@@ -13,6 +13,13 @@ XMN1 saeb sae  vss  vss sg13_lv_nmos w=6u   l=0.13u
 * the integration and keeps the offset there under 10 mV
 XMP2 tail saeb vdd  vdd sg13_lv_pmos w=2u   l=0.13u
 
+* tail keeper
+* Holds the tail near VDD between decisions, at a few uA through the pair and
+* the reset devices. Left floating, the tail decays to about 0.25 V over an
+* idle time, and its step at SAE then kicks both inputs up by some 200 mV,
+* which starves the pair on the first read after idle.
+XMP9 tail sae  vdd  vdd sg13_lv_pmos w=0.15u l=3u
+
 * input pair
 * 2 um2 of gate as in 4/0.5 for the same Vt mismatch; the half length gives
 * 1.5 times the current at fs_cold, and four fingers halve the drain area

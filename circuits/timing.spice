@@ -83,12 +83,14 @@ XMP_wlen   wlen    wlen_b  vdd     vdd  sg13_lv_pmos w=8.00u l=0.13u
 XMN_wlen   wlen    wlen_b  vss     vss  sg13_lv_nmos w=4.00u l=0.13u
 
 * SAE from t8 to t15
-XMP_s1     sae_b   t8      vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
-XMP_s2     sae_b   t15     vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
-XMN_s1     sae_b   t8      s_n     vss  sg13_lv_nmos w=0.60u l=0.13u
-XMN_s2     s_n     t15     vss     vss  sg13_lv_nmos w=0.60u l=0.13u
-XMP_sae    sae     sae_b   vdd     vdd  sg13_lv_pmos w=2.00u l=0.13u
-XMN_sae    sae     sae_b   vss     vss  sg13_lv_nmos w=1.00u l=0.13u
+XMP_s1     sae_b   t8      vdd     vdd  sg13_lv_pmos w=1.20u l=0.13u
+XMP_s2     sae_b   t15     vdd     vdd  sg13_lv_pmos w=1.20u l=0.13u
+XMN_s1     sae_b   t8      s_n     vss  sg13_lv_nmos w=1.20u l=0.13u
+XMN_s2     s_n     t15     vss     vss  sg13_lv_nmos w=1.20u l=0.13u
+* four latch enables, about 60 fF: a 190 ps edge at ss_cold against 400 ps
+* from a 2 um driver, which the tail switch turns into a later decision
+XMP_sae    sae     sae_b   vdd     vdd  sg13_lv_pmos w=6.00u l=0.13u
+XMN_sae    sae     sae_b   vss     vss  sg13_lv_nmos w=3.00u l=0.13u
 
 * DIS from t12 to t15, after the wordline is low
 XMP_d1     dis_b   t12     vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u

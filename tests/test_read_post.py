@@ -2,17 +2,13 @@
 # test_read_post.py  Read bench figures on synthetic waveforms
 # ============================================================================
 
-import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "scripts"))
-import read_post  # noqa: E402
-import rom_image  # noqa: E402
+from benches import read_post
+from scripts import rom_image
 
 VDD      = 1.2
 PERIOD   = 5e-9

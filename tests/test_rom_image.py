@@ -2,15 +2,11 @@
 # test_rom_image.py  Golden image, MISR and words file checks
 # ============================================================================
 
-import sys
-from pathlib import Path
-
 import numpy
 import pytest
 import scipy.signal
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import rom_image  # noqa: E402
+from scripts import rom_image
 
 
 # ----------------------------------------------------------------------------

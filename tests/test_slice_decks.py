@@ -2,19 +2,12 @@
 # test_slice_decks.py  Sequences and pin timing of the slice-level decks
 # ============================================================================
 
-import os
 import re
-import sys
 
 import pytest
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
-
-import read_sequence
-import rom_image
-import slice_decks
+from benches import read_sequence, slice_decks
+from scripts import rom_image
 
 
 def test_read_sequence_reads_every_address_and_word_4_first():
