@@ -83,14 +83,17 @@ meas tran split0 find diff at=$&t_sae0
 meas tran split1 find diff at=$&t_sae1
 meas tran split_tm find diff at=$&t_sae2
 meas tran vp find v(xcore.bl0_1) at=$&t_pre
-let ve = vp/exp(1)
+* The time constant is taken from the fall to Vp exp(-1/2), which every
+* corner passes before SAE. Vp/e can come after the latch's kickback has
+* lifted the bitline, which would read as a longer time constant.
+let ve = vp*exp(-0.5)
 meas tran t_e when v(xcore.bl0_1)=$&ve fall=1 td=$&t_wl2
 let split0_mv = 1000*split0
 let split1_mv = -1000*split1
 let split_tm_mv = -1000*split_tm
 let precharge_mv = 1000*vp
-let tau_ns = 1e9*(t_e - t_wl2)
-let sae_tau = (t_sae1 - t_wl2)/(t_e - t_wl2)
+let tau_ns = 2e9*(t_e - t_wl2)
+let sae_tau = (t_sae1 - t_wl2)/(2*(t_e - t_wl2))
 echo "split0_mv = $&split0_mv"
 echo "split1_mv = $&split1_mv"
 echo "split_tm_mv = $&split_tm_mv"
