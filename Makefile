@@ -7,14 +7,17 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp
 
-.PHONY: all netlists decks read check signoff test pending clean
+.PHONY: all netlists decks layout read check signoff test pending crossings plots clean
 
-all: netlists decks read
+all: netlists decks layout read
 
 # -----------------------------------------------------------------------------
 # Generated netlists and decks
 # -----------------------------------------------------------------------------
-netlists: circuits/rom_core.spice circuits/rom_core_weak.spice
+NETLISTS := circuits/rom_core.spice circuits/rom_core_weak.spice \
+            circuits/rom_core_lvs.spice circuits/rom_core_weak_lvs.spice
+
+netlists: $(NETLISTS)
 
 circuits/rom_core.spice: scripts/rom_image.py
 	$(PYTHON) scripts/rom_image.py core $@
@@ -22,21 +25,35 @@ circuits/rom_core.spice: scripts/rom_image.py
 circuits/rom_core_weak.spice: scripts/rom_image.py
 	$(PYTHON) scripts/rom_image.py core --weak $@
 
+circuits/rom_core_lvs.spice: scripts/rom_image.py
+	$(PYTHON) scripts/rom_image.py core --lvs $@
+
+circuits/rom_core_weak_lvs.spice: scripts/rom_image.py
+	$(PYTHON) scripts/rom_image.py core --weak --lvs $@
+
 decks: $(DECKS)
 
 $(DECKS): benches/slice_decks.py benches/read_sequence.py scripts/rom_image.py
 	$(PYTHON) -m benches.slice_decks $(basename $(notdir $@))
 
 # -----------------------------------------------------------------------------
+# Drawn core, into build/ only
+# -----------------------------------------------------------------------------
+layout: build/layout/rom_core.gds
+
+build/layout/rom_core.gds: scripts/draw_core.py scripts/rom_image.py
+	$(PYTHON) -m scripts.draw_core build/layout
+
+# -----------------------------------------------------------------------------
 # Read bench at the typical corner
 # -----------------------------------------------------------------------------
-read: netlists decks
+read: netlists decks layout
 	signoff sim signoff/tiller_rom.toml read --corner tt
 
 # -----------------------------------------------------------------------------
 # What CI runs
 # -----------------------------------------------------------------------------
-check: netlists decks signoff test pending
+check: netlists decks layout signoff test pending
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -48,6 +65,18 @@ test:
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Design-time runs outside CI, recorded in doc/
+# -----------------------------------------------------------------------------
+crossings: netlists decks layout
+	$(PYTHON) -m scripts.crossings
+
+plots: layout
+	$(PYTHON) -m scripts.plot_core
+	$(PYTHON) -m scripts.plot_first_read build/signoff/tiller_rom/spec/margin/ss_cold_sample_1/margin.dat \
+	    doc/plots/first_read_ss_cold.png \
+	    --title "margin bench, ss_cold sample 1, extracted core (signoff run signoff/tiller_rom.toml)"
 
 clean:
 	rm -rf build

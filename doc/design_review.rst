@@ -139,3 +139,122 @@ with what was done about each.
      - The flow is not built yet. BA and BSEL are to be constrained as
        outputs with the input register's setup and hold referred to the CLK
        pin. The case stands in ``signoff/pending``.
+
+3 Review of the landed slice
+============================
+
+The first-cut slice was read as a designer would and its benches were
+rerun with ``signoff sim`` on the schematic. The table below holds each
+finding with its fix and the run that covers it. Entries 11 to 16 of the
+design failures give the figures before and after each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - 4.1
+     - After a long idle the bitlines crept to 0.77 to 0.79 V at ss_cold,
+       where the mux and reference switches hardly conduct, so the latch saw
+       53 mV of a 420 mV bitline split on the first read, a stored 0.
+     - serious
+     - A PRE-gated diode bleeder on every data and reference bitline pins
+       the idle level at the level of a normal precharge. A tail keeper in
+       the latch removes the slower first decision that remained.
+     - ``margin`` at every corner under 20 samples, first read from the
+       operating point; ``read`` from the operating point at every corner.
+   * - 4.2
+     - The offset was taken at 0.45 V, a common mode that the slice never
+       presents at SAE, and at 0.62 V and above the latch did not resolve
+       at ss_cold.
+     - serious
+     - The offset bench takes the common modes of the first read after idle
+       and of the read after it from the short slice path of the same corner
+       and sample, with the slice's SAE edge, and reports the larger offset.
+     - ``offset`` at every corner under 30 samples (cm_first_mv,
+       cm_steady_mv, offset_first_mv, offset_steady_mv).
+   * - 4.3
+     - The access time had 14 ps of reserve at ss_cold before the core's
+       wiring was added.
+     - serious
+     - The first read after idle is no longer the slow one (4.1), SAE has a
+       sharper edge and the keeper faster inputs. The core is drawn and
+       every bench simulates its extraction.
+     - ``read`` at every corner on the extracted core.
+   * - 4.4
+     - The sequence ends early when CLK falls, and only the stretch row ran
+       at the stated minimum high time.
+     - minor
+     - The read, precharge and weak-cell benches hold CLK high for exactly
+       the minimum high time, 2.0 ns, at 200 and 250 MHz, and the datasheet
+       states it.
+     - ``read`` at every corner at both periods.
+   * - 4.5
+     - CI took 49 minutes, of which the planted latch fault reran the read
+       bench.
+     - minor
+     - The fault is aimed at ``weak_cell_tm_low``, and the read bench starts
+       from the operating point instead of simulating 1 us of idle.
+     - The wall time of ``.ci/run``, in the README.
+   * - 4.6
+     - One flop written eight times, core sizes without reasons, three
+       ``sys.path`` inserts, and a words file that nothing read.
+     - minor
+     - One flop subcircuit instantiated eight times, reasons beside the
+       sizes in the generator and in the netlist it writes, ``scripts`` and
+       ``benches`` imported as packages, and the words target dropped (the
+       words file is still written and read back by a test).
+     - ``tests/test_rom_image.py``, ``tests/test_deck_measures.py``.
+
+4 Review of the bleeder change
+==============================
+
+The bleeder, and the rule of a minimum CLK high time, were given to one
+reviewer with the specification and the plan only. The reviewer built
+one-group decks of its own on the kit's models and worked the first read
+after idle at ss_cold, a column change at every access, TM toggled between
+accesses and CE low after a read. It found no serious fault. The first read
+after idle gave a split of 353 mV for a stored 0 and 124 mV for the stored 1
+after it at ss_cold, and the idle level stayed within 1 to 11 mV of a normal
+precharge at 200 MHz. Its three minor findings and what was done with them
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - R.1
+     - A minimum high time of 2.0 ns is half of the 4.0 ns stretch period,
+       so a clock of 49% duty breaks the rule at 250 MHz.
+     - minor
+     - None. The rule is stated as a time, and the stretch row is run at
+       exactly that time. The start of the sequence from the rising edge
+       alone, which would remove the rule, is not built.
+     - ``read`` at tclk 4 ns, every corner.
+   * - R.2
+     - With CLK low for less than about 0.65 ns, the delayed clock of the
+       previous cycle is still high when the registered CE rises, which
+       gives a runt access.
+     - minor
+     - The datasheet states a minimum CLK low time of 2.0 ns, which the
+       250 MHz run holds. No shorter low time is simulated.
+     - ``read`` at tclk 4 ns, every corner.
+   * - R.3
+     - The bleeder lowers the precharge at tt from 0.726 to 0.648 V in the
+       reviewer's deck, and the fail-side split of the 60% cell with TM high
+       shrinks from 16.7 to 13.3 mV, below three sigma of a 5 mV latch
+       offset, so about 0.4% of latches would pass a 60% cell with TM high.
+     - minor
+     - None yet. The margin-read screen is specified on the nominal slice
+       at tt, where the weakcell bench passes. Its escape rate under
+       mismatch is not measured, and the datasheet says so.
+     - ``weakcell`` at tt.

@@ -3,7 +3,8 @@ tiller-rom design failures
 =========================
 
 Each entry is a failure met while designing the slice, with its cause and
-the fix now in the design. Every figure is from the schematic. Unless an
+the fix now in the design. Entries 1 to 10 are from the schematic, and
+entries 11 to 16 say which netlist each figure is from. Unless an
 entry names the whole sign-off run (``signoff run signoff/tiller_rom.toml``),
 it comes from a design-time deck run once with ``signoff sim`` or ngspice
 outside CI: a two-bitline precharge deck (entries 2 and 6), the front-end
@@ -107,3 +108,82 @@ constants after the wordline instead of 1.3, and the latch was slow
 replaced by plain inverters, which puts SAE at 1.2 to 1.4 time constants at
 tt. In the whole sign-off run the access time is 2.02 ns at tt and 2.986 ns
 at ss_cold, which meets the limit with little reserve.
+
+11 Sense inputs that did not follow the bitlines after idle
+===========================================================
+
+In the whole sign-off run of the first-cut slice the stored-0 split of the
+first read after idle was 53.2 mV at ss_cold (worst of 20 margin samples,
+schematic), against 116 to 268 mV at the other corners. With PRE high for a
+long idle every bitline crept to 0.77 to 0.79 V, where the 0.5/0.13 um mux
+and reference switches (gates at VDD like the followers) only conducted once
+the bitline had fallen by about 250 mV. The reference bitline fell from 786
+to 340 mV before SAE while SA_REF fell from 755 to 696 mV. Each bitline now
+has a PRE-gated diode bleeder (0.15/3.0 um diode, 0.15/0.13 um switch on
+PRE), which pins the idle level at the level of a normal precharge (0.515 V
+at ss_cold against 0.47 to 0.50 V after 3 ns, schematic margin deck run once
+outside CI). The worst stored-0 split of 100 margin samples over the five
+corners became 159.8 mV at sf_hot on the schematic core
+(``signoff sim signoff/tiller_rom.toml margin``, before the latch changes of
+entry 13).
+
+12 Offset taken at a common mode the slice never presents
+=========================================================
+
+The offset bench held both latch inputs near 0.45 V at every corner, while
+the slice presents 0.14 to 0.70 V at SAE depending on the read. The bench now
+runs the short slice path first, takes the mean of SA_IN and SA_REF at SAE for
+the first read after idle and for the read after it, and searches the offset
+at each of those common modes with the slice's own SAE edge and high time.
+The larger of the two offsets is the figure. The first run of the script
+also showed that ngspice only warns and goes on past a malformed instance
+line, so the script now voids a run on any such warning.
+
+13 Slow first decision after idle
+=================================
+
+With the bleeders in place the first read after idle still took 2.81 ns
+from CLK to Q at ss_cold against 2.57 ns for the same word later (read deck
+from the operating point, schematic core, run once outside CI). Over an idle
+time the latch tail decayed to about 0.25 V and its internal nodes to about
+0.11 V, so at SAE the tail stepped by 0.8 V and kicked both sense inputs up by
+about 200 mV through the input pair's gates, which left the pair about 0.1 V
+of overdrive. A 0.15/3.0 um PMOS gated by SAE now holds the tail near VDD
+between decisions. In the margin deck at ss_cold (schematic core, no
+mismatch) the first decision then came 325 ps sooner, the kick halved, and
+the first and the later reads resolved within 15 ps of each other. A wider
+SAE driver (6/3 um behind a 1.2 um NAND) and 1 um keeper input NMOS took
+another 130 ps off a steady read. A smaller input pair was tried as well: a
+4 um pair resolved the first read 180 ps sooner but gave 13.0 mV offset sigma
+at ff_hot and a 6 um pair 10.2 mV (30 samples each), so the 8 um pair stays.
+
+14 Layout coupling from EQ onto SA_IN
+=====================================
+
+The first extraction of the drawn core gave a stored-0 split of 50.2 mV at
+ss_cold (worst of 20 margin samples) against 168 mV on the schematic. The in
+track ran between the cs3 and eq tracks and the ref track between vss and
+cs0, so SA_IN had 2.8 fF to EQ against 0.23 fF on SA_REF, and the fall of EQ
+pulled SA_IN down by about 120 mV. The edge bitlines of neighbouring groups
+also faced each other with 3.0 fF between them. The in and ref tracks now lie
+each between two VSS shields, and a VSS line separates the groups, which
+gives both sense inputs 0.23 fF to EQ and the edge bitlines 0.32 fF.
+
+15 Wider switches that the mux layout could not take
+====================================================
+
+With the shields in place the reference input still lagged its bitline by
+about 100 mV at SAE at ss_cold on the extracted core. Switches of 1.0 and
+0.7 um failed DRC in the mux region, and 0.6 um shorted VDD to VSS in LVS,
+because the reference switch, its three dummies and the equalizer's well tie
+then reach the VSS line of the quarter-cell column. The switches stay at
+0.5 um, and the split figures of the datasheet are taken with them.
+
+16 Time constant read after the kickback
+========================================
+
+The margin bench took the bitline time constant from the fall to Vp/e. At
+sf_hot the latch's kickback lifted the bitline before it reached Vp/e, so
+the bench read 1.1 ns and put SAE at 0.55 time constants. The time constant
+is now taken from the fall to Vp exp(-1/2), which every corner passes before
+SAE, and doubled.

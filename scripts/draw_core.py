@@ -453,15 +453,19 @@ def draw_mux(canvas, plan, vss_lines, vdd_rail):
             drop(x - contact_x, middle, f"ref{group}")
             drop(x + contact_x, middle, f"in{group}")
 
-        # PMOS implant, well and its tie
-        tie_x = x_p + half_length + ACT_SPACE + MIN_REGION // 2
+        # PMOS implant, well and its tie, the tie below the PMOS so that the
+        # well stays clear of the quarter column's VSS line whatever its length
+        tie_y = a_bottom - PSD_GATE - PSD_NACT - MIN_REGION // 2
         canvas.box("psd", x_p - half_length - PSD_PACT_NW, a_bottom - PSD_GATE, x_p + half_length + PSD_PACT_NW, a_top + PSD_GATE)
-        canvas.box("activ", tie_x - MIN_REGION // 2, a_bottom, tie_x + MIN_REGION // 2, a_top)
-        canvas.contact(tie_x, (a_bottom + a_top) // 2, pad=False)
-        canvas.box("nwell", x_p - half_length - NWELL_PACT, a_bottom - NWELL_PACT, tie_x + MIN_REGION // 2 + NWELL_TIE, a_top + NWELL_PACT)
+        # 0.5 um long for the Activ area of Act.d
+        canvas.box("activ", x_p - 250, tie_y - MIN_REGION // 2, x_p + 250, tie_y + MIN_REGION // 2)
+        canvas.contact(x_p, tie_y, pad=False)
+        canvas.box("nwell", x_p - half_length - NWELL_PACT, tie_y - MIN_REGION // 2 - NWELL_TIE,
+                   x_p + half_length + NWELL_PACT, a_top + NWELL_PACT)
         vdd_low = a_bottom - 350
-        stub(canvas, tie_x, (a_bottom + a_top) // 2, vdd_low)
-        canvas.via1(tie_x, vdd_low, along="x")
+        stub(canvas, x_p, tie_y, vdd_low)
+        canvas.via1(x_p, vdd_low, along="x")
+        well_bottom = tie_y - MIN_REGION // 2 - NWELL_TIE
 
     # tracks
     right = plan.width + 300
@@ -481,7 +485,7 @@ def draw_mux(canvas, plan, vss_lines, vdd_rail):
             canvas.label("metal2", f"{net}{group}", min(xs), y)
 
     # substrate ties and the VSS lines down to them
-    tie = (a_bottom - 1100, a_bottom - 800)
+    tie = (well_bottom - NWELL_PACT - 300, well_bottom - NWELL_PACT)
     canvas.box("activ", -300, tie[0], plan.width + 300, tie[1])
     canvas.box("psd", -300 - PSD_ENCLOSE, tie[0] - PSD_ENCLOSE, plan.width + 300 + PSD_ENCLOSE, tie[1] + PSD_ENCLOSE)
     for x in tie_contacts(plan):

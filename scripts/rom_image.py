@@ -138,7 +138,7 @@ def load_words(path):
 CORE_DEVICES = {
     "cell":       (0.30, 1.00, "bitline time constant near 0.35 ns at tt"),
     "half":       (0.15, 1.00, "half the cell's current for the reference"),
-    "quarter":    (0.15, 2.00, "quarter leg on WLT for the TM margin read"),
+    "quarter":    (0.15, 1.50, "quarter leg on WLT for the TM margin read"),
     "precharge":  (0.50, 0.13, "minimum length keeps Vp low for the PMOS latch"),
     "bleed":      (0.15, 3.00, "diode that pins the idle precharge at its 3 ns level"),
     "bleed_gate": (0.15, 0.13, "minimum, so PRE carries almost no extra gate"),
