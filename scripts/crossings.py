@@ -14,6 +14,34 @@ CONFIG  = ROOT / "signoff" / "tiller_rom.toml"
 OUT     = Path("build/crossings")
 BENCHES = ["margin", "offset", "precharge"]
 
+# The margin and offset decks ask for the mismatch models, which only a row
+# with samples turns on, so each crossing runs two samples under these rows.
+ROWS = """
+[[spec]]
+name    = "crossing_split_0"
+figure  = "margin.split0_mv"
+min     = 50
+samples = 2
+
+[[spec]]
+name    = "crossing_split_1"
+figure  = "margin.split1_mv"
+min     = 50
+samples = 2
+
+[[spec]]
+name    = "crossing_offset"
+figure  = "offset.offset_mv"
+min     = -30
+max     = 30
+samples = 2
+
+[[spec]]
+name   = "crossing_equalization"
+figure = "precharge.eq_mv"
+max    = 20
+"""
+
 # name: (process, vdd, temp, res/cap/hbt, scale of the estimated wire loads)
 CROSSINGS = {
     "ss_cold_high": ("ss", 1.32, -40, "wcs", 1.0),
@@ -50,6 +78,7 @@ def configuration(name, folder):
     text = re.sub(r"\[\[fault\]\][^\[]*", "", text)
     text += (f'\n[[corner]]\nname    = "{name}"\nprocess = "{process}"\nvdd     = {vdd}\n'
              f'temp    = {temp}\nres     = "{extreme}"\ncap     = "{extreme}"\nhbt     = "{extreme}"\n')
+    text += ROWS
     config = folder / f"{name}.toml"
     config.write_text(text)
     return config
@@ -67,7 +96,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         config = configuration(name, folder)
         command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", name,
-                   "--samples", "0", "-j", str(arguments.j), "--out", str(OUT / name / "run")]
+                   "-j", str(arguments.j), "--out", str(OUT / name / "run")]
         print("$", " ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT)
         status = status or result.returncode
