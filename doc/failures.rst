@@ -173,11 +173,14 @@ gives both sense inputs 0.23 fF to EQ and the edge bitlines 0.32 fF.
 ====================================================
 
 With the shields in place the reference input still lagged its bitline by
-about 100 mV at SAE at ss_cold on the extracted core. Switches of 1.0 and
-0.7 um failed DRC in the mux region, and 0.6 um shorted VDD to VSS in LVS,
-because the reference switch, its three dummies and the equalizer's well tie
-then reach the VSS line of the quarter-cell column. The switches stay at
-0.5 um, and the split figures of the datasheet are taken with them.
+about 100 mV at SAE at ss_cold on the extracted core. Wider switches were
+tried to make the sense inputs follow. At 0.6 um the equalizer's well tie,
+drawn beside its PMOS, reached the VSS line of the quarter-cell column and
+shorted VDD to VSS in LVS. The tie is now drawn below the PMOS, but switches
+of 0.8 and 1.0 um still overlap the neighbouring devices in the mux region
+and fail DRC and LVS, because the reference switch and its three dummies no
+longer fit beside the reference columns. The switches stay at 0.5 um, and the
+split figures of the datasheet are taken with them.
 
 16 Time constant read after the kickback
 ========================================
@@ -187,3 +190,18 @@ sf_hot the latch's kickback lifted the bitline before it reached Vp/e, so
 the bench read 1.1 ns and put SAE at 0.55 time constants. The time constant
 is now taken from the fall to Vp exp(-1/2), which every corner passes before
 SAE, and doubled.
+
+17 Weak-cell screen lost on the extracted core
+=============================================
+
+On the extracted core with the tail keeper, the 60% cell read as a 1 with TM
+high at tt, so weak_cell_tm_high was missed (``signoff sim
+signoff/tiller_rom.toml weakcell --corner tt``). At SAE its bitline and the
+reference bitline stood within 2 mV of each other. The reference bitline
+carries 32 cells against 16 on a data bitline, and the quarter leg's
+0.3 um2 channel lifted it by about 40 mV as WLT rose, so the leg added much
+less than a quarter of a cell's discharge. The quarter cell is now 0.15/1.5
+um (0.33 of a cell's current at 0.3 V drain bias, against 0.27 at
+0.15/2.0 um, and 0.23 um2 of channel), and the three weak-cell rows are met
+at tt on the extracted core. The nominal TM-high split at tt fell from 74 to
+44 mV (worst of 20 margin samples).

@@ -17,6 +17,7 @@ from scripts import kit_rules
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "kit_rules.py"
 
+# typed again rather than imported, so a wrong layer in the script is caught
 ACTIV       = (1, 0)
 NSD_BLOCK   = (7, 21)
 PSD         = (14, 0)
