@@ -76,7 +76,7 @@ plots: layout
 	$(PYTHON) -m scripts.plot_core
 	$(PYTHON) -m scripts.plot_first_read build/signoff/tiller_rom/spec/margin/ss_cold_sample_1/margin.dat \
 	    doc/plots/first_read_ss_cold.png \
-	    --title "margin bench, ss_cold sample 1, extracted core (signoff run signoff/tiller_rom.toml)"
+	    --title "First read after idle (stored 0): margin bench, ss_cold sample 1, extracted core"
 
 clean:
 	rm -rf build

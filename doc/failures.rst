@@ -205,3 +205,15 @@ um (0.33 of a cell's current at 0.3 V drain bias, against 0.27 at
 0.15/2.0 um, and 0.23 um2 of channel), and the three weak-cell rows are met
 at tt on the extracted core. The nominal TM-high split at tt fell from 74 to
 44 mV (worst of 20 margin samples).
+
+18 Latch fault that the weak word could not show
+================================================
+
+The planted fault latch_never_fires ties the group 2 latch's enable low, and
+it was aimed at weak_cell_tm_low. In the clean-clone CI run at fef1fe0 it
+was not caught: the TM-low reads of the weakcell bench read word 0 (1111),
+and on the extracted core the dead latch's keeper powers up at 1, so Q2 is
+right without a decision. The nominal TM-high reads of the same bench read
+words 4, 1, 4, 12, 13 and 2, which put 0 and 1 on Q2 in turn, so a dead
+latch fails them whatever it powers up to. The fault is now aimed at
+nominal_cell_tm_high.

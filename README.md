@@ -7,11 +7,13 @@ beside a receiver's multiply-accumulate datapath. Four slices make a 16-bit
 store.
 
 NMOS followers precharge the bitlines to VDD minus Vt, so no bitline swings
-above about 0.9 V. A transmission gate equalizes each sense input with its
-reference during precharge, and PMOS-input StrongARM latches compare the
-selected bitline with a reference column of half-strength cells. TM adds a
-quarter-strength leg to every reference column for a margin read. Q is held
-in keeper latches between accesses.
+above about 0.8 V, and a PRE-gated diode bleeder on every bitline holds that
+level through any idle time. A transmission gate equalizes each sense input
+with its reference during precharge, and PMOS-input StrongARM latches compare
+the selected bitline with a reference column of half-strength cells. TM adds
+a quarter leg to every reference column for a margin read. Q is held in
+keeper latches between accesses. The core is drawn by a script and every
+bench simulates its extraction.
 
 ## 1 Block diagram
 
@@ -36,45 +38,53 @@ rom_bist (not built yet) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; dri
 | `circuits/predecoder.spice`     | Two row 2-to-4 predecoders and the column 2-to-4 decoder      |
 | `circuits/wl_driver.spice`      | NAND3 and taper-4 wordline inverter, WLT = WL and TM          |
 | `circuits/timing.spice`         | Replica delay, access gate and the delay line of the sequence |
-| `circuits/rom_core.spice`       | Array, reference columns, precharge, discharge, mux, equalizers (generated) |
-| `circuits/sense_amp.spice`      | PMOS-input StrongARM latch                                    |
+| `circuits/rom_core.spice`       | Array, reference columns, precharge, bleeders, discharge, mux, equalizers (generated) |
+| `circuits/sense_amp.spice`      | PMOS-input StrongARM latch with a tail keeper                 |
 | `circuits/keeper.spice`         | NOR latch holding Q and the Q driver                          |
 | `circuits/rom_slice.spice`      | The slice joined from the blocks                              |
 
 `circuits/rom_core.spice` and `circuits/rom_core_weak.spice` (one stored 1 at
-60% width) are written by `scripts/rom_image.py` from the golden image. The
-slice-level decks `benches/read.sp`, `benches/precharge.sp` and
-`benches/weakcell.sp` are written by `benches/slice_decks.py`. Both are
+60% width) are written by `scripts/rom_image.py` from the golden image, with
+estimated wire loads, and `circuits/rom_core_lvs.spice` and
+`circuits/rom_core_weak_lvs.spice` without them, for LVS. `scripts/draw_core.py`
+draws both cores from the same image and device table into `build/layout`
+(`make layout`; the GDS is never committed). The slice-level decks
+`benches/read.sp`, `benches/precharge.sp` and `benches/weakcell.sp` are
+written by `benches/slice_decks.py`. The generated netlists and decks are
 committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
 
-The table below holds the figures of the whole sign-off run
-(`signoff run signoff/tiller_rom.toml`), every one from the schematic with
-estimated wire loads. Worst is over the five corners (tt, ss_cold, ff_hot,
-sf_hot, fs_cold) and, where the row has samples, over the fixed-seed
-mismatch samples.
+The table below holds the figures of one clean-clone CI run (`bash .ci/run`
+at commit fef1fe0, `signoff run` on both configurations). Every bench
+simulates the C-only extraction of the drawn core, and the other blocks as
+schematics with estimated wire loads. Worst is over the five corners (tt,
+ss_cold, ff_hot, sf_hot, fs_cold) and, where the row has samples, over the
+fixed-seed mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | read_typical, words read at 200 MHz | at least 64 | 64 words | tt | met |
 | read_corners, words read at 200 MHz | at least 64 | 64 words | every corner | met |
-| access_time, clock to Q | at most 3.0 ns | 2.986 ns (tt 2.02 ns) | ss_cold | met |
+| access_time, clock to Q | at most 3.0 ns | 2.51 ns (tt 1.76 ns) | ss_cold | met |
 | read_250mhz (stretch) | at least 64 | 64 words | every corner | met |
-| bitline_split_0 (stretch), 20 samples | at least 50 mV | 53.2 mV | ss_cold | met |
-| bitline_split_1 (stretch), 20 samples | at least 50 mV | 105.6 mV | sf_hot | met |
-| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 8.58 mV | ff_hot | met |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 27.5 mV | ss_cold, ff_hot | unmet, pending |
-| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 79.9 mV | sf_hot, ff_hot | met |
-| equalization | at most 20 mV | 10.9 mV | ss_cold | met |
+| bitline_split_0 (stretch), 20 samples | at least 50 mV | 85.3 mV | ss_cold | met |
+| bitline_split_1 (stretch), 20 samples | at least 50 mV | 84.6 mV | sf_hot | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 9.2 mV | ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 57.7 mV | ss_cold, ff_hot | met |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 57.0 mV | sf_hot, ff_hot | met |
+| equalization | at most 20 mV | 5.1 mV | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
-| read_power | at most 0.6 mW | 0.389 mW | tt | met |
+| read_power | at most 0.6 mW | 0.456 mW | tt | met |
+| rom_core: DRC, LVS (both cores), bitline_tau 0.2 to 0.6 ns | | clean, matched, 0.35 to 0.39 ns | tt, ss_cold, ff_hot | met |
+| rom_core: lu_b_distance, wide_spacing (own kit-rule script) | 20 um, 0 | 14.5 um, 0 | drawn GDS | met |
 | model, self-test and flow rows | | not measured | | not built, pending |
 
-The precharge bench also prints the selected bitline against its reference
-bitline when the wordline reaches 10% (at most 77 mV, at ff_hot, which the
-equalizer removes from the sense inputs) and the time from column select
-settled to EQ falling (at least 0.18 ns, at ff_hot).
+The planted faults are latch_never_fires (one latch's enable tied low, caught
+by nominal_cell_tm_high of the weakcell bench) and stored_zero_contacted (a
+source contact on every stored 0 of the drawn core, caught by LVS). The
+datasheet gives every corner, the offsets with their common modes, and the
+layout.
 
 ## 3 Ports
 
@@ -94,7 +104,8 @@ belong to the self-test logic, which is not built yet.
 
 Q is undefined from power-up until the first access. An access takes its
 sequence from the clock delayed by the replica path while CLK is high, so CLK
-must stay high for at least 2.0 ns at 200 MHz.
+must stay high for at least 2.0 ns and low for at least 2.0 ns. The read
+benches hold CLK high for exactly 2.0 ns at 200 and 250 MHz.
 
 ## 4 Departures from the plan
 
@@ -109,10 +120,21 @@ The plan is followed with these changes.
   after a long idle at the low supply.
 - The access is gated by the buffered clock delayed past the CE flop's
   clock-to-Q, so a CE-low edge after a read cannot start a runt access.
-- The read testbench keeps CE low for 1 us with the clock stopped except for
-  the last four cycles, because a running clock only costs simulation time
-  while CE is low. The precharge and weakcell testbenches start from the
-  operating point, which is the fully crept precharge of an unbounded idle.
+- Each bitline has a PRE-gated diode bleeder (0.15/3.0 um diode behind a
+  0.15/0.13 um switch on PRE), which holds the idle precharge at the level of
+  a normal precharge. Without it the bitlines crept above the conduction
+  range of the mux and reference switches after a long idle.
+- Each sense latch has a 0.15/3.0 um PMOS, on while SAE is low, that holds its
+  tail near VDD, so the first decision after an idle time is not slower
+  than the others.
+- The quarter leg is 0.15/1.5 um, whose DC current is 0.33 of a cell's. The
+  reference bitline carries twice the cells of a data bitline, and at the
+  plan's 0.15/2.0 um the 60% cell passed with TM high on the extracted core.
+- The read testbench starts from the operating point with CE low, which is
+  an unbounded idle, and runs four clocked CE-low cycles before the first
+  access. The precharge and weakcell testbenches also start from the
+  operating point.
+- The core is about 1,850 um2 against the plan's 1,500 um2.
 
 ## 5 Sign-off
 
@@ -120,8 +142,10 @@ The project's sign-off is the command `signoff`, which is a required tool.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items,
 `signoff/pending`, which CI prints. `signoff/tiller_rom.toml` is the
-configuration, and it includes `signoff/tiller_rom.limits.toml`, the
-committed copy of the locked limits.
+configuration of the slice, and it includes `signoff/tiller_rom.limits.toml`,
+the committed copy of the locked limits. `signoff/rom_core.toml` is the
+configuration of the drawn core, where DRC, LVS, the core's own time-constant
+row and the project's kit-rule measurement are judged.
 
 ## 6 Set-up and checks
 
@@ -133,16 +157,29 @@ bash .ci/run        # installs what it uses, builds, runs signoff run whole and 
 make test           # the unit tests alone
 ```
 
-`make` builds the image and netlists and runs the read testbench at tt, and
-`make check` runs what CI runs. On this machine (8 cores) `.ci/run` took
-49 minutes on a clean clone with an empty HOME, and ended with SIGNOFF OPEN
-(everything that failed is on the open list). Most of that time is the ten
-read runs, about 20 minutes each, and the planted fault, which reruns the
-read bench at tt after them. That is over the 30-minute aim.
+`make` builds the image, netlists and layout and runs the read testbench at
+tt, and `make check` runs what CI runs. `.ci/run` needs apt's make, patch and
+rsync (it installs them when missing) and pip's numpy, scipy, pytest and
+klayout, and it fails at once when ngspice or signoff is not on PATH.
+`make crossings` runs the shortest benches at the crossings of the ranges
+(recorded in `doc/crossings.rst`), and `make plots` redraws the layout
+picture and the first-read plot from a finished sign-off run.
+
+On this machine (8 cores) `.ci/run` took 39 minutes on a clean clone with an
+empty HOME at commit fef1fe0, over the 30-minute aim. The ten read runs take
+11 to 14 minutes each and start first, the 150 offset runs take about 25 s
+each and the 100 margin runs about 20 s each, and the planted latch fault
+reruns the weakcell bench for about 3 minutes at the end. That run ended
+with SIGNOFF PASS for rom_core and SIGNOFF FAIL for tiller_rom, only because
+the latch fault was then aimed at weak_cell_tm_low, which it does not move
+(entry 18 of `doc/failures.rst`). The fault is now aimed at
+nominal_cell_tm_high, and a `signoff run --only faults` after that change
+caught it.
 
 ## 7 Documents
 
 `doc/datasheet.rst` is the datasheet, `doc/design_review.rst` the review
-table, and `doc/failures.rst` the design failures met and their fixes. The
+tables, `doc/failures.rst` the design failures met and their fixes, and
+`doc/crossings.rst` the runs at the crossings of the ranges. The
 design draws on "Survey of Low Power Techniques for ROMs" (E. de Angel and
 E. E. Swartzlander, Jr.), section 3 on NMOS precharge and buffer tapering.
