@@ -14,10 +14,10 @@ XMN1 saeb sae  vss  vss sg13_lv_nmos w=6u   l=0.13u
 XMP2 tail saeb vdd  vdd sg13_lv_pmos w=2u   l=0.13u
 
 * tail keeper
-* Holds the tail near VDD between decisions, at a few uA through the pair and
-* the reset devices. Left floating, the tail decays to about 0.25 V over an
-* idle time, and its step at SAE then kicks both inputs up by some 200 mV,
-* which starves the pair on the first read after idle.
+* Holds the tail at about 0.95 V between decisions (tt), at about 1 uA
+* through the pair and the reset devices. Left floating, the tail decays to
+* 0.25 V over an idle time at ss_cold, and its step at SAE then kicks both
+* inputs up by some 200 mV, which starves the pair on the first read.
 XMP9 tail sae  vdd  vdd sg13_lv_pmos w=0.15u l=3u
 
 * input pair

@@ -26,8 +26,8 @@ A transmission gate equalizes each sense input with its reference during
 precharge, and a PMOS-input StrongARM latch compares the selected bitline
 with a reference column of half-strength cells. TM adds a quarter leg to
 every reference column for the margin read. A weak PMOS holds each latch's
-tail near VDD between decisions, so the first decision after an idle time is
-as fast as any other.
+tail at about 0.95 V between decisions at tt, for about 1 uA a latch, so the
+first decision after an idle time is as fast as any other.
 
 2 Ports
 =======
@@ -107,7 +107,8 @@ and while CE is low the array stays precharged with EQ on, and Q holds.
 ============================
 
 The figures below come from one clean-clone CI run (``bash .ci/run``, which
-runs ``signoff run signoff/tiller_rom.toml``) at commit fef1fe0. Every bench
+runs ``signoff run signoff/tiller_rom.toml``) at commit fef1fe0. A second
+clean-clone run at 5ae815c, with the same circuits, gave the same figures. Every bench
 simulates the C-only extraction of the drawn core with the schematics of the
 other blocks, which carry estimated wire loads. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_hot (1.08 V,
@@ -358,4 +359,4 @@ its run through the OpenROAD flow are not built, so the rows model_access,
 bist_bench, bist_signature, bist_reset, flow_violations, flow_setup_slack and
 flow_hold_slack and the goal supply_power_mw stand open in
 ``signoff/pending``. The core is about 23% over its area budget. A clean-clone
-``.ci/run`` takes 39 minutes on 8 cores, over the 30-minute aim.
+``.ci/run`` takes 38 minutes on 8 cores, over the 30-minute aim.

@@ -258,3 +258,69 @@ are listed below.
        at tt, where the weakcell bench passes. Its escape rate under
        mismatch is not measured, and the datasheet says so.
      - ``weakcell`` at tt.
+
+5 Review of the tail keeper and the quarter leg
+===============================================
+
+The latch's tail keeper and the 0.15/1.5 um quarter leg were given to a
+second reviewer with the specification and the plan only. The reviewer
+worked them on decks of its own with one latch or one bitline on the kit's
+models, without extracted wiring, and found that the keeper's current stays
+at 0.6 to 1.4 uA a latch (4.3 uW for four latches at tt), that d and db stay
+below 4 mV during reset, that the first decision after idle is as fast as a
+later one at every corner it ran, and that the keeper adds no offset within
+about 1 mV. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - K.1
+     - The keeper stays on through the read, so the input pair conducts and
+       loads the sense inputs (8 to 10 fF against 7.3 fF), and the splits at
+       SAE drop by 9 to 17% (stored 1 at ss_cold from 121 to 100 mV in the
+       reviewer's deck). Gating the keeper off from the end of precharge
+       gave back most of it and kept the fast first decision.
+     - minor
+     - Not done in this issue. The keeper would need EQB (or an inverted
+       PRE) as a new latch port, which changes the slice, margin and offset
+       decks, and both sense margin goals are met with it as built (57.7 and
+       57.0 mV on the extracted core).
+     - ``margin`` and ``offset`` at every corner.
+   * - K.2
+     - The 0.15/1.5 um leg carries 0.33 to 0.35 of a cell's current at
+       every corner, so it is a quarter leg only in its effect on the
+       heavier reference bitline, and the reviewer's deck puts the TM-high
+       threshold at 0.72 to 0.82 of a cell over the corners and SAE window.
+     - minor
+     - The datasheet and README state that the leg is sized for an
+       effective quarter on the reference bitline and give its DC ratio. A
+       second weak cell above the threshold (about 80%) is not in the
+       weakcell bench.
+     - ``weakcell`` at tt.
+   * - K.3
+     - With both changes the TM-high split of a nominal cell falls to about
+       29 to 34 mV at the slow corners with SAE at 2.0 time constants in the
+       reviewer's deck, so self-test at low supply and cold could fail a
+       good slice once latch and cell mismatch are counted.
+     - serious for self-test at slow corners
+     - The margin-read screen and self-test are specified at tt, and the
+       datasheet says that self-test must be run there. The margin bench
+       prints the TM-high split at every corner (32.7 to 45.3 mV worst of 20
+       samples on the extracted core, SAE at 0.8 to 1.7 time constants). No
+       row bounds it.
+     - ``margin`` split_tm_mv at every corner.
+   * - K.4
+     - A 3 sigma shift of one 1.6/0.13 um cross-coupled PMOS refers to 14
+       to 16 mV at the input, about 5 mV sigma from that pair alone and
+       about 6 mV in all, against the plan's 5 mV budget.
+     - minor
+     - None. The offset bench measures the whole latch at the slice's
+       common modes: 3.8 to 9.2 mV sigma over the corners, against the
+       stretch limit of 10 mV, and both margin goals take that figure.
+     - ``offset`` at every corner under 30 samples.

@@ -148,7 +148,7 @@ from the operating point, schematic core, run once outside CI). Over an idle
 time the latch tail decayed to about 0.25 V and its internal nodes to about
 0.11 V, so at SAE the tail stepped by 0.8 V and kicked both sense inputs up by
 about 200 mV through the input pair's gates, which left the pair about 0.1 V
-of overdrive. A 0.15/3.0 um PMOS gated by SAE now holds the tail near VDD
+of overdrive. A 0.15/3.0 um PMOS gated by SAE now holds the tail at about 0.95 V (tt)
 between decisions. In the margin deck at ss_cold (schematic core, no
 mismatch) the first decision then came 325 ps sooner, the kick halved, and
 the first and the later reads resolved within 15 ps of each other. A wider

@@ -81,8 +81,9 @@ fixed-seed mismatch samples.
 | model, self-test and flow rows | | not measured | | not built, pending |
 
 The planted faults are latch_never_fires (one latch's enable tied low, caught
-by nominal_cell_tm_high of the weakcell bench) and stored_zero_contacted (a
-source contact on every stored 0 of the drawn core, caught by LVS). The
+by nominal_cell_tm_high of the weakcell bench in the run at 5ae815c) and
+stored_zero_contacted (a source contact on every stored 0 of the drawn core,
+caught by LVS). The
 datasheet gives every corner, the offsets with their common modes, and the
 layout.
 
@@ -125,8 +126,8 @@ The plan is followed with these changes.
   a normal precharge. Without it the bitlines crept above the conduction
   range of the mux and reference switches after a long idle.
 - Each sense latch has a 0.15/3.0 um PMOS, on while SAE is low, that holds its
-  tail near VDD, so the first decision after an idle time is not slower
-  than the others.
+  tail at about 0.95 V at tt (about 1 uA a latch), so the first decision
+  after an idle time is not slower than the others.
 - The quarter leg is 0.15/1.5 um, whose DC current is 0.33 of a cell's. The
   reference bitline carries twice the cells of a data bitline, and at the
   plan's 0.15/2.0 um the 60% cell passed with TM high on the extracted core.
@@ -165,16 +166,16 @@ klayout, and it fails at once when ngspice or signoff is not on PATH.
 (recorded in `doc/crossings.rst`), and `make plots` redraws the layout
 picture and the first-read plot from a finished sign-off run.
 
-On this machine (8 cores) `.ci/run` took 39 minutes on a clean clone with an
-empty HOME at commit fef1fe0, over the 30-minute aim. The ten read runs take
-11 to 14 minutes each and start first, the 150 offset runs take about 25 s
-each and the 100 margin runs about 20 s each, and the planted latch fault
-reruns the weakcell bench for about 3 minutes at the end. That run ended
-with SIGNOFF PASS for rom_core and SIGNOFF FAIL for tiller_rom, only because
-the latch fault was then aimed at weak_cell_tm_low, which it does not move
-(entry 18 of `doc/failures.rst`). The fault is now aimed at
-nominal_cell_tm_high, and a `signoff run --only faults` after that change
-caught it.
+On this machine (8 cores) `.ci/run` took 38 minutes on a clean clone with an
+empty HOME at commit 5ae815c, over the 30-minute aim, and ended with SIGNOFF
+PASS for rom_core, SIGNOFF OPEN for tiller_rom (everything that failed is on
+the open list), 179 tests passed and exit 0. The ten read runs take 11 to 14
+minutes each and start first, the 150 offset runs take about 25 s each and
+the 100 margin runs about 20 s each, and the planted latch fault reruns the
+weakcell bench for about 2.5 minutes at the end. Every figure of that run
+equals the run at fef1fe0 that the results above quote, whose only failure
+was the latch fault, then aimed at a row it does not move (entry 18 of
+`doc/failures.rst`).
 
 ## 7 Documents
 
