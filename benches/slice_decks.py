@@ -10,9 +10,9 @@ from scripts import rom_image
 
 HERE       = os.path.dirname(os.path.abspath(__file__))
 CLOCK_HIGH = 2e-9
-EDGE  = "100p"
-PINS  = ["a5", "a4", "a3", "a2", "a1", "a0", "ce", "tm", "ba5", "ba4", "ba3", "ba2", "ba1", "ba0", "bsel"]
-SLICE = "clk a5 a4 a3 a2 a1 a0 ce tm ba5 ba4 ba3 ba2 ba1 ba0 bsel q0 q1 q2 q3 vdd vss"
+EDGE       = "100p"
+PINS       = ["a5", "a4", "a3", "a2", "a1", "a0", "ce", "tm", "ba5", "ba4", "ba3", "ba2", "ba1", "ba0", "bsel"]
+SLICE      = "clk a5 a4 a3 a2 a1 a0 ce tm ba5 ba4 ba3 ba2 ba1 ba0 bsel q0 q1 q2 q3 vdd vss"
 
 
 # ----------------------------------------------------------------------------
@@ -72,7 +72,7 @@ def deck(title, generator, cycles, idle, running_idle_cycles, control, slice_nam
     lines += ["* rising at idle + (k + 1/2) tclk for access k, high for thigh",
               f"Vclk clk_src 0 pulse(0 {{vdd}} {{idle-{running_idle_cycles}*tclk+tclk/2-50p}} 100p 100p"
               " {thigh-100p} {tclk})"]
-    lines += ["Rclk clk_src clk 50", "", "* pins, changing at the falling clock edge before each access"]
+    lines += ["Rclk clk_src clk 50", "", "* pins, changing half a period before each access's rising edge"]
     for pin in PINS:
         lines += source(pin, [levels[pin] for levels in cycles], "idle")
 
