@@ -286,7 +286,8 @@ table below gives both, with the common modes (range over 30 samples).
 
 With TM high every reference column adds its quarter leg, so a stored 1 must
 pull its bitline down faster to read correctly. The quarter cell is 0.15/1.5
-um. Its DC current is 0.33 of a cell's at 0.3 V of drain bias, which on the
+um. Its DC current is 0.33 of a cell's at 0.3 V of drain bias (a DC deck of
+the cell sizes at tt, run once outside CI), which on the
 reference bitline, with twice the cells of a data bitline and the leg's own
 channel charge as WLT rises, gives the screen below. At tt on the extracted
 core a cell of 60% width reads correctly with TM low and fails with TM high,
@@ -315,7 +316,8 @@ Each group is ordered data 0, data 1, half cells, quarter cells, data 2,
 data 3, so the reference column sits in its middle. The SA_IN and SA_REF
 tracks of each group lie each between two VSS shields and carry the same
 length of wire, and a VSS line separates neighbouring groups. In the
-extraction SA_IN and SA_REF each have 0.23 fF to EQ, and SA_IN has 1.5 fF
+extraction (``signoff extract signoff/tiller_rom.toml rom_core`` of the
+same layout) SA_IN and SA_REF each have 0.23 fF to EQ, and SA_IN has 1.5 fF
 more than SA_REF to the column selects through its switches' gates.
 
 ``signoff run signoff/rom_core.toml`` finds it DRC-clean in the kit's deck,

@@ -167,7 +167,8 @@ cs0, so SA_IN had 2.8 fF to EQ against 0.23 fF on SA_REF, and the fall of EQ
 pulled SA_IN down by about 120 mV. The edge bitlines of neighbouring groups
 also faced each other with 3.0 fF between them. The in and ref tracks now lie
 each between two VSS shields, and a VSS line separates the groups, which
-gives both sense inputs 0.23 fF to EQ and the edge bitlines 0.32 fF.
+gives both sense inputs 0.23 fF to EQ and the edge bitlines 0.32 fF (both
+from ``signoff extract signoff/tiller_rom.toml rom_core``, C-only).
 
 15 Wider switches that the mux layout could not take
 ====================================================
@@ -201,7 +202,8 @@ reference bitline stood within 2 mV of each other. The reference bitline
 carries 32 cells against 16 on a data bitline, and the quarter leg's
 0.3 um2 channel lifted it by about 40 mV as WLT rose, so the leg added much
 less than a quarter of a cell's discharge. The quarter cell is now 0.15/1.5
-um (0.33 of a cell's current at 0.3 V drain bias, against 0.27 at
+um (0.33 of a cell's current at 0.3 V drain bias in a DC deck of the cell
+sizes at tt run once outside CI, against 0.27 at
 0.15/2.0 um, and 0.23 um2 of channel), and the three weak-cell rows are met
 at tt on the extracted core. The nominal TM-high split at tt fell from 74 to
 44 mV (worst of 20 margin samples).

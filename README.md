@@ -7,7 +7,7 @@ beside a receiver's multiply-accumulate datapath. Four slices make a 16-bit
 store.
 
 NMOS followers precharge the bitlines to VDD minus Vt, so no bitline swings
-above about 0.8 V, and a PRE-gated diode bleeder on every bitline holds that
+above about 0.82 V (ff_hot, margin bench of the CI run below), and a PRE-gated diode bleeder on every bitline holds that
 level through any idle time. A transmission gate equalizes each sense input
 with its reference during precharge, and PMOS-input StrongARM latches compare
 the selected bitline with a reference column of half-strength cells. TM adds
@@ -128,7 +128,8 @@ The plan is followed with these changes.
 - Each sense latch has a 0.15/3.0 um PMOS, on while SAE is low, that holds its
   tail at about 0.95 V at tt (about 1 uA a latch), so the first decision
   after an idle time is not slower than the others.
-- The quarter leg is 0.15/1.5 um, whose DC current is 0.33 of a cell's. The
+- The quarter leg is 0.15/1.5 um, whose DC current is 0.33 of a cell's (a
+  DC deck of the cell sizes at tt, run once outside CI, schematic devices). The
   reference bitline carries twice the cells of a data bitline, and at the
   plan's 0.15/2.0 um the 60% cell passed with TM high on the extracted core.
 - The read testbench starts from the operating point with CE low, which is
