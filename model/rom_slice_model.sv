@@ -1,0 +1,143 @@
+// ============================================================================
+// rom_slice_model.sv  Real-number model of the ROM slice
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module rom_slice_model (
+    input  logic       CLK,
+    input  logic [5:0] A,
+    input  logic       CE,
+    input  logic       TM,
+    input  logic [5:0] BA,
+    input  logic       BSEL,
+    output logic [3:0] Q,
+    input  logic       VDD,
+    input  logic       VSS
+);
+
+    `include "rom_slice_words.svh"
+
+    // ------------------------------------------------------------------------
+    // Parameters, in ns and V
+    // ------------------------------------------------------------------------
+    // The defaults are the tt values of the model bench's block runs on the
+    // extracted core. benches/model.py gives every one of them again from its
+    // own block runs at the corner it judges, through +model_params=FILE.
+    real t_clk_wl    = 0.90;   // CLK to the selected wordline at 50%
+    real t_clk_sae   = 1.40;   // CLK to SAE at 50%
+    real vp          = 0.72;   // precharge level of the sense inputs
+    real tau_cell    = 0.40;   // sense input decay through a stored 1
+    real tau_ref     = 0.80;   // reference decay, half cell
+    real tau_ref_tm  = 0.55;   // reference decay, half cell and quarter leg
+    real offset      = 0.0;    // latch input offset, in minus ref at balance
+    real split_fit   = 0.12;   // split of the latch runs' reference point
+    real t_rise_fit  = 0.30;   // SAE to Q rising at split_fit
+    real tau_rise    = 0.06;   // regeneration time constant, Q rising
+    real t_fall_fit  = 0.30;   // SAE to Q falling at split_fit
+    real tau_fall    = 0.06;   // regeneration time constant, Q falling
+    real t_sae_high  = 1.00;   // SAE high time, the latest decision
+
+    // Hand number: a stored 0 leaves its sense input at vp. Its leakage over
+    // the read (a few mV at ff_hot) is left out.
+    localparam real STORED_ZERO_DROOP = 0.0;
+
+    // ------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------
+    initial begin : load_parameters
+        string path, name;
+        real   value;
+        integer file, fields;
+
+        if ($value$plusargs("model_params=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0)
+                $fatal(1, "rom_slice_model: cannot open %s", path);
+            while (!$feof(file)) begin
+                fields = $fscanf(file, "%s %f\n", name, value);
+                if (fields != 2)
+                    $fatal(1, "rom_slice_model: unreadable line in %s", path);
+                case (name)
+                    "t_clk_wl":   t_clk_wl   = value;
+                    "t_clk_sae":  t_clk_sae  = value;
+                    "vp":         vp         = value;
+                    "tau_cell":   tau_cell   = value;
+                    "tau_ref":    tau_ref    = value;
+                    "tau_ref_tm": tau_ref_tm = value;
+                    "offset":     offset     = value;
+                    "split_fit":  split_fit  = value;
+                    "t_rise_fit": t_rise_fit = value;
+                    "tau_rise":   tau_rise   = value;
+                    "t_fall_fit": t_fall_fit = value;
+                    "tau_fall":   tau_fall   = value;
+                    "t_sae_high": t_sae_high = value;
+                    default: $fatal(1, "rom_slice_model: unknown parameter %s in %s", name, path);
+                endcase
+            end
+            $fclose(file);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Equations
+    // ------------------------------------------------------------------------
+    // time since the wordline rose, at SAE
+    function automatic real sense_time();
+        return t_clk_sae - t_clk_wl;
+    endfunction
+
+    function automatic real sense_input(input logic stored_one, input real t);
+        return stored_one ? vp * $exp(-t / tau_cell) : vp - STORED_ZERO_DROOP;
+    endfunction
+
+    // TM changes only the reference strength
+    function automatic real reference(input logic margin_read, input real t);
+        return vp * $exp(-t / (margin_read ? tau_ref_tm : tau_ref));
+    endfunction
+
+    // SAE to Q, from the exponential regeneration of the latch
+    function automatic real resolve_time(input logic rising, input real overdrive);
+        if (rising)
+            return t_rise_fit + tau_rise * $ln(split_fit / overdrive);
+        return t_fall_fit + tau_fall * $ln(split_fit / overdrive);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Input register and access
+    // ------------------------------------------------------------------------
+    logic [5:0] address;
+    logic       margin_read;
+
+    initial Q = 'x;
+
+    always @(posedge CLK) begin : access
+        real        difference, overdrive, delay;
+        logic       value;
+        logic [3:0] stored;
+
+        if (VDD !== 1'b1 || VSS !== 1'b0) begin
+            Q <= 'x;
+        end else if (BSEL === 1'b1 || CE === 1'b1) begin
+            address     = BSEL ? BA : A;
+            margin_read = BSEL ? 1'b1 : TM;
+            stored      = word(address);
+            for (int bit_index = 0; bit_index < 4; bit_index++) begin
+                difference = sense_input(stored[bit_index], sense_time())
+                           - reference(margin_read, sense_time());
+                value      = (difference < offset);
+                overdrive  = (difference > offset) ? difference - offset : offset - difference;
+
+                // a latch that has not decided when SAE falls leaves Q held
+                if (overdrive > 0.0) begin
+                    delay = resolve_time(value, overdrive);
+                    if (delay < t_sae_high && value !== Q[bit_index])
+                        Q[bit_index] <= #(t_clk_sae + delay) value;
+                end
+            end
+        end else if (BSEL !== 1'b0 || CE !== 1'b0) begin
+            Q <= 'x;
+        end
+    end
+
+endmodule
