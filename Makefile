@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp
+DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp benches/model_slice.sp
 
 .PHONY: all netlists decks layout read check signoff test pending crossings plots clean
 
@@ -17,7 +17,7 @@ all: netlists decks layout read
 NETLISTS := circuits/rom_core.spice circuits/rom_core_weak.spice \
             circuits/rom_core_lvs.spice circuits/rom_core_weak_lvs.spice
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) model/rom_slice_words.svh
 
 circuits/rom_core.spice: scripts/rom_image.py
 	$(PYTHON) scripts/rom_image.py core $@
@@ -30,6 +30,9 @@ circuits/rom_core_lvs.spice: scripts/rom_image.py
 
 circuits/rom_core_weak_lvs.spice: scripts/rom_image.py
 	$(PYTHON) scripts/rom_image.py core --weak --lvs $@
+
+model/rom_slice_words.svh: scripts/rom_image.py
+	$(PYTHON) scripts/rom_image.py model-words $@
 
 decks: $(DECKS)
 

@@ -190,6 +190,7 @@ def measure(waves, sequence, vdd, golden):
     energy = 0.0
     held = None
     last_read = None
+    reads = []
 
     for index, (address, edge) in enumerate(zip(sequence, edges)):
         stop = edge + period
@@ -220,6 +221,7 @@ def measure(waves, sequence, vdd, golden):
         # whatever Q the idle time left
         before = sample_bits(waves, edge, level) if last_read is None else golden[last_read]
         changing = [bit for bit in range(BITS) if (expected ^ before) >> bit & 1]
+        access_delay = None
         for bit in changing:
             delay = first_crossing(time, waves[f"q{bit}"], edge, stop, level,
                                    rising=bool(expected >> bit & 1))
@@ -228,17 +230,20 @@ def measure(waves, sequence, vdd, golden):
                                 f"q{bit} does not reach {expected >> bit & 1} inside the cycle")
                 delay = period
             worst = max(worst, delay)
+            access_delay = delay if access_delay is None else max(access_delay, delay)
+        reads.append({"index": index, "address": address, "bits": changing, "delay": access_delay,
+                      "word": sampled})
 
         energy += supply_energy(waves, edge, stop, vdd)
         held = sampled
         last_read = address
 
-    reads = sum(1 for address in sequence if address is not None)
     return {
         "words_ok":  sum(1 for ok in good.values() if ok),
         "access_ns": worst * 1e9,
-        "power_mw":  energy / (reads * period) * 1e3,
+        "power_mw":  energy / (len(reads) * period) * 1e3,
         "failures":  failures,
+        "reads":     reads,
     }
 
 

@@ -21,22 +21,23 @@ module rom_slice_model (
     // ------------------------------------------------------------------------
     // Parameters, in ns and V
     // ------------------------------------------------------------------------
-    // The defaults are the tt values of the model bench's block runs on the
-    // extracted core. benches/model.py gives every one of them again from its
-    // own block runs at the corner it judges, through +model_params=FILE.
-    real t_clk_wl    = 0.90;   // CLK to the selected wordline at 50%
-    real t_clk_sae   = 1.40;   // CLK to SAE at 50%
-    real vp          = 0.72;   // precharge level of the sense inputs
-    real tau_cell    = 0.40;   // sense input decay through a stored 1
-    real tau_ref     = 0.80;   // reference decay, half cell
-    real tau_ref_tm  = 0.55;   // reference decay, half cell and quarter leg
-    real offset      = 0.0;    // latch input offset, in minus ref at balance
-    real split_fit   = 0.12;   // split of the latch runs' reference point
-    real t_rise_fit  = 0.30;   // SAE to Q rising at split_fit
-    real tau_rise    = 0.06;   // regeneration time constant, Q rising
-    real t_fall_fit  = 0.30;   // SAE to Q falling at split_fit
-    real tau_fall    = 0.06;   // regeneration time constant, Q falling
-    real t_sae_high  = 1.00;   // SAE high time, the latest decision
+    // The defaults are the tt values that the model bench's block runs gave on
+    // the extracted core (signoff sim of the model bench at tt, rounded).
+    // Every bench gives all of them again from its own block runs at the
+    // corner it judges, through +model_params=FILE.
+    real t_clk_wl    = 0.790;   // CLK to the selected wordline at 50%
+    real t_clk_sae   = 1.280;   // CLK to SAE at 50%
+    real vp          = 0.612;   // precharge level of the sense inputs
+    real tau_cell    = 0.739;   // sense input decay through a stored 1
+    real tau_ref     = 1.836;   // reference decay, half cell
+    real tau_ref_tm  = 0.879;   // reference decay, half cell and quarter leg
+    real offset      = 0.000;   // latch input offset, in minus ref at balance
+    real split_fit   = 0.120;   // split of the latch runs' reference point
+    real t_rise_fit  = 0.287;   // SAE to Q rising at split_fit
+    real tau_rise    = 0.041;   // regeneration time constant, Q rising
+    real t_fall_fit  = 0.457;   // SAE to Q falling at split_fit
+    real tau_fall    = 0.052;   // regeneration time constant, Q falling
+    real t_sae_high  = 0.700;   // SAE high time, the latest decision
 
     // Hand number: a stored 0 leaves its sense input at vp. Its leakage over
     // the read (a few mV at ff_hot) is left out.
@@ -58,22 +59,21 @@ module rom_slice_model (
                 fields = $fscanf(file, "%s %f\n", name, value);
                 if (fields != 2)
                     $fatal(1, "rom_slice_model: unreadable line in %s", path);
-                case (name)
-                    "t_clk_wl":   t_clk_wl   = value;
-                    "t_clk_sae":  t_clk_sae  = value;
-                    "vp":         vp         = value;
-                    "tau_cell":   tau_cell   = value;
-                    "tau_ref":    tau_ref    = value;
-                    "tau_ref_tm": tau_ref_tm = value;
-                    "offset":     offset     = value;
-                    "split_fit":  split_fit  = value;
-                    "t_rise_fit": t_rise_fit = value;
-                    "tau_rise":   tau_rise   = value;
-                    "t_fall_fit": t_fall_fit = value;
-                    "tau_fall":   tau_fall   = value;
-                    "t_sae_high": t_sae_high = value;
-                    default: $fatal(1, "rom_slice_model: unknown parameter %s in %s", name, path);
-                endcase
+                if      (name == "t_clk_wl")   t_clk_wl   = value;
+                else if (name == "t_clk_sae")  t_clk_sae  = value;
+                else if (name == "vp")         vp         = value;
+                else if (name == "tau_cell")   tau_cell   = value;
+                else if (name == "tau_ref")    tau_ref    = value;
+                else if (name == "tau_ref_tm") tau_ref_tm = value;
+                else if (name == "offset")     offset     = value;
+                else if (name == "split_fit")  split_fit  = value;
+                else if (name == "t_rise_fit") t_rise_fit = value;
+                else if (name == "tau_rise")   tau_rise   = value;
+                else if (name == "t_fall_fit") t_fall_fit = value;
+                else if (name == "tau_fall")   tau_fall   = value;
+                else if (name == "t_sae_high") t_sae_high = value;
+                else
+                    $fatal(1, "rom_slice_model: unknown parameter %s in %s", name, path);
             end
             $fclose(file);
         end
