@@ -45,10 +45,14 @@ module rom_slice_model (
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
+    // Icarus turns a case on a string variable into a vector compare that
+    // fails at run time and keeps every default, so the name is read into a
+    // vector. 32 characters leave a longer name unmatched.
     initial begin : load_parameters
-        string path, name;
-        real   value;
-        integer file, fields;
+        string           path;
+        logic [8*32-1:0] name;
+        real             value;
+        integer          file, fields;
 
         if ($value$plusargs("model_params=%s", path)) begin
             file = $fopen(path, "r");
@@ -72,7 +76,7 @@ module rom_slice_model (
                     "t_fall_fit": t_fall_fit = value;
                     "tau_fall":   tau_fall   = value;
                     "t_sae_high": t_sae_high = value;
-                    default: $fatal(1, "rom_slice_model: unknown parameter %s in %s", name, path);
+                    default: $fatal(1, "rom_slice_model: unknown parameter %0s in %s", name, path);
                 endcase
             end
             $fclose(file);
