@@ -126,17 +126,25 @@ module rom_slice_model (
             address     = BSEL ? BA : A;
             margin_read = BSEL ? 1'b1 : TM;
             stored      = word(address);
-            for (int bit_index = 0; bit_index < 4; bit_index++) begin
-                difference = sense_input(stored[bit_index], sense_time())
-                           - reference(margin_read, sense_time());
-                value      = (difference < offset);
-                overdrive  = (difference > offset) ? difference - offset : offset - difference;
 
-                // a latch that has not decided when SAE falls leaves Q held
-                if (overdrive > 0.0) begin
-                    delay = resolve_time(value, overdrive);
-                    if (delay < t_sae_high && value !== Q[bit_index])
-                        Q[bit_index] <= #(t_clk_sae + delay) value;
+            // The equations would turn an unknown select, address or TM into
+            // a known Q, so such a read leaves Q unknown instead. Icarus 13
+            // can give 1 for $isunknown of a known concatenation, hence the XOR.
+            if ((^{BSEL, address, margin_read}) === 1'bx) begin
+                Q <= 'x;
+            end else begin
+                for (int bit_index = 0; bit_index < 4; bit_index++) begin
+                    difference = sense_input(stored[bit_index], sense_time())
+                               - reference(margin_read, sense_time());
+                    value      = (difference < offset);
+                    overdrive  = (difference > offset) ? difference - offset : offset - difference;
+
+                    // a latch that has not decided when SAE falls leaves Q held
+                    if (overdrive > 0.0) begin
+                        delay = resolve_time(value, overdrive);
+                        if (delay < t_sae_high && value !== Q[bit_index])
+                            Q[bit_index] <= #(t_clk_sae + delay) value;
+                    end
                 end
             end
         end else if (BSEL !== 1'b0 || CE !== 1'b0) begin
