@@ -46,10 +46,14 @@ module rom_slice_model (
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
+    // Icarus turns a case on a string variable into a vector compare that
+    // fails at run time and keeps every default, so the name is read into a
+    // vector. 32 characters leave a longer name unmatched.
     initial begin : load_parameters
-        string path, name;
-        real   value;
-        integer file, fields;
+        string           path;
+        logic [8*32-1:0] name;
+        real             value;
+        integer          file, fields;
 
         if ($value$plusargs("model_params=%s", path)) begin
             file = $fopen(path, "r");
@@ -59,21 +63,22 @@ module rom_slice_model (
                 fields = $fscanf(file, "%s %f\n", name, value);
                 if (fields != 2)
                     $fatal(1, "rom_slice_model: unreadable line in %s", path);
-                if      (name == "t_clk_wl")   t_clk_wl   = value;
-                else if (name == "t_clk_sae")  t_clk_sae  = value;
-                else if (name == "vp")         vp         = value;
-                else if (name == "tau_cell")   tau_cell   = value;
-                else if (name == "tau_ref")    tau_ref    = value;
-                else if (name == "tau_ref_tm") tau_ref_tm = value;
-                else if (name == "offset")     offset     = value;
-                else if (name == "split_fit")  split_fit  = value;
-                else if (name == "t_rise_fit") t_rise_fit = value;
-                else if (name == "tau_rise")   tau_rise   = value;
-                else if (name == "t_fall_fit") t_fall_fit = value;
-                else if (name == "tau_fall")   tau_fall   = value;
-                else if (name == "t_sae_high") t_sae_high = value;
-                else
-                    $fatal(1, "rom_slice_model: unknown parameter %s in %s", name, path);
+                case (name)
+                    "t_clk_wl":   t_clk_wl   = value;
+                    "t_clk_sae":  t_clk_sae  = value;
+                    "vp":         vp         = value;
+                    "tau_cell":   tau_cell   = value;
+                    "tau_ref":    tau_ref    = value;
+                    "tau_ref_tm": tau_ref_tm = value;
+                    "offset":     offset     = value;
+                    "split_fit":  split_fit  = value;
+                    "t_rise_fit": t_rise_fit = value;
+                    "tau_rise":   tau_rise   = value;
+                    "t_fall_fit": t_fall_fit = value;
+                    "tau_fall":   tau_fall   = value;
+                    "t_sae_high": t_sae_high = value;
+                    default: $fatal(1, "rom_slice_model: unknown parameter %0s in %s", name, path);
+                endcase
             end
             $fclose(file);
         end
@@ -122,17 +127,25 @@ module rom_slice_model (
             address     = BSEL ? BA : A;
             margin_read = BSEL ? 1'b1 : TM;
             stored      = word(address);
-            for (int bit_index = 0; bit_index < 4; bit_index++) begin
-                difference = sense_input(stored[bit_index], sense_time())
-                           - reference(margin_read, sense_time());
-                value      = (difference < offset);
-                overdrive  = (difference > offset) ? difference - offset : offset - difference;
 
-                // a latch that has not decided when SAE falls leaves Q held
-                if (overdrive > 0.0) begin
-                    delay = resolve_time(value, overdrive);
-                    if (delay < t_sae_high && value !== Q[bit_index])
-                        Q[bit_index] <= #(t_clk_sae + delay) value;
+            // The equations would turn an unknown select, address or TM into
+            // a known Q, so such a read leaves Q unknown instead. Icarus 13
+            // can give 1 for $isunknown of a known concatenation, hence the XOR.
+            if ((^{BSEL, address, margin_read}) === 1'bx) begin
+                Q <= 'x;
+            end else begin
+                for (int bit_index = 0; bit_index < 4; bit_index++) begin
+                    difference = sense_input(stored[bit_index], sense_time())
+                               - reference(margin_read, sense_time());
+                    value      = (difference < offset);
+                    overdrive  = (difference > offset) ? difference - offset : offset - difference;
+
+                    // a latch that has not decided when SAE falls leaves Q held
+                    if (overdrive > 0.0) begin
+                        delay = resolve_time(value, overdrive);
+                        if (delay < t_sae_high && value !== Q[bit_index])
+                            Q[bit_index] <= #(t_clk_sae + delay) value;
+                    end
                 end
             end
         end else if (BSEL !== 1'b0 || CE !== 1'b0) begin
