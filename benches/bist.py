@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import model
 from scripts import rom_image
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -39,11 +40,8 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
-def model_parameters(folder, header, netlist):
-    """Path of the model's parameter file, or None for its defaults.
-
-    The defaults are the model's tt values, so no file is written yet. The
-    netlist is still read, to tie the run to the cells that signoff gives."""
+def check_netlist(header, netlist):
+    """The header and netlist exist, and the netlist holds every listed cell."""
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"no file {path}")
@@ -56,7 +54,18 @@ def model_parameters(folder, header, netlist):
     missing = [cell for cell in CELLS if cell not in named]
     if missing:
         raise BenchError(f"{netlist} has no subcircuit {', '.join(missing)}")
-    return None
+
+
+def model_parameters(folder, header, netlist):
+    """Path of the model's parameter file, from the model bench's block runs here."""
+    check_netlist(header, netlist)
+    try:
+        parameters, _ = model.block_parameters(Path(folder), header, netlist)
+        path = Path(folder) / "model_params.txt"
+        model.write_parameter_file(path, parameters)
+    except model.BenchError as error:
+        raise BenchError(f"model parameters: {error}") from None
+    return path
 
 
 # ----------------------------------------------------------------------------
@@ -171,13 +180,11 @@ def signature_text(signature):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run(folder, header, netlist, root=ROOT):
+def run(folder, parameter_file, root=ROOT):
+    """Both benches; parameter_file None leaves the model at its defaults."""
     folder = Path(folder)
     golden = rom_image.signature()
-    plusargs = []
-    parameters = model_parameters(folder, header, netlist)
-    if parameters is not None:
-        plusargs.append(f"+model_params={parameters}")
+    plusargs = [] if parameter_file is None else [f"+model_params={parameter_file}"]
 
     top = Path(BENCH_FILE).stem
     bench = parse_bench(simulate(folder, root, top, BENCH_FILE, plusargs + [f"+golden={golden:04x}"]))
@@ -195,7 +202,7 @@ def main():
         print(f"bist: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        results, signatures, golden = run(folder, header, netlist)
+        results, signatures, golden = run(folder, model_parameters(folder, header, netlist))
     except BenchError as error:
         print(f"bist: {error}", file=sys.stderr)
         return 1

@@ -155,12 +155,12 @@ def test_garbled_reset_log_fails(old, new):
 # ----------------------------------------------------------------------------
 def test_netlist_must_name_every_cell(tmp_path):
     header, netlist = signoff_files(tmp_path)
-    assert bist.model_parameters(tmp_path, header, netlist) is None
+    bist.check_netlist(header, netlist)
     header, netlist = signoff_files(tmp_path, [cell for cell in bist.CELLS if cell != "rom_core"])
     with pytest.raises(bist.BenchError, match="rom_core"):
-        bist.model_parameters(tmp_path, header, netlist)
+        bist.check_netlist(header, netlist)
     with pytest.raises(bist.BenchError):
-        bist.model_parameters(tmp_path, header, tmp_path / "missing.spice")
+        bist.check_netlist(header, tmp_path / "missing.spice")
 
 
 def test_configuration_lists_the_bench_cells():
@@ -183,9 +183,8 @@ def test_compile_error_fails(tmp_path):
     root = project_copy(tmp_path / "project")
     rtl = root / "rtl" / "rom_bist.sv"
     rtl.write_text(rtl.read_text().replace("endmodule", "", 1))
-    header, netlist = signoff_files(tmp_path)
     with pytest.raises(bist.BenchError, match="iverilog exited"):
-        bist.run(tmp_path, header, netlist, root=root)
+        bist.run(tmp_path, None, root=root)
 
 
 def test_unset_environment_fails():
@@ -200,8 +199,7 @@ def test_unset_environment_fails():
 # Icarus runs: clean and with the planted tap
 # ----------------------------------------------------------------------------
 def test_clean_design_passes(tmp_path):
-    header, netlist = signoff_files(tmp_path)
-    results, signatures, golden = bist.run(tmp_path, header, netlist)
+    results, signatures, golden = bist.run(tmp_path, None)
     assert results == {"failures": 0, "signature_match": 1, "unknown_outputs": 0}
     assert signatures == [golden] * 3
 
@@ -209,8 +207,7 @@ def test_clean_design_passes(tmp_path):
 def test_planted_tap_fails(tmp_path):
     root = project_copy(tmp_path / "project")
     subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT_PATCH)], cwd=root, check=True, timeout=30)
-    header, netlist = signoff_files(tmp_path)
-    results, signatures, golden = bist.run(tmp_path, header, netlist, root=root)
+    results, signatures, golden = bist.run(tmp_path, None, root=root)
     assert results["failures"] > 0
     assert results["signature_match"] == 0
     assert golden not in signatures
