@@ -4,7 +4,7 @@ tiller-rom margin testbench
 * ============================================================================
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Stimulus

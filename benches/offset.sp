@@ -46,7 +46,7 @@ Xsa  ins ref sae d db vdd 0 sense_amp
 Xkp  d   db  q   vdd 0  keeper
 Cq   q   0   20f
 
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Bisection
