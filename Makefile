@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp benches/model_slice.sp
 
-.PHONY: all netlists decks layout read check signoff test pending crossings plots clean
+.PHONY: all netlists decks layout read check signoff test pending crossings plots selftest clean
 
 all: netlists decks layout read
 
@@ -75,11 +75,30 @@ pending:
 crossings: netlists decks layout
 	$(PYTHON) -m scripts.crossings
 
+# The corner plot and the ss_cold read plot take a finished CI run's build/
+# folder; CI_RUN names it.
+CI_RUN   ?= build
+RUN_NAME ?= the run in $(CI_RUN)
+
 plots: layout
 	$(PYTHON) -m scripts.plot_core
-	$(PYTHON) -m scripts.plot_first_read build/signoff/tiller_rom/spec/margin/ss_cold_sample_1/margin.dat \
+	$(PYTHON) -m scripts.plot_first_read $(CI_RUN)/signoff/tiller_rom/spec/margin/ss_cold_sample_1/margin.dat \
 	    doc/plots/first_read_ss_cold.png \
-	    --title "First read after idle (stored 0): margin bench, ss_cold sample 1, extracted core"
+	    --title "First read after idle (stored 0): margin bench, ss_cold sample 1, $(RUN_NAME), extracted core"
+	$(PYTHON) -m scripts.plot_read $(CI_RUN)/signoff/tiller_rom/spec/read/ss_cold/read.dat \
+	    doc/plots/read_ss_cold.png --start 20e-9 --span 30e-9 \
+	    --title "Read bench at ss_cold (1.08 V, -40 C), first accesses: $(RUN_NAME), extracted core"
+	$(PYTHON) -m scripts.plot_corners $(CI_RUN)/signoff/tiller_rom/spec/values.csv doc/plots/corners.png \
+	    --title "Split (20 samples) and latch offset (30 samples): $(RUN_NAME), extracted core"
+	signoff sim signoff/tiller_rom.toml model --corner tt --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 \
+	    --out build/supply
+	$(PYTHON) -m scripts.plot_supply build/supply/spec/model doc/plots/supply.png \
+	    --title "Model bench, tt process: signoff sim at $$(git rev-parse --short HEAD), extracted core"
+
+# self-test of the transistor slice with rom_bist in Icarus through d_cosim, tt
+selftest: netlists layout
+	signoff sim signoff/tiller_rom.toml model --corner tt --out build/selftest/netlist
+	$(PYTHON) -m scripts.selftest_cosim build/selftest/netlist/spec/model/tt build/selftest/run
 
 clean:
 	rm -rf build

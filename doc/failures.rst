@@ -219,3 +219,35 @@ right without a decision. The nominal TM-high reads of the same bench read
 words 4, 1, 4, 12, 13 and 2, which put 0 and 1 on Q2 in turn, so a dead
 latch fails them whatever it powers up to. The fault is now aimed at
 nominal_cell_tm_high.
+
+19 Model parameters silently ignored
+====================================
+
+The first model bench run at tt gave an access error of 7.4%, and the model's
+Q moved at the same times whatever the parameter file said. Icarus 13 cannot
+run a ``case`` on a ``string`` variable: it prints a ``%load/v`` error,
+keeps every default and exits 0, so the model ran on its placeholder values.
+The parameter name is now read into a 32-character vector, an unknown name or
+an unreadable line stops the run, and the model bench fails on any error
+line in the simulator's output. With the parameters read, the same run gave
+2.3% (``signoff sim signoff/tiller_rom.toml model`` at tt, ss_cold and
+ff_hot, extracted core).
+
+20 Known Q from unknown inputs in the model
+===========================================
+
+With CE high, an unknown address kept the last word on Q, and an unknown TM
+or BSEL read 0000 for a word that stores 1111, so the reset test could not
+see an unknown reaching the slice. A read with an unknown BSEL, address or
+TM now drives Q unknown (``tests/test_model_inputs.py``).
+
+21 Two clock edges a cycle in the co-simulation
+===============================================
+
+The first self-test of the transistor slice through d_cosim ended with DONE
+high but SIG 0x3be6, and Q showed addresses read out of order. The
+adc_bridge that hands CLK to Icarus had in_low at 30% and in_high at 70% of
+VDD, and between them it passes an unknown, so every rising edge reached
+the logic as 0 to x and x to 1, which Icarus counts as two rising edges. A
+counter in a four-port test module advanced by two each cycle for the same
+reason. The bridge now has one threshold at half the supply.

@@ -85,7 +85,9 @@ def deck(header, netlist, binary):
         "Cq0 q0 0 20f", "Cq1 q1 0 20f", "Cq2 q2 0 20f", "Cq3 q3 0 20f",
         "",
         "* self-test logic in Icarus",
-        ".model tolog adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)",
+        # One threshold: a band between in_low and in_high passes an unknown,
+        # and Icarus takes 0 to x and x to 1 as two rising edges.
+        ".model tolog adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)",
         ".model toana dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)",
         f".model bist d_cosim simulation=\"ivlng\" sim_args=[\"{binary}\"] delay={LOGIC_DELAY:.4g}",
         "ain [clk rst_src st_src q0 q1 q2 q3] [dclk drst dst dq0 dq1 dq2 dq3] tolog",
@@ -98,7 +100,7 @@ def deck(header, netlist, binary):
         "",
         f".tran 20p {stop:.4g} 0 100p",
         ".control",
-        "save v(clk) v(q0) v(q1) v(q2) v(q3) v(bsel) v(done) " + " ".join(f"v(sig{bit})" for bit in range(16)),
+        "save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(bsel) v(done) " + " ".join(f"v(sig{bit})" for bit in range(16)),
         "run",
         "let half = 0.5*v(vdd)[0]",
     ]
