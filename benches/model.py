@@ -31,8 +31,9 @@ IVERILOG_SECONDS = 120
 NGSPICE_SECONDS  = 1800
 
 # Model parameters in the order the model reads them, in ns and V
-PARAMETERS = ["t_clk_wl", "t_clk_sae", "vp", "tau_cell", "tau_ref", "tau_ref_tm", "offset",
-              "split_fit", "t_rise_fit", "tau_rise", "t_fall_fit", "tau_fall", "t_sae_high"]
+PARAMETERS = ["t_clk_wl", "t_clk_sae", "vp", "vp_ref", "vp_idle", "droop", "tau_cell", "delay_cell",
+              "tau_ref", "delay_ref", "tau_ref_idle", "delay_ref_idle", "tau_ref_tm", "delay_ref_tm",
+              "offset", "split_fit", "t_rise_fit", "tau_rise", "t_fall_fit", "tau_fall", "t_sae_high"]
 
 EVENT = re.compile(r"^(edge|q|end)\s+(.*)$")
 
@@ -45,58 +46,113 @@ BenchError = latch_bench.BenchError
 # The margin bench's short path, without mismatch: access 1 is the first read
 # after idle (stored 0), access 2 a stored 1 in a column never selected, and
 # access 3 the same word with TM high.
+# Each decay is fitted as vp exp(-(t - lag) / tau) after the wordline's 50%
+# point, through two crossings that every corner passes before SAE, so the
+# latch's kickback stays out of the fit.
+# The first read after idle starts from the bleeders' higher level, where the
+# reference switch conducts less, so its reference has a fit of its own, on
+# levels that ss_cold reaches before SAE.
+CELL_LEVELS      = (0.2, 0.5)
+REFERENCE_LEVELS = (0.1, 0.3)
+IDLE_LEVELS      = (0.05, 0.15)
+
 PATH_CONTROL = """\
 .control
-save v(vdd) v(clk) v(sae) v(wl2) v(in0) v(ref0)
+save v(vdd) v(clk) v(sae) v(wl1) v(wl2) v(in0) v(ref0)
 tran 10p 17n 0 50p
 let half = 0.5*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 meas tran t_clk2   when v(clk)=$&half rise=2
+meas tran t_wl1    when v(wl1)=$&half rise=1
 meas tran t_wl2    when v(wl2)=$&half rise=1
 meas tran t_wl3    when v(wl2)=$&half rise=2
 meas tran t_sae1   when v(sae)=$&half rise=1
 meas tran t_sae2   when v(sae)=$&half rise=2
+meas tran t_sae3   when v(sae)=$&half rise=3
 meas tran t_low    when v(sae)=$&low  rise=2
 meas tran t_high   when v(sae)=$&high rise=2
 meas tran t_fall   when v(sae)=$&half fall=2
+meas tran vp0      find v(in0)  at=$&t_wl1
+meas tran in_zero  find v(in0)  at=$&t_sae1
 meas tran vp       find v(in0)  at=$&t_wl2
 meas tran vr       find v(ref0) at=$&t_wl2
 meas tran vr_tm    find v(ref0) at=$&t_wl3
-let vp_e    = vp*exp(-0.5)
-let vr_e    = vr*exp(-0.5)
-let vr_tm_e = vr_tm*exp(-0.5)
-meas tran t_cell   when v(in0)=$&vp_e     fall=1 td=$&t_wl2
-meas tran t_ref    when v(ref0)=$&vr_e    fall=1 td=$&t_wl2
-meas tran t_ref_tm when v(ref0)=$&vr_tm_e fall=1 td=$&t_wl3
+let c1 = vp*exp(-{cell[0]})
+let c2 = vp*exp(-{cell[1]})
+let r1 = vr*exp(-{reference[0]})
+let r2 = vr*exp(-{reference[1]})
+let i1 = vp0*exp(-{idle[0]})
+let i2 = vp0*exp(-{idle[1]})
+let m1 = vr_tm*exp(-{reference[0]})
+let m2 = vr_tm*exp(-{reference[1]})
+meas tran t_c1     when v(in0)=$&c1  fall=1 td=$&t_wl2
+meas tran t_c2     when v(in0)=$&c2  fall=1 td=$&t_wl2
+meas tran t_r1     when v(ref0)=$&r1 fall=1 td=$&t_wl2
+meas tran t_r2     when v(ref0)=$&r2 fall=1 td=$&t_wl2
+meas tran t_i1     when v(ref0)=$&i1 fall=1 td=$&t_wl1
+meas tran t_i2     when v(ref0)=$&i2 fall=1 td=$&t_wl1
+meas tran t_m1     when v(ref0)=$&m1 fall=1 td=$&t_wl3
+meas tran t_m2     when v(ref0)=$&m2 fall=1 td=$&t_wl3
+let diff = v(in0)-v(ref0)
+meas tran split0   find diff at=$&t_sae1
+meas tran split1   find diff at=$&t_sae2
+meas tran split_tm find diff at=$&t_sae3
 let common = (v(in0)+v(ref0))/2
 meas tran cm_zero  find common at=$&t_sae1
 meas tran cm_one   find common at=$&t_sae2
-let t_clk_wl_ns   = 1e9*(t_wl2 - t_clk2)
-let t_clk_sae_ns  = 1e9*(t_sae2 - t_clk2)
-let vp_mv         = 1000*vp
-let tau_cell_ns   = 2e9*(t_cell - t_wl2)
-let tau_ref_ns    = 2e9*(t_ref - t_wl2)
-let tau_ref_tm_ns = 2e9*(t_ref_tm - t_wl3)
-let cm_zero_mv    = 1000*cm_zero
-let cm_one_mv     = 1000*cm_one
-let sae_rise_ps   = 1e12*(t_high - t_low)/0.8
-let sae_high_ns   = 1e9*(t_fall - t_sae2)
+let tau_cell_ns     = 1e9*(t_c2 - t_c1)/({cell[1]} - {cell[0]})
+let delay_cell_ns   = 1e9*(t_c1 - t_wl2) - {cell[0]}*tau_cell_ns
+let tau_ref_ns      = 1e9*(t_r2 - t_r1)/({reference[1]} - {reference[0]})
+let delay_ref_ns    = 1e9*(t_r1 - t_wl2) - {reference[0]}*tau_ref_ns
+let tau_ref_idle_ns   = 1e9*(t_i2 - t_i1)/({idle[1]} - {idle[0]})
+let delay_ref_idle_ns = 1e9*(t_i1 - t_wl1) - {idle[0]}*tau_ref_idle_ns
+let tau_ref_tm_ns   = 1e9*(t_m2 - t_m1)/({reference[1]} - {reference[0]})
+let delay_ref_tm_ns = 1e9*(t_m1 - t_wl3) - {reference[0]}*tau_ref_tm_ns
+let t_clk_wl_ns     = 1e9*(t_wl2 - t_clk2)
+let t_clk_sae_ns    = 1e9*(t_sae2 - t_clk2)
+let vp_mv           = 1000*vp
+let vp_ref_mv       = 1000*vr
+let vp_idle_mv      = 1000*vp0
+let droop_mv        = 1000*(vp0 - in_zero)
+let split0_mv       = 1000*split0
+let split1_mv       = 1000*split1
+let split_tm_mv     = 1000*split_tm
+let cm_zero_mv      = 1000*cm_zero
+let cm_one_mv       = 1000*cm_one
+let sae_rise_ps     = 1e12*(t_high - t_low)/0.8
+let sae_high_ns     = 1e9*(t_fall - t_sae2)
 echo "t_clk_wl_ns = $&t_clk_wl_ns"
 echo "t_clk_sae_ns = $&t_clk_sae_ns"
 echo "vp_mv = $&vp_mv"
+echo "vp_ref_mv = $&vp_ref_mv"
+echo "vp_idle_mv = $&vp_idle_mv"
+echo "droop_mv = $&droop_mv"
 echo "tau_cell_ns = $&tau_cell_ns"
+echo "delay_cell_ns = $&delay_cell_ns"
 echo "tau_ref_ns = $&tau_ref_ns"
+echo "delay_ref_ns = $&delay_ref_ns"
+echo "tau_ref_idle_ns = $&tau_ref_idle_ns"
+echo "delay_ref_idle_ns = $&delay_ref_idle_ns"
 echo "tau_ref_tm_ns = $&tau_ref_tm_ns"
+echo "delay_ref_tm_ns = $&delay_ref_tm_ns"
+echo "split0_mv = $&split0_mv"
+echo "split1_mv = $&split1_mv"
+echo "split_tm_mv = $&split_tm_mv"
 echo "cm_zero_mv = $&cm_zero_mv"
 echo "cm_one_mv = $&cm_one_mv"
 echo "sae_rise_ps = $&sae_rise_ps"
 echo "sae_high_ns = $&sae_high_ns"
 .endc
 .end
-"""
-PATH_FIGURES = ["t_clk_wl_ns", "t_clk_sae_ns", "vp_mv", "tau_cell_ns", "tau_ref_ns", "tau_ref_tm_ns",
-                "cm_zero_mv", "cm_one_mv", "sae_rise_ps", "sae_high_ns"]
+""".replace("{cell[0]}", str(CELL_LEVELS[0])).replace("{cell[1]}", str(CELL_LEVELS[1])) \
+   .replace("{reference[0]}", str(REFERENCE_LEVELS[0])).replace("{reference[1]}", str(REFERENCE_LEVELS[1])) \
+   .replace("{idle[0]}", str(IDLE_LEVELS[0])).replace("{idle[1]}", str(IDLE_LEVELS[1]))
+PATH_FIGURES = ["t_clk_wl_ns", "t_clk_sae_ns", "vp_mv", "vp_ref_mv", "vp_idle_mv", "droop_mv",
+                "tau_cell_ns", "delay_cell_ns", "tau_ref_ns", "delay_ref_ns", "tau_ref_idle_ns",
+                "delay_ref_idle_ns", "tau_ref_tm_ns", "delay_ref_tm_ns",
+                "split0_mv", "split1_mv", "split_tm_mv", "cm_zero_mv", "cm_one_mv", "sae_rise_ps",
+                "sae_high_ns"]
 
 
 def path_deck(header, netlist):
@@ -107,14 +163,18 @@ def path_deck(header, netlist):
 
 def check_path(found):
     values = dict(zip(PATH_FIGURES, latch_bench.need(found, PATH_FIGURES, "path")))
-    for name in ("t_clk_wl_ns", "t_clk_sae_ns", "tau_cell_ns", "tau_ref_ns", "tau_ref_tm_ns",
-                 "sae_high_ns"):
+    for name in ("t_clk_wl_ns", "t_clk_sae_ns", "tau_cell_ns", "tau_ref_ns", "tau_ref_idle_ns",
+                 "tau_ref_tm_ns", "sae_high_ns"):
         if not 0 < values[name] < 5:
             raise BenchError(f"path: {name} = {values[name]:.4g} is not a time inside the cycle")
+    for name in ("delay_cell_ns", "delay_ref_ns", "delay_ref_idle_ns", "delay_ref_tm_ns"):
+        if not -1 < values[name] < 1:
+            raise BenchError(f"path: {name} = {values[name]:.4g} is not a lag")
     if not values["t_clk_wl_ns"] < values["t_clk_sae_ns"]:
         raise BenchError("path: SAE rises before the wordline")
-    if not 0 < values["vp_mv"] < 1500:
-        raise BenchError(f"path: precharge level {values['vp_mv']:.4g} mV is not a level")
+    for name in ("vp_mv", "vp_ref_mv", "vp_idle_mv"):
+        if not 0 < values[name] < 1500:
+            raise BenchError(f"path: precharge level {name} = {values[name]:.4g} mV is not a level")
     if not 0 < values["sae_rise_ps"] < 1000:
         raise BenchError(f"path: SAE edge {values['sae_rise_ps']:.4g} ps is not an edge")
     return values
@@ -175,20 +235,63 @@ def regeneration(small_ns, large_ns):
 # ----------------------------------------------------------------------------
 def model_parameters(path, delays, offset_mv):
     return {
-        "t_clk_wl":   path["t_clk_wl_ns"],
-        "t_clk_sae":  path["t_clk_sae_ns"],
-        "vp":         path["vp_mv"] / 1000,
-        "tau_cell":   path["tau_cell_ns"],
-        "tau_ref":    path["tau_ref_ns"],
-        "tau_ref_tm": path["tau_ref_tm_ns"],
-        "offset":     offset_mv / 1000,
-        "split_fit":  SPLIT_LARGE,
-        "t_rise_fit": delays["rise_large_ns"],
-        "tau_rise":   regeneration(delays["rise_small_ns"], delays["rise_large_ns"]),
-        "t_fall_fit": delays["fall_large_ns"],
-        "tau_fall":   regeneration(delays["fall_small_ns"], delays["fall_large_ns"]),
-        "t_sae_high": path["sae_high_ns"],
+        "t_clk_wl":       path["t_clk_wl_ns"],
+        "t_clk_sae":      path["t_clk_sae_ns"],
+        "vp":             path["vp_mv"] / 1000,
+        "vp_ref":         path["vp_ref_mv"] / 1000,
+        "vp_idle":        path["vp_idle_mv"] / 1000,
+        "droop":          path["droop_mv"] / 1000,
+        "tau_cell":       path["tau_cell_ns"],
+        "delay_cell":     path["delay_cell_ns"],
+        "tau_ref":        path["tau_ref_ns"],
+        "delay_ref":      path["delay_ref_ns"],
+        "tau_ref_idle":   path["tau_ref_idle_ns"],
+        "delay_ref_idle": path["delay_ref_idle_ns"],
+        "tau_ref_tm":     path["tau_ref_tm_ns"],
+        "delay_ref_tm":   path["delay_ref_tm_ns"],
+        "offset":         offset_mv / 1000,
+        "split_fit":      SPLIT_LARGE,
+        "t_rise_fit":     delays["rise_large_ns"],
+        "tau_rise":       regeneration(delays["rise_small_ns"], delays["rise_large_ns"]),
+        "t_fall_fit":     delays["fall_large_ns"],
+        "tau_fall":       regeneration(delays["fall_small_ns"], delays["fall_large_ns"]),
+        "t_sae_high":     path["sae_high_ns"],
     }
+
+
+def decay(start, tau, lag, t):
+    return start * math.exp(-(t - lag) / tau) if t > lag else start
+
+
+def model_split(parameters, stored_one, margin_read, after_idle=False):
+    """SA_IN minus SA_REF at SAE in V, by the model's equations."""
+    p = parameters
+    t = p["t_clk_sae"] - p["t_clk_wl"]
+    start, start_ref = (p["vp_idle"], p["vp_idle"]) if after_idle else (p["vp"], p["vp_ref"])
+    sense = decay(start, p["tau_cell"], p["delay_cell"], t) if stored_one else start - p["droop"]
+    if margin_read:
+        reference = decay(start_ref, p["tau_ref_tm"], p["delay_ref_tm"], t)
+    elif after_idle:
+        reference = decay(start_ref, p["tau_ref_idle"], p["delay_ref_idle"], t)
+    else:
+        reference = decay(start_ref, p["tau_ref"], p["delay_ref"], t)
+    return sense - reference
+
+
+def split_check(parameters, path):
+    """Path-run and model splits at SAE in mV, each positive when it reads right."""
+    # the path run's stored 0 is its first read after idle
+    cases = {"split_zero": (path["split0_mv"], False, False, True),
+             "split_one": (-path["split1_mv"], True, False, False),
+             "split_tm": (-path["split_tm_mv"], True, True, False)}
+    figures = {}
+    for name, (measured, stored_one, margin_read, after_idle) in cases.items():
+        modelled = 1000 * model_split(parameters, stored_one, margin_read, after_idle)
+        figures[f"{name}_path_mv"] = measured
+        figures[f"{name}_model_mv"] = modelled if not stored_one else -modelled
+    figures["split_error_mv"] = max(abs(figures[f"{name}_path_mv"] - figures[f"{name}_model_mv"])
+                                    for name in cases)
+    return figures
 
 
 def block_parameters(folder, header, netlist):
@@ -360,6 +463,7 @@ def run(folder, header, netlist, vdd):
         if transistor is not None:
             results[f"read{index}_transistor_ns"] = transistor
             results[f"read{index}_model_ns"] = model
+    results.update(split_check(parameters, path))
     results.update({f"{name}_model": value for name, value in parameters.items()})
     return results, measured["failures"]
 

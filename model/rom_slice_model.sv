@@ -25,23 +25,27 @@ module rom_slice_model (
     // the extracted core (signoff sim of the model bench at tt, rounded).
     // Every bench gives all of them again from its own block runs at the
     // corner it judges, through +model_params=FILE.
-    real t_clk_wl    = 0.790;   // CLK to the selected wordline at 50%
-    real t_clk_sae   = 1.280;   // CLK to SAE at 50%
-    real vp          = 0.612;   // precharge level of the sense inputs
-    real tau_cell    = 0.739;   // sense input decay through a stored 1
-    real tau_ref     = 1.836;   // reference decay, half cell
-    real tau_ref_tm  = 0.879;   // reference decay, half cell and quarter leg
-    real offset      = 0.000;   // latch input offset, in minus ref at balance
-    real split_fit   = 0.120;   // split of the latch runs' reference point
-    real t_rise_fit  = 0.287;   // SAE to Q rising at split_fit
-    real tau_rise    = 0.041;   // regeneration time constant, Q rising
-    real t_fall_fit  = 0.457;   // SAE to Q falling at split_fit
-    real tau_fall    = 0.052;   // regeneration time constant, Q falling
-    real t_sae_high  = 0.700;   // SAE high time, the latest decision
-
-    // Hand number: a stored 0 leaves its sense input at vp. Its leakage over
-    // the read (a few mV at ff_hot) is left out.
-    localparam real STORED_ZERO_DROOP = 0.0;
+    real t_clk_wl       = 0.789;   // CLK to the selected wordline at 50%
+    real t_clk_sae      = 1.276;   // CLK to SAE at 50%
+    real vp             = 0.612;   // SA_IN when the wordline rises
+    real vp_ref         = 0.610;   // SA_REF when the wordline rises
+    real vp_idle        = 0.621;   // both inputs on the first read after idle
+    real droop          = -0.016;  // fall of a stored 0's SA_IN by SAE, after idle
+    real tau_cell       = 0.430;   // SA_IN decay through a stored 1
+    real delay_cell     = 0.153;   // its lag behind the wordline
+    real tau_ref        = 0.793;   // SA_REF decay, half cell
+    real delay_ref      = 0.180;   // its lag behind the wordline
+    real tau_ref_idle   = 1.021;   // SA_REF decay, half cell, first read after idle
+    real delay_ref_idle = 0.189;   // its lag behind the wordline
+    real tau_ref_tm     = 0.506;   // SA_REF decay, half cell and quarter leg
+    real delay_ref_tm   = 0.184;   // its lag behind the wordline
+    real offset         = 0.000;   // latch input offset, in minus ref at balance
+    real split_fit      = 0.120;   // split of the latch runs' reference point
+    real t_rise_fit     = 0.288;   // SAE to Q rising at split_fit
+    real tau_rise       = 0.041;   // regeneration time constant, Q rising
+    real t_fall_fit     = 0.457;   // SAE to Q falling at split_fit
+    real tau_fall       = 0.052;   // regeneration time constant, Q falling
+    real t_sae_high     = 0.700;   // SAE high time, the latest decision
 
     // ------------------------------------------------------------------------
     // Parameter file
@@ -64,19 +68,27 @@ module rom_slice_model (
                 if (fields != 2)
                     $fatal(1, "rom_slice_model: unreadable line in %s", path);
                 case (name)
-                    "t_clk_wl":   t_clk_wl   = value;
-                    "t_clk_sae":  t_clk_sae  = value;
-                    "vp":         vp         = value;
-                    "tau_cell":   tau_cell   = value;
-                    "tau_ref":    tau_ref    = value;
-                    "tau_ref_tm": tau_ref_tm = value;
-                    "offset":     offset     = value;
-                    "split_fit":  split_fit  = value;
-                    "t_rise_fit": t_rise_fit = value;
-                    "tau_rise":   tau_rise   = value;
-                    "t_fall_fit": t_fall_fit = value;
-                    "tau_fall":   tau_fall   = value;
-                    "t_sae_high": t_sae_high = value;
+                    "t_clk_wl":       t_clk_wl       = value;
+                    "t_clk_sae":      t_clk_sae      = value;
+                    "vp":             vp             = value;
+                    "vp_ref":         vp_ref         = value;
+                    "droop":          droop          = value;
+                    "tau_cell":       tau_cell       = value;
+                    "delay_cell":     delay_cell     = value;
+                    "tau_ref":        tau_ref        = value;
+                    "delay_ref":      delay_ref      = value;
+                    "tau_ref_idle":   tau_ref_idle   = value;
+                    "delay_ref_idle": delay_ref_idle = value;
+                    "vp_idle":        vp_idle        = value;
+                    "tau_ref_tm":     tau_ref_tm     = value;
+                    "delay_ref_tm":   delay_ref_tm   = value;
+                    "offset":         offset         = value;
+                    "split_fit":      split_fit      = value;
+                    "t_rise_fit":     t_rise_fit     = value;
+                    "tau_rise":       tau_rise       = value;
+                    "t_fall_fit":     t_fall_fit     = value;
+                    "tau_fall":       tau_fall       = value;
+                    "t_sae_high":     t_sae_high     = value;
                     default: $fatal(1, "rom_slice_model: unknown parameter %0s in %s", name, path);
                 endcase
             end
@@ -92,13 +104,28 @@ module rom_slice_model (
         return t_clk_sae - t_clk_wl;
     endfunction
 
-    function automatic real sense_input(input logic stored_one, input real t);
-        return stored_one ? vp * $exp(-t / tau_cell) : vp - STORED_ZERO_DROOP;
+    // a sense input falls exponentially once its lag behind the wordline is over
+    function automatic real decay(input real start, input real tau, input real lag, input real t);
+        return (t > lag) ? start * $exp(-(t - lag) / tau) : start;
+    endfunction
+
+    // After a cycle without an access the bitlines stand at the bleeders'
+    // level, where the reference switch conducts less.
+    function automatic real sense_input(input logic stored_one, input logic after_idle, input real t);
+        real start;
+        start = after_idle ? vp_idle : vp;
+        return stored_one ? decay(start, tau_cell, delay_cell, t) : start - droop;
     endfunction
 
     // TM changes only the reference strength
-    function automatic real reference(input logic margin_read, input real t);
-        return vp * $exp(-t / (margin_read ? tau_ref_tm : tau_ref));
+    function automatic real reference(input logic margin_read, input logic after_idle, input real t);
+        real start;
+        start = after_idle ? vp_idle : vp_ref;
+        if (margin_read)
+            return decay(start, tau_ref_tm, delay_ref_tm, t);
+        if (after_idle)
+            return decay(start, tau_ref_idle, delay_ref_idle, t);
+        return decay(start, tau_ref, delay_ref, t);
     endfunction
 
     // SAE to Q, from the exponential regeneration of the latch
@@ -113,6 +140,7 @@ module rom_slice_model (
     // ------------------------------------------------------------------------
     logic [5:0] address;
     logic       margin_read;
+    logic       after_idle = 1'b1;
 
     initial Q = 'x;
 
@@ -121,8 +149,9 @@ module rom_slice_model (
         logic       value;
         logic [3:0] stored;
 
+        // Q can move no earlier than SAE, so an unknown is scheduled there too
         if (VDD !== 1'b1 || VSS !== 1'b0) begin
-            Q <= 'x;
+            Q <= #(t_clk_sae) 'x;
         end else if (BSEL === 1'b1 || CE === 1'b1) begin
             address     = BSEL ? BA : A;
             margin_read = BSEL ? 1'b1 : TM;
@@ -132,11 +161,11 @@ module rom_slice_model (
             // a known Q, so such a read leaves Q unknown instead. Icarus 13
             // can give 1 for $isunknown of a known concatenation, hence the XOR.
             if ((^{BSEL, address, margin_read}) === 1'bx) begin
-                Q <= 'x;
+                Q <= #(t_clk_sae) 'x;
             end else begin
                 for (int bit_index = 0; bit_index < 4; bit_index++) begin
-                    difference = sense_input(stored[bit_index], sense_time())
-                               - reference(margin_read, sense_time());
+                    difference = sense_input(stored[bit_index], after_idle, sense_time())
+                               - reference(margin_read, after_idle, sense_time());
                     value      = (difference < offset);
                     overdrive  = (difference > offset) ? difference - offset : offset - difference;
 
@@ -149,8 +178,10 @@ module rom_slice_model (
                 end
             end
         end else if (BSEL !== 1'b0 || CE !== 1'b0) begin
-            Q <= 'x;
+            Q <= #(t_clk_sae) 'x;
         end
+
+        after_idle = (BSEL !== 1'b1 && CE !== 1'b1);
     end
 
 endmodule

@@ -10,13 +10,17 @@ import pytest
 from benches import model
 from scripts import rom_image
 
-PATH_VALUES = {"t_clk_wl_ns": 0.79, "t_clk_sae_ns": 1.28, "vp_mv": 612.0, "tau_cell_ns": 0.74,
-               "tau_ref_ns": 1.84, "tau_ref_tm_ns": 0.88, "cm_zero_mv": 540.0, "cm_one_mv": 420.0,
+PATH_VALUES = {"t_clk_wl_ns": 0.79, "t_clk_sae_ns": 1.28, "vp_mv": 612.0, "vp_ref_mv": 608.0,
+               "vp_idle_mv": 650.0, "droop_mv": 9.0, "tau_cell_ns": 0.60, "delay_cell_ns": 0.05,
+               "tau_ref_ns": 1.30, "delay_ref_ns": 0.04, "tau_ref_idle_ns": 1.6, "delay_ref_idle_ns": 0.06, "tau_ref_tm_ns": 0.80, "delay_ref_tm_ns": 0.03, "split0_mv": 150.0,
+               "split1_mv": -110.0, "split_tm_mv": -45.0, "cm_zero_mv": 540.0, "cm_one_mv": 420.0,
                "sae_rise_ps": 60.0, "sae_high_ns": 0.70}
 
-PARAMETERS = {"t_clk_wl": 0.8, "t_clk_sae": 1.3, "vp": 0.6, "tau_cell": 0.5, "tau_ref": 1.0,
-              "tau_ref_tm": 0.7, "offset": 0.0, "split_fit": 0.12, "t_rise_fit": 0.3,
-              "tau_rise": 0.04, "t_fall_fit": 0.45, "tau_fall": 0.05, "t_sae_high": 0.7}
+PARAMETERS = {"t_clk_wl": 0.8, "t_clk_sae": 1.3, "vp": 0.6, "vp_ref": 0.6, "vp_idle": 0.65, "droop": 0.0,
+              "tau_cell": 0.5, "delay_cell": 0.0, "tau_ref": 1.0, "delay_ref": 0.0, "tau_ref_idle": 1.4,
+              "delay_ref_idle": 0.0, "tau_ref_tm": 0.7, "delay_ref_tm": 0.0,
+              "offset": 0.0, "split_fit": 0.12, "t_rise_fit": 0.3, "tau_rise": 0.04, "t_fall_fit": 0.45,
+              "tau_fall": 0.05, "t_sae_high": 0.7}
 
 # ----------------------------------------------------------------------------
 # Latch fit and path checks
@@ -32,7 +36,7 @@ def test_regeneration_swapped_runs_fail():
 
 
 def test_path_values_pass():
-    assert model.check_path(dict(PATH_VALUES))["tau_ref_ns"] == 1.84
+    assert model.check_path(dict(PATH_VALUES))["tau_ref_ns"] == 1.30
 
 
 def test_path_accepts_a_reference_faster_than_the_cell():
@@ -64,6 +68,45 @@ def test_parameters_from_block_runs():
     assert parameters["offset"] == pytest.approx(-0.0015)
     assert parameters["t_fall_fit"] == 0.46 and parameters["t_rise_fit"] == 0.29
     assert parameters["tau_fall"] > parameters["tau_rise"] > 0
+
+
+def test_split_known_answer():
+    # 0.5 ns after the wordline: the cell falls to 0.6 exp(-1), the reference to 0.6 exp(-0.5)
+    expected = 0.6 * (math.exp(-1.0) - math.exp(-0.5))
+    assert model.model_split(PARAMETERS, True, False) == pytest.approx(expected)
+    assert model.model_split(PARAMETERS, False, False) == pytest.approx(0.6 - 0.6 * math.exp(-0.5))
+
+
+def test_split_lag_holds_the_input_at_its_start():
+    lagging = dict(PARAMETERS, delay_cell=0.6, delay_ref=0.6)
+    assert model.model_split(lagging, True, False) == pytest.approx(0.0)
+    shifted = dict(PARAMETERS, delay_cell=0.1)
+    assert model.model_split(shifted, True, False) == pytest.approx(
+        0.6 * (math.exp(-0.8) - math.exp(-0.5)))
+
+
+def test_split_after_idle_starts_higher_on_a_slower_reference():
+    idle = model.model_split(PARAMETERS, False, False, True)
+    assert idle == pytest.approx(0.65 - 0.65 * math.exp(-0.5 / 1.4))
+    assert idle != pytest.approx(model.model_split(PARAMETERS, False, False))
+
+
+def test_split_margin_read_uses_only_the_reference():
+    low, high = model.model_split(PARAMETERS, True, False), model.model_split(PARAMETERS, True, True)
+    assert high > low
+    assert model.model_split(dict(PARAMETERS, tau_ref_tm=1.0), True, True) == pytest.approx(low)
+
+
+def test_split_check_against_the_path_run():
+    parameters = model.model_parameters(PATH_VALUES, {"fall_small_ns": 0.53, "fall_large_ns": 0.46,
+                                                      "rise_small_ns": 0.34, "rise_large_ns": 0.29}, 0.0)
+    figures = model.split_check(parameters, PATH_VALUES)
+    assert figures["split_zero_path_mv"] == 150.0 and figures["split_one_path_mv"] == 110.0
+    assert figures["split_zero_model_mv"] == pytest.approx(1000 * model.model_split(parameters, False, False, True))
+    assert figures["split_one_model_mv"] == pytest.approx(-1000 * model.model_split(parameters, True, False))
+    worst = max(abs(figures[f"{name}_path_mv"] - figures[f"{name}_model_mv"])
+                for name in ("split_zero", "split_one", "split_tm"))
+    assert figures["split_error_mv"] == pytest.approx(worst)
 
 
 def test_parameter_file_needs_every_parameter(tmp_path):
@@ -151,12 +194,9 @@ def run_model(tmp_path, parameters, accesses):
     return model.parse_events(result.stdout)
 
 
-def expected_delay(parameters, stored_one, margin_read):
+def expected_delay(parameters, stored_one, margin_read, after_idle=False):
     p = parameters
-    t = p["t_clk_sae"] - p["t_clk_wl"]
-    sense = p["vp"] * math.exp(-t / p["tau_cell"]) if stored_one else p["vp"]
-    reference = p["vp"] * math.exp(-t / (p["tau_ref_tm"] if margin_read else p["tau_ref"]))
-    overdrive = abs(sense - reference - p["offset"])
+    overdrive = abs(model.model_split(p, stored_one, margin_read, after_idle) - p["offset"])
     if stored_one:
         return p["t_clk_sae"] + p["t_rise_fit"] + p["tau_rise"] * math.log(p["split_fit"] / overdrive)
     return p["t_clk_sae"] + p["t_fall_fit"] + p["tau_fall"] * math.log(p["split_fit"] / overdrive)
@@ -169,7 +209,7 @@ def test_model_delays_follow_the_equations(tmp_path):
     first = {edge: min(time for time, bit, _ in events if bit == 0 and edge <= time < edge + 5)
              for edge in edges}
     delays = [first[edge] - edge for edge in edges]
-    assert delays[0] == pytest.approx(expected_delay(PARAMETERS, False, False), abs=2e-3)
+    assert delays[0] == pytest.approx(expected_delay(PARAMETERS, False, False, True), abs=2e-3)
     assert delays[1] == pytest.approx(expected_delay(PARAMETERS, True, False), abs=2e-3)
     # TM high narrows the stored-1 split, so that read is slower
     assert delays[3] == pytest.approx(expected_delay(PARAMETERS, True, True), abs=2e-3)

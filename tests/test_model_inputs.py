@@ -67,9 +67,10 @@ def test_parameter_file_moves_the_access(tmp_path):
     words = rom_image.golden_words()
     stored_one = words.index(0xF)
     read = [f"6'd{stored_one}, 1, 0, 6'd0, 0"]
-    default = simulate(tmp_path, read)
     # wordline and SAE both 0.2 ns later keep the split, so Q moves by 0.2 ns
-    (tmp_path / "later.txt").write_text("t_clk_wl 0.990\nt_clk_sae 1.480\n")
+    (tmp_path / "early.txt").write_text("t_clk_wl 0.800\nt_clk_sae 1.300\n")
+    (tmp_path / "later.txt").write_text("t_clk_wl 1.000\nt_clk_sae 1.500\n")
+    default = simulate(tmp_path, read, ["+model_params=early.txt"])
     later = simulate(tmp_path, read, ["+model_params=later.txt"])
     assert default.returncode == 0 and later.returncode == 0
     assert outputs(default) == outputs(later) == ["1111"]
@@ -101,3 +102,24 @@ def test_unknown_select_address_or_tm_reads_unknown(tmp_path):
     result = simulate(tmp_path, reads)
     assert result.returncode == 0
     assert outputs(result) == ["0000", "1111", "xxxx", "1111", "xxxx", "0000", "xxxx", "1111"]
+
+
+def test_unknown_reaches_q_no_earlier_than_sae(tmp_path):
+    # the keeper holds Q until the latch fires, so logic that samples Q just
+    # after the edge still sees the last word
+    words = rom_image.golden_words()
+    one = words.index(0xF)
+    result = simulate(tmp_path, [f"6'd{one}, 1, 0, 6'd0, 0", f"6'd{one}, 1'bx, 0, 6'd0, 0"])
+    assert outputs(result) == ["1111", "xxxx"]
+    assert delays(result)[-1] == pytest.approx(1.276, abs=0.002)
+
+
+def test_read_after_a_cycle_without_access_uses_the_idle_level(tmp_path):
+    words = rom_image.golden_words()
+    one, zero = words.index(0xF), words.index(0x0)
+    reads = [f"6'd{zero}, 1, 0, 6'd0, 0", f"6'd{one}, 1, 0, 6'd0, 0", f"6'd{zero}, 1, 0, 6'd0, 0",
+             f"6'd{one}, 0, 0, 6'd0, 0", f"6'd{one}, 1, 0, 6'd0, 0"]
+    result = simulate(tmp_path, reads)
+    assert outputs(result) == ["0000", "1111", "0000", "0000", "1111"]
+    steady, after_idle = delays(result)[1], delays(result)[3]
+    assert abs(after_idle - steady) > 0.002
