@@ -58,10 +58,16 @@ read: netlists decks layout
 # -----------------------------------------------------------------------------
 check: netlists decks layout signoff test pending
 
+# The configurations run side by side, each into its own log, which is
+# printed when both have ended.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -159,13 +159,13 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, seconds=1200):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=1200)
+                                text=True, timeout=seconds)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice timed out") from None
     log.write_text(result.stdout + result.stderr)

@@ -324,3 +324,100 @@ about 1 mV. Its findings are listed below.
        common modes: 3.8 to 9.2 mV sigma over the corners, against the
        stretch limit of 10 mV, and both margin goals take that figure.
      - ``offset`` at every corner under 30 samples.
+
+6 Review of the model and the self-test logic
+=============================================
+
+The real-number model, the model bench, ``rom_bist``, its benches and the
+flow bench were given to a fresh reviewer with the specification and the
+plan only, at commit a12eabb. The reviewer ran its own Icarus testbenches of
+rom_bist with the model, ``signoff sim`` of the flow bench and of the model
+bench at ss_cold, ngspice decks of clk_buffer at seven corners and of the
+input register at its pins (ff at -40 C and ss at 125 C), and the reset
+test on the routed netlist with cell delays written by OpenSTA. It did not
+run the whole sign-off, the model bench at the other corners, or any
+metastability run of the synchroniser. Its findings and the fixes are
+below. The cases it checked and found sound follow the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - M.1
+     - At ss_cold the model's split at SAE was about 40% off the
+       transistors (stored 1 -56 against -99 mV, stored 0 after idle +163
+       against +118 mV), because each time constant was taken as twice the
+       time to fall to vp exp(-1/2) from the wordline, and the sense inputs
+       do not fall as one exponential from that point.
+     - minor
+     - Each decay is now fitted with a lag and a time constant through two
+       crossings that every corner passes before SAE, the reference starts
+       from its own measured level, and the first read after idle has its
+       own start level and reference fit, because the bleeders' idle level
+       is 40 mV higher at ss_cold and the reference switch conducts less
+       there. The stored-0 droop is measured. The splits then agree within
+       8 mV at ss_cold and 6.5 mV at tt (model bench, ``signoff sim`` at
+       1d0745c).
+     - ``model`` at every corner (split_error_mv, printed).
+   * - M.2
+     - The access-time row cannot see the model's bitline, reference or TM
+       equations: halving vp or removing TM's effect moved access_error_pct
+       by less than one point at ss_cold, because the access time is ruled
+       by t_clk_sae, copied from the path run.
+     - minor
+     - The model bench now prints the path run's splits at SAE beside the
+       model's for a stored 0 after idle, a stored 1 and a stored 1 with TM
+       high, and the largest difference (split_error_mv). The limit of the
+       specification is on the access time only, so no row bounds the split.
+     - ``model`` at every corner.
+   * - M.3
+     - On unknown inputs the model drove Q unknown at the clock edge, so on
+       the routed netlist with cell delays the MISR captured x on the last
+       edge (328 unknown bits at fast), while the RTL run passed only by
+       event order.
+     - minor
+     - An unknown now reaches Q at t_clk_sae after the edge, no earlier than
+       the slice's keeper can move (``tests/test_model_inputs.py``).
+     - ``bist`` (reset test) and the unit tests.
+
+The reviewer found these cases sound, each from the run named:
+
+- Two self-tests without reset (own testbench with the model, A and CE
+  toggling): DONE is cleared and SIG reloaded with 0xFFFF at the start edge,
+  each run is the start edge and 65 gated edges with 64 captures, and SIG is
+  0x6474 every time, which the reviewer also computed from scipy's firwin on
+  its own. A rising edge of ST during a run is ignored, not queued, up to
+  the run's end, and the next rise starts a clean run. A low gap of ST too
+  short to be sampled starts nothing, and ST rising in the same time step
+  as CLK gives one correct run. A reset during a run returns to idle.
+- ST held high for 500 cycles starts one run, and SIG and DONE hold. With ST
+  already high at reset release, one run starts on the third edge after
+  release.
+- Hold from the logic into the input register at the fast corner (``signoff
+  sim`` of the flow bench: no violation, setup slack 1.130 ns at slow, hold
+  slack 0.065 ns at fast). The output delay of BA and BSEL is -(0.15 +
+  0.180) ns for hold, with the right sign, the clock gate's 59 ps and the
+  tree are in the clock path, and the derate acts the right way (0.091 ns
+  of hold slack without it). The clock buffer's delay is 90 to 180 ps over
+  seven corners, so the largest covers every slice corner, and the timing
+  block's load, which the deck leaves out, adds 1.1 ps. At the register's
+  pins the true hold of BA and BSEL is at most -0.03 ns at ff and -40 C, and
+  the BSEL setup is 0.21 to 0.245 ns at ss and 125 C, inside the design
+  numbers of 0.15 and 0.25 ns. Hold at the slow corner is 0.167 ns and
+  setup at the fast corner 1.638 ns, and the clock gate's enable has 0.269
+  ns of hold and 4.39 ns of setup.
+- The model's equations have the forms of the plan's split law, TM changes
+  only the reference time constant, and Q holds when the latch cannot
+  decide. The model bench at ss_cold gave an access error of 3.06%.
+- The MISR against the slice's Q has 1.63 ns of setup slack with Q at 3.0
+  ns, and 0.41 ns (fast) and 0.29 ns (slow) of hold slack with Q at 0.5 ns.
+  BSEL falls after the edge that registers address 63, with 0.147 ns of hold
+  slack at fast.
+
+The reviewer also noted that bist_tb samples 0.5 ns after each edge, which is
+before a routed netlist's BA and BSEL arrive, so the bench is for RTL only.

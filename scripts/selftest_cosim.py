@@ -44,6 +44,7 @@ endmodule
 """
 
 SIGNATURE_BITS = 16
+SECONDS        = 3600
 FIGURE = re.compile(r"^(sig\d+|done)\s*=\s*(\S+)")
 
 
@@ -147,7 +148,7 @@ def main(argv=None):
                    check=True)
     latch_bench.write_spiceinit(out)
     try:
-        log = latch_bench.simulate(out, "selftest", deck(header, netlist, binary))
+        log = latch_bench.simulate(out, "selftest", deck(header, netlist, binary), seconds=SECONDS)
         word, done = signature(log, vdd)
     except latch_bench.BenchError as error:
         print(f"selftest_cosim: {error}", file=sys.stderr)
