@@ -101,13 +101,11 @@ def deck(header, netlist, binary):
         "",
         f".tran 20p {stop:.4g} 0 100p",
         ".control",
-        "save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(bsel) v(done) " + " ".join(f"v(sig{bit})" for bit in range(16)),
+        "save v(clk) v(q0) v(q1) v(q2) v(q3) v(bsel) v(done) " + " ".join(f"v(sig{bit})" for bit in range(16)),
         "run",
-        "let half = 0.5*v(vdd)[0]",
     ]
     lines += [f"meas tran sig{bit} find v(sig{bit}) at={stop - PERIOD:.4g}" for bit in range(SIGNATURE_BITS)]
     lines += [f"meas tran done find v(done) at={stop - PERIOD:.4g}",
-              "meas tran t_done when v(done)=$&half rise=1",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "wrdata selftest.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(bsel) v(done)",
               ".endc", ".end"]
@@ -125,6 +123,33 @@ def signature(log, vdd):
         raise latch_bench.BenchError(f"no {', '.join(missing or ['done'])} in the log")
     word = sum(1 << bit for bit in range(SIGNATURE_BITS) if values[f"sig{bit}"] > vdd / 2)
     return word, values["done"] > vdd / 2
+
+
+def walk_check(path, vdd):
+    """Addresses of the walk whose Q, just before the capturing edge, is not the golden word."""
+    import numpy
+
+    names = Path(path).read_text().splitlines()[0].split()
+    data = numpy.loadtxt(path, skiprows=1)
+    columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    time, half = columns["time"], vdd / 2
+    rising = lambda wave: time[numpy.nonzero((wave[:-1] < half) & (wave[1:] >= half))[0] + 1]
+    edges, selects = rising(columns["v(clk)"]), rising(columns["v(bsel)"])
+    if len(selects) != 1:
+        raise latch_bench.BenchError(f"BSEL rose {len(selects)} times, once expected")
+
+    # the first edge after BSEL rises registers address n = 0, and the next one captures it
+    first = int(numpy.searchsorted(edges, selects[0]))
+    words, order = rom_image.words(), rom_image.read_order()
+    if first + len(order) >= len(edges):
+        raise latch_bench.BenchError("the run ends before the walk does")
+    wrong = []
+    for n, address in enumerate(order):
+        at = numpy.searchsorted(time, edges[first + 1 + n] - 50e-12)
+        word = sum(1 << bit for bit in range(4) if columns[f"v(q{bit})"][at] > half)
+        if word != words[address]:
+            wrong.append(address)
+    return wrong
 
 
 def main(argv=None):
@@ -150,12 +175,14 @@ def main(argv=None):
     try:
         log = latch_bench.simulate(out, "selftest", deck(header, netlist, binary), seconds=SECONDS)
         word, done = signature(log, vdd)
+        wrong = walk_check(out / "selftest.dat", vdd)
     except latch_bench.BenchError as error:
         print(f"selftest_cosim: {error}", file=sys.stderr)
         return 1
     golden = rom_image.signature()
     print(f"signature {word:04x}, golden {golden:04x}, done {int(done)}")
-    return 0 if word == golden and done else 1
+    print(f"words read wrong in the walk: {len(wrong)}" + "".join(f" {address}" for address in wrong))
+    return 0 if word == golden and done and not wrong else 1
 
 
 if __name__ == "__main__":
