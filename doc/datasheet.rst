@@ -10,15 +10,13 @@ sg13_lv devices, reading at 200 MHz from 1.2 V. It holds bits 15 to 12 of
 the coefficients of a 64-tap low-pass filter (``scipy.signal.firwin(64,
 0.25)``, largest tap scaled to 32767, 16-bit two's complement). Word k sits
 in row k >> 2 and column k & 3 of every group, and a stored 1 is a cell with
-its source contacted to VSS.
+its source contacted to VSS. Four slices make a 16-bit store.
 
 The bitlines are precharged by minimum-length NMOS followers, so they settle
 near VDD minus Vt. Each bitline also carries a PRE-gated diode bleeder that
 draws about what the follower still delivers at the end of a normal
 precharge, so a long idle leaves the bitlines at the level of a normal
-precharge instead of letting them creep up. In the margin bench of the
-clean-clone CI run the precharge level is 0.47 to 0.51 V at ss_cold and 0.63
-to 0.66 V at tt (extracted core, 20 samples each). Every access ends with a
+precharge instead of letting them creep up. Every access ends with a
 discharge pulse (DIS), so every precharge starts from 0 V whatever the
 history of its column.
 
@@ -29,11 +27,18 @@ every reference column for the margin read. A weak PMOS holds each latch's
 tail at about 0.95 V between decisions at tt, for about 1 uA a latch, so the
 first decision after an idle time is as fast as any other.
 
+The self-test controller ``rom_bist`` is the only synthesised logic. It
+takes the address port, reads all 64 words with TM high and compacts Q into
+a 16-bit signature for the production tester. A real-number model of the
+slice, ``rom_slice_model``, has the slice's ports and stands for it in the
+self-test bench.
+
 2 Ports
 =======
 
-The transistor slice ``rom_slice`` has the ports below. ST, RST_N, SIG and
-DONE belong to the self-test logic, which is not built yet.
+The slice with its self-test controller has the ports below. BA[5:0] and
+BSEL run from ``rom_bist`` to the transistor slice ``rom_slice`` and are not
+pins of the whole.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +48,7 @@ DONE belong to the self-test logic, which is not built yet.
      - Description
    * - CLK
      - in
-     - Clock, 200 MHz
+     - Clock, 200 MHz; high and low each for at least 2.0 ns
    * - A[5:0]
      - in
      - Address; A[5:2] row, A[1:0] column
@@ -53,48 +58,142 @@ DONE belong to the self-test logic, which is not built yet.
    * - TM
      - in
      - Margin read; adds the quarter leg to the reference
-   * - BA[5:0]
+   * - ST
      - in
-     - Self-test address
-   * - BSEL
+     - Self-test start, asynchronous, synchronised to CLK
+   * - RST_N
      - in
-     - Selects BA and forces CE and TM high
+     - Asynchronous reset of the self-test logic, active low
    * - Q[3:0]
      - out
      - Data, bits 15 to 12; 20 fF load each
+   * - SIG[15:0]
+     - out
+     - Self-test signature, held from DONE until the next start
+   * - DONE
+     - out
+     - Self-test finished, SIG valid
    * - VDD, VSS
      - power
      - 1.2 V supply (1.08 to 1.32 V)
 
-Q is undefined from power-up until the first access.
+Q is undefined from power-up until the first access. SIG is 0xFFFF and DONE
+low after reset.
 
-3 Read sequence
+3 Registers
+===========
+
+The registers below hold the slice's state. The input register sits in the
+transistor slice and is clocked by the buffered clock (ck). The self-test
+registers are standard cells. The synchroniser runs on the free clock, and
+the others on a clock gated off while no self-test runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Clock
+     - Reset
+     - Function
+   * - Address
+     - 6
+     - ck
+     - none
+     - A[5:0], or BA[5:0] when BSEL is high
+   * - CE
+     - 1
+     - ck
+     - none
+     - CE, forced high by BSEL
+   * - TM
+     - 1
+     - ck
+     - none
+     - TM, forced high by BSEL
+   * - Start synchroniser
+     - 3
+     - CLK
+     - 0
+     - two stages on ST and a third for the edge
+   * - Run flag
+     - 1
+     - gated
+     - 0
+     - set by a start, cleared on the last edge; drives the clock gate
+   * - Counter
+     - 7
+     - gated
+     - 0
+     - address n of the walk, 0 to 64
+   * - MISR
+     - 16
+     - gated
+     - 0xFFFF
+     - signature, output on SIG
+   * - DONE
+     - 1
+     - gated
+     - 0
+     - set on the last edge, cleared by a start
+
+BA is {n[5:3], n[0], n[2:1]} of the counter and BSEL is high while the run
+flag is set and n is below 64. The MISR steps as next = {m[14:0], m[15] ^
+m[14] ^ m[12] ^ m[3]} xor {12'b0, Q}.
+
+4 Read sequence
 ===============
 
 Every access follows the order below, started by the rising clock edge when
-CE is registered high.
+CE is registered high. The times are from the CLK pin's 50% point to each
+signal's 50% point, at tt on the extracted core, for a stored 1 read in a
+column not selected before. They come from a copy of the model bench's path
+deck at tt with edge measures added, run once in ngspice outside CI
+(nominal devices, the extracted core of the model bench's run at 6608075).
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Event
+     - tt (ns)
    * - 1
      - CLK rises. A, CE and TM are registered, and the new column select
        turns on while PRE and EQ are still on.
+     - 0
    * - 2
      - G rises when the clock, delayed by the replica of the register and
        decoder path, meets the registered CE. PRE and EQ fall.
+     - 0.61
    * - 3
      - WLEN rises two inverter delays after G, and one wordline rises.
+     - 0.79
    * - 4
-     - SAE rises about 1.0 to 1.6 bitline time constants after the wordline.
+     - SAE rises, about 1.0 to 1.6 bitline time constants after the wordline.
+     - 1.28
    * - 5
-     - The latches resolve and the keepers drive Q.
+     - The latches resolve and the keepers drive Q into 20 fF.
+     - 1.56
    * - 6
-     - WLEN falls. DIS grounds every bitline once the wordline is low.
+     - WLEN falls, and DIS grounds every bitline once the wordline is low.
+     - 1.57
    * - 7
      - DIS and SAE fall, and PRE and EQ rise.
+     - 1.96 to 1.99
+
+The timing diagram shows one access at tt.
+
+::
+
+            0    0.61 0.79     1.28  1.56 1.57     1.96 1.99        2.0 (min)   5.0
+            |    |    |        |     |    |        |    |            |          |
+   CLK    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________/‾
+   A, CE  ==X=============================================================================
+   PRE,EQ ‾‾‾‾‾‾‾‾\___________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   WL     _____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________________
+   SAE    _________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
+   DIS    ______________________________________/‾‾‾‾‾‾‾‾‾‾\_____________________________
+   Q      =================================X==============================================
 
 The sequence runs from the delayed clock while CLK is high, and its pulses
 end early once CLK falls. CLK must therefore stay high for at least 2.0 ns
@@ -102,13 +201,16 @@ and low for at least 2.0 ns. Every read testbench holds CLK high for exactly
 2.0 ns, at 200 MHz and at 250 MHz, at every corner, so the minimum high time
 is the one simulated. A shorter low time is not simulated. Between accesses
 and while CE is low the array stays precharged with EQ on, and Q holds.
+A, CE and TM must meet the input register's setup and hold at ck, which is
+the CLK pin delayed by the clock buffer (90 ps at ff, 1.32 V, -40 C and 180
+ps at ss, 1.08 V, 125 C, from the flow bench). The register's setup of 0.25
+ns and hold of 0.15 ns at ck are design numbers that no bench measures.
 
-4 Electrical characteristics
+5 Electrical characteristics
 ============================
 
 The figures below come from one clean-clone CI run (``bash .ci/run``, which
-runs ``signoff run signoff/tiller_rom.toml``) at commit fef1fe0. A second
-clean-clone run at 5ae815c, with the same circuits, gave the same figures. Every bench
+runs ``signoff run`` on both configurations) at commit d4a6237. Every bench
 simulates the C-only extraction of the drawn core with the schematics of the
 other blocks, which carry estimated wire loads. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_hot (1.08 V,
@@ -147,74 +249,83 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 64
      - 64 (stretch)
    * - Supply power reading at 200 MHz (mW)
-     - 0.456
-     - 0.326
-     - 0.633
-     - 0.356
+     - 0.458
+     - 0.327
+     - 0.636
+     - 0.357
      - 0.352
      - 0.6 max at tt
    * - Stored-0 split at SAE (mV)
-     - 147.5
-     - 85.3
-     - 186.0
-     - 93.7
-     - 148.6
+     - 146.7
+     - 85.4
+     - 182.9
+     - 92.9
+     - 148.2
      - 50 min (stretch)
    * - Stored-1 split at SAE (mV)
-     - 113.0
-     - 85.0
-     - 122.2
-     - 84.6
-     - 95.0
+     - 112.9
+     - 84.9
+     - 120.8
+     - 84.5
+     - 94.8
      - 50 min (stretch)
    * - Stored-1 split with TM high (mV)
      - 43.8
-     - 35.1
+     - 35.0
      - 45.3
      - 34.2
-     - 32.7
+     - 32.6
      -
    * - SAE after the wordline, bitline time constants
      - 1.08 to 1.32
-     - 1.44 to 1.63
-     - 0.79 to 0.92
-     - 0.99 to 1.24
-     - 1.45 to 1.66
+     - 1.44 to 1.64
+     - 0.78 to 0.91
+     - 0.98 to 1.24
+     - 1.44 to 1.66
      - 0.8 to 2.0 (plan)
    * - Latch offset sigma (mV)
      - 7.2
      - 3.8
      - 9.2
      - 7.8
-     - 5.1
+     - 5.2
      - 10 max (stretch)
    * - Sense input to reference at the wordline's 10% (mV)
      - 3.2
      - 5.1
-     - 1.7
+     - 1.6
      - 3.4
      - 4.9
      - 20 max
    * - Selected bitline to reference bitline at the same time (mV)
      - 10.0
-     - 27.8
+     - 27.9
      - 6.8
      - 19.7
      - 11.5
      -
    * - Column select settled to EQ falling (ns)
      - 0.15
-     - 0.19
+     - 0.18
      - 0.14
      - 0.20
      - 0.13
      - above 0
+   * - Model access error (%)
+     - 2.4
+     - 2.3
+     - 2.5
+     - 3.0
+     - 2.5
+     - 15 max
 
 The power at ff_hot is above 0.6 mW, which the specification bounds at tt
-only. At ff_hot some samples place SAE at 0.79 time constants, just below
-the plan's window of 0.8 to 2.0, with stored-1 splits of 122 mV and more.
+only. At ff_hot some samples place SAE at 0.78 time constants, just below
+the plan's window of 0.8 to 2.0, with stored-1 splits of 121 mV and more.
+With the self-test logic idle (0.042 mW, section 9) the supply power reading
+at 200 MHz is 0.500 mW at tt, against 0.6 mW.
 
-5 Sense margin and offset
+6 Sense margin and offset
 =========================
 
 The sense margin is the worst split less three sigma of latch offset, each
@@ -229,12 +340,12 @@ taken at its worst corner. Both goals are met on the extracted core.
      - Margin
      - Limit
    * - sense_margin_0_mv
-     - 85.3 mV (ss_cold)
+     - 85.4 mV (ss_cold)
      - 9.2 mV (ff_hot)
-     - 57.7 mV
+     - 57.9 mV
      - 50 mV min
    * - sense_margin_1_mv
-     - 84.6 mV (sf_hot)
+     - 84.5 mV (sf_hot)
      - 9.2 mV (ff_hot)
      - 57.0 mV
      - 50 mV min
@@ -257,56 +368,335 @@ table below gives both, with the common modes (range over 30 samples).
      - Offset sigma there (mV)
    * - tt
      - 535 to 567
-     - 4.5
-     - 335 to 369
-     - 7.0
+     - 4.6
+     - 337 to 370
+     - 7.2
    * - ss_cold
-     - 416 to 455
+     - 415 to 455
      - 2.7
-     - 225 to 262
+     - 224 to 261
      - 3.7
    * - ff_hot
-     - 671 to 701
-     - 6.0
-     - 459 to 491
-     - 9.0
+     - 672 to 703
+     - 6.1
+     - 463 to 493
+     - 9.1
    * - sf_hot
      - 492 to 525
-     - 4.9
-     - 315 to 348
-     - 7.6
-   * - fs_cold
-     - 422 to 454
-     - 3.4
-     - 229 to 264
      - 5.0
+     - 315 to 349
+     - 7.8
+   * - fs_cold
+     - 421 to 454
+     - 3.5
+     - 229 to 264
+     - 5.1
 
-6 Margin read and self-test
+7 Margin read and self-test
 ===========================
 
 With TM high every reference column adds its quarter leg, so a stored 1 must
 pull its bitline down faster to read correctly. The quarter cell is 0.15/1.5
 um. Its DC current is 0.33 of a cell's at 0.3 V of drain bias (a DC deck of
-the cell sizes at tt, run once outside CI), which on the
-reference bitline, with twice the cells of a data bitline and the leg's own
-channel charge as WLT rises, gives the screen below. At tt on the extracted
-core a cell of 60% width reads correctly with TM low and fails with TM high,
-and nominal cells read correctly with TM high (the weakcell bench, nominal
-slice, no mismatch). The escape rate of the screen under latch mismatch is
-not measured. The screen is specified at the typical corner, and self-test
-must be run there. At the other corners the nominal TM-high split falls to
+the cell sizes at tt, run once outside CI), which on the reference bitline,
+with twice the cells of a data bitline and the leg's own channel charge as
+WLT rises, gives the screen below. At tt on the extracted core a cell of
+60% width reads correctly with TM low and fails with TM high, and nominal
+cells read correctly with TM high (the weakcell bench, nominal slice, no
+mismatch). The escape rate of the screen under latch mismatch is not
+measured. The screen is specified at the typical corner, and self-test must
+be run there. At the other corners the nominal TM-high split falls to
 33 to 45 mV.
 
-The self-test logic is not built yet. It will take the address port through
-BA with BSEL high, which forces CE and TM high inside the input register. A
-rising edge of the sampled ST while the logic is idle clears DONE and the
-address counter and loads the MISR with 0xFFFF, and ST held high starts one
-run only. The MISR is next = {m[14:0], m[15] ^ m[14] ^ m[12] ^ m[3]} xor Q,
-captured on the clock edge after each address, and the golden signature of
-the image in the order {n[5:3], n[0], n[2:1]} is 0x6474.
+Self-test is run as follows.
 
-7 Layout
-========
+1. Hold RST_N low, then release it. SIG reads 0xFFFF and DONE is low.
+2. Raise ST. It is sampled by a two-stage synchroniser, and the third rising
+   CLK edge after ST rises starts the run. ST may stay high, and a held ST
+   starts one run only. A rising edge of ST while a run is on is ignored.
+3. The start edge clears DONE and the counter and loads the MISR with
+   0xFFFF. BSEL goes high and the slice reads the 64 addresses in the order
+   {n[5:3], n[0], n[2:1]} (0, 4, 1, 5, 2, 6, 3, 7, 8, 12 and so on) with TM
+   high, whatever A, CE and TM do.
+4. The MISR takes the Q of each address on the clock edge after the one
+   that registered it. DONE rises on the 65th edge after the start edge,
+   325 ns after it at 200 MHz.
+5. Compare SIG with the golden signature 0x6474. SIG and DONE hold until the
+   next start. A new run needs ST low for at least two clock periods and
+   then high again.
+
+The golden signature comes from ``scripts/rom_image.py``, which computes it
+from the golden words in the same order. A signature of 0x376b means every
+word read as 0000, and 0xFFFF with DONE low means that no run took place.
+
+The self-checking bench (``benches/bist_tb.sv``, the bist bench) runs
+self-test around the model after reset, then twice more without reset, the
+second time with ST held high for 150 cycles past DONE, while A, CE and TM
+toggle. It checks the start latency, DONE and the MISR at the start edge,
+the read order on BA, the end of BSEL, DONE's edge and the signature, and
+that the held ST starts nothing more. The reset test
+(``benches/bist_reset_tb.sv``) starts with every input unknown and counts
+unknown bits on SIG, DONE, BA and BSEL through 40 idle cycles, a run and 40
+more cycles. Both take the model's parameters from the model bench's block
+runs at tt on the extracted core. In the clean-clone CI run at d4a6237 the
+bench gave no failure, three signatures of 0x6474 and no unknown output.
+
+Self-test was also run once on transistors, outside CI: the whole slice at
+tt on the extracted core in ngspice, with ``rom_bist`` in Icarus through
+d_cosim (``make selftest``). The run at d4a6237 (the model bench's tt netlist, rom_bist
+with a 0.35 ns clock-to-output delay, a hand number for the routed logic at
+typical) ended with DONE high and SIG 0x6474, the golden signature, and Q
+before each capture equalled the golden word at all 64 addresses of the walk.
+BSEL was high for 320 ns, 64 periods.
+
+8 Real-number model
+===================
+
+``model/rom_slice_model.sv`` is a SystemVerilog model of the slice with the
+same ports as ``rom_slice``, and it runs in Icarus. On each rising CLK edge
+with CE high, or BSEL high, it registers the address and TM (BA and TM high
+under BSEL) and computes, for each bit, the sense inputs at SAE from the
+precharge level and the time constants, measured at the sense inputs.
+Each input falls exponentially once its lag behind the wordline is over.
+
+.. code-block:: text
+
+   t      = t_clk_sae - t_clk_wl                            wordline to SAE
+   d(V0, tau, lag) = V0 exp(-(t - lag) / tau), or V0 while t < lag
+   V_in   = d(vp, tau_cell, delay_cell)                     stored 1
+   V_in   = vp - droop                                      stored 0
+   V_ref  = d(vp_ref, tau_ref, delay_ref)                   TM low
+   V_ref  = d(vp_ref, tau_ref_tm, delay_ref_tm)             TM high
+   Q      = 1 when V_in - V_ref < offset
+   t_Q    = t_clk_sae + t_fit + tau_latch ln(split_fit / |V_in - V_ref - offset|)
+
+On the first access after a cycle without one, both inputs start from
+vp_idle, the level that the bleeders hold, and with TM low the reference
+falls with tau_ref_idle and delay_ref_idle, because the reference switch
+conducts less at that level. t_fit and tau_latch are taken for Q rising or
+falling. A latch whose decision would come after SAE falls (t_Q - t_clk_sae
+above t_sae_high) leaves Q held, as the keeper does, and so does a cycle
+with CE low. TM changes only the reference time constant and lag. A read
+with an unknown select, address or TM drives Q unknown at SAE, and Q is
+unknown until the first access.
+
+The model bench (``benches/model.py``) gives every parameter again at the
+corner it runs at, from block runs through the configuration's own netlists
+(the extracted core and the schematics of the other blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run that gives it
+   * - t_clk_wl, t_clk_sae, t_sae_high
+     - Path run: clock buffer, timing, two wordline drivers, the core and
+       the group 0 latch with the other latches as loads (the margin bench's
+       short path, nominal devices). CLK to the wordline and to SAE at 50%,
+       and SAE's high time, on a stored-1 read.
+   * - vp, vp_ref, tau_cell, delay_cell, tau_ref, delay_ref, tau_ref_tm,
+       delay_ref_tm
+     - The same path run. vp and vp_ref are SA_IN and SA_REF when the
+       wordline rises. Each decay is fitted through its crossings of
+       exp(-0.2) and exp(-0.5) of its start (the cell) or exp(-0.1) and
+       exp(-0.3) (the reference), which every corner reaches before SAE, on
+       the stored-1 read and on the same read with TM high.
+   * - vp_idle, droop, tau_ref_idle, delay_ref_idle
+     - The same path run, on its first access, a stored 0 read from the
+       operating point: the start level, the stored-0 input's change by SAE,
+       and the reference fitted through exp(-0.05) and exp(-0.15).
+   * - t_rise_fit, tau_rise, t_fall_fit, tau_fall
+     - Latch runs: the sense latch and keeper with 20 fF on Q, inputs at the
+       path run's common modes at SAE through 3 kohm and 12 fF, and the path
+       run's SAE edge and high time. SAE to Q at splits of 30 and 120 mV for
+       each direction.
+   * - offset
+     - The offset bench's bisection on the same latch at the stored-1 common
+       mode, nominal devices, so only the systematic part.
+
+Some numbers come from no block run and are named here as hand numbers:
+split_fit is the bench's chosen point of the latch fit (120 mV), the
+stored-0 droop measured after idle is used for every stored-0 read, a
+TM-high read after idle uses the steady TM-high fit, and the input
+register's setup and hold are not modelled. The defaults in the model are
+the tt values, rounded, and every bench overrides all of them. The bench
+also prints the path run's splits at SAE beside the model's.
+
+The model bench then runs the transistor slice on six accesses from the
+operating point (the first read after idle, word 4, then words 9, 12 and 1,
+and words 13 and 8 with TM high, each moving all four bits), runs the model
+on the same accesses, and prints the largest relative difference of the
+clock-to-Q times. The table gives the figures of the clean-clone CI run at
+d4a6237 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, worst of six reads (ns)
+     - Model (ns)
+     - access_error_pct
+     - Stored-0 split after idle, path and model (mV)
+     - Stored-1 split, path and model (mV)
+     - TM-high split, path and model (mV)
+   * - tt
+     - 1.752
+     - 1.714
+     - 2.40
+     - 170.1, 173.5
+     - 126.1, 132.6
+     - 55.7, 53.6
+   * - ss_cold
+     - 2.499
+     - 2.442
+     - 2.30
+     - 118.2, 126.2
+     - 98.8, 104.9
+     - 47.4, 47.8
+   * - ff_hot
+     - 1.381
+     - 1.350
+     - 2.55
+     - 203.4, 204.6
+     - 134.1, 144.4
+     - 55.3, 46.3
+   * - sf_hot
+     - 2.233
+     - 2.167
+     - 2.98
+     - 115.6, 124.9
+     - 97.9, 103.4
+     - 47.2, 38.2
+   * - fs_cold
+     - 2.053
+     - 2.011
+     - 2.46
+     - 178.1, 170.1
+     - 107.8, 106.7
+     - 44.2, 45.1
+
+The error is at most 2.98% (sf_hot) against the limit of 15%, and the model
+is early at every corner by 1 to 3%. The splits agree within 10.3 mV; the
+largest differences are in the TM-high split at ff_hot and sf_hot, where the
+model is 9 mV low. The main parameters at three corners were the following (ns and V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - t_clk_wl
+     - 0.789
+     - 1.170
+     - 0.608
+   * - t_clk_sae
+     - 1.276
+     - 1.734
+     - 1.042
+   * - vp
+     - 0.612
+     - 0.440
+     - 0.777
+   * - vp_idle
+     - 0.621
+     - 0.480
+     - 0.774
+   * - tau_cell
+     - 0.430
+     - 0.425
+     - 0.479
+   * - delay_cell
+     - 0.153
+     - 0.196
+     - 0.124
+   * - tau_ref
+     - 0.793
+     - 0.777
+     - 0.874
+   * - tau_ref_idle
+     - 1.021
+     - 1.116
+     - 1.026
+   * - tau_ref_tm
+     - 0.506
+     - 0.518
+     - 0.530
+   * - t_rise_fit
+     - 0.288
+     - 0.450
+     - 0.205
+   * - tau_rise
+     - 0.041
+     - 0.059
+     - 0.025
+   * - t_fall_fit
+     - 0.457
+     - 0.712
+     - 0.328
+   * - tau_fall
+     - 0.052
+     - 0.075
+     - 0.036
+   * - t_sae_high
+     - 0.700
+     - 0.876
+     - 0.608
+
+Every corner's full set, with the reference lags, vp_ref, the droop and the
+offset, is printed in the model bench's log of that run.
+
+9 Self-test logic implementation
+================================
+
+``rtl/rom_bist.sv`` is synthesised and routed by the kit's stock
+OpenROAD-flow-scripts (platform ihp-sg13g2) in one script, the flow bench
+(``benches/flow.py``, configuration in ``flow/``). The flow repairs at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and timing
+is judged at each corner alone with a 5% derate (late 1.05, early 0.95) on
+the routed netlist and its extracted parasitics. The clock gate is the kit's
+latch-based cell, and the clock tree is built below it only, so that no
+buffer toggles while the logic is idle.
+
+The ports are constrained as the slice uses them. Q arrives 0.5 to 3.0 ns
+after CLK. BA and BSEL are outputs into the slice's input register, whose
+setup (0.25 ns) and hold (0.15 ns) at ck are referred to the CLK pin through
+the clock buffer's delay, simulated in ngspice at each flow corner with the
+input register as its load (0.180 ns at the slow corner, 0.090 ns
+at the fast one). Setup is taken against the smaller delay and hold against
+the larger, so one constraint file covers both corners. ST is asynchronous
+and meets the synchroniser.
+
+The table gives the figures of the clean-clone CI run at d4a6237.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Router DRC, antenna and KLayout DRC violations
+     - 0 (router 0, antenna 0, KLayout 0)
+     - 0
+   * - Worst setup slack, slow corner, derated
+     - 1.130 ns
+     - 0 min
+   * - Worst hold slack, fast corner, derated
+     - 0.065 ns
+     - 0 min
+   * - Power while idle, clock running at 200 MHz, typical Liberty
+     - 0.042 mW
+     - 0.05 max (stretch)
+
+The idle power comes from OpenSTA with the switching of a zero-delay
+gate-level simulation of the routed netlist in Icarus (200 periods with ST
+low), plus the CLK net's own charge, which OpenSTA leaves out for a net
+driven by a port. The density rules of the KLayout deck are left out,
+because they are judged on the filled chip.
+
+10 Layout
+=========
 
 The core (array, reference columns, precharge followers, bleeders,
 discharge, 4:1 mux, reference and dummy switches, equalizers) is drawn by
@@ -320,45 +710,66 @@ extraction (``signoff extract signoff/tiller_rom.toml rom_core`` of the
 same layout) SA_IN and SA_REF each have 0.23 fF to EQ, and SA_IN has 1.5 fF
 more than SA_REF to the column selects through its switches' gates.
 
-``signoff run signoff/rom_core.toml`` finds it DRC-clean in the kit's deck,
-LVS-matched for rom_core and rom_core_weak, and its stored-1 bitline time
-constant (core alone, row bitline_tau, limit 0.2 to 0.6 ns) 0.36 ns at tt,
-0.35 ns at ss_cold and 0.39 ns at ff_hot, in the same CI run. The project's own measurement of two kit rules on the GDS finds the
-worst LU.b distance 14.5 um (limit 20 um) and no wide-line spacing
-violation. The wordlines, PRE and DIS are poly lines of about 53 um with no
-metal strap, and their resistance is not extracted (C-only extraction).
+``signoff run signoff/rom_core.toml`` in the CI run of section 5 finds it
+DRC-clean in the kit's deck, LVS-matched for rom_core and rom_core_weak, and
+its stored-1 bitline time constant (core alone, row bitline_tau, limit 0.2
+to 0.6 ns) 0.36 ns at tt, 0.35 ns at ss_cold and 0.39 ns at ff_hot. The project's own measurement of two kit rules on the
+GDS finds the worst LU.b distance 14.5 um (limit 20 um) and no wide-line
+spacing violation. The wordlines, PRE and DIS are poly lines of about 53 um
+with no metal strap, and their resistance is not extracted (C-only
+extraction). The self-test logic is routed on its own 150 by 150 um die by
+the flow bench and is not placed beside the core in any layout.
 
 .. figure:: plots/rom_core.png
 
    Figure 1. The drawn core (``scripts/plot_core.py`` from the GDS that
    ``make layout`` builds).
 
-8 Plots
-=======
+11 Plots
+========
 
-Figure 2 shows the first read after idle at ss_cold, a stored 0 on column 0
-of group 0 read from the operating point, from the margin bench of the CI
-run above (extracted core, mismatch sample 1, the worst stored-0 split). The
-sense inputs follow their bitlines, and SA_REF is 85 mV below SA_IN at SAE
-(dotted line). Figure 3 shows the first accesses of the read bench at tt
-from the same run: address 4 (0000), address 0 (1111), a CE-low cycle in
-which Q holds, and address 4 again.
+Each plot is drawn by a committed script (``make plots``) and names its run
+in its title. Figure 2 shows the first accesses of the read bench at
+ss_cold: address 4 (0000) from the operating point, address 0 (1111), a
+CE-low cycle in which Q holds, address 4 again and address 1. Figure 3 shows
+the first read after idle at ss_cold, a stored 0 on column 0 of group 0,
+from the margin bench with mismatch sample 1, the worst stored-0 split. The
+sense inputs follow their bitlines, and SA_REF is 85 mV below SA_IN at SAE.
+Figure 4 gives the split and the latch offset against corner, and Figure 5
+the worst clock-to-Q of the model bench's six transistor reads and of the
+model on the same reads, against supply at three temperatures (tt process,
+nine runs of ``signoff sim`` of the model bench at b0acab8, whose model
+and benches equal those of d4a6237). Figures 2 to 4 are from the
+clean-clone CI run at d4a6237 of section 5.
+
+.. figure:: plots/read_ss_cold.png
+
+   Figure 2. Clock, latch 0 outputs and Q at ss_cold (extracted core).
 
 .. figure:: plots/first_read_ss_cold.png
 
-   Figure 2. Wordline, SAE, sense inputs and bitlines, first read after idle
+   Figure 3. Wordline, SAE, sense inputs and bitlines, first read after idle
    at ss_cold (extracted core).
 
-.. figure:: plots/read_tt.png
+.. figure:: plots/corners.png
 
-   Figure 3. Clock, latch 0 outputs and Q at tt (extracted core).
+   Figure 4. Split at SAE (mean and range of 20 samples) and latch offset
+   sigma (30 samples) at each corner (extracted core).
 
-9 Not yet met
-=============
+.. figure:: plots/supply.png
 
-The real-number model, the self-test logic, its bench, its reset test and
-its run through the OpenROAD flow are not built, so the rows model_access,
-bist_bench, bist_signature, bist_reset, flow_violations, flow_setup_slack and
-flow_hold_slack and the goal supply_power_mw stand open in
-``signoff/pending``. The core is about 23% over its area budget. A clean-clone
-``.ci/run`` takes 38 minutes on 8 cores, over the 30-minute aim.
+   Figure 5. Access time of transistors and model against supply at -40, 27
+   and 85 C (extracted core).
+
+12 Not yet met
+==============
+
+Every row of the specification is met, and ``signoff/pending`` is empty.
+The stretch rows (reads at 250 MHz, the two splits, the latch offset and the
+self-test logic's idle power) are met as well, and they gate nothing. The
+core is about 23% over its area budget. A clean-clone ``.ci/run`` took 27 minutes on 8 cores at d4a6237. The screen and
+self-test are specified at tt only, and at the slow corners the nominal
+TM-high split falls to about 33 mV, so self-test there could fail a good
+slice once mismatch is counted (review finding K.3). The model bench bounds
+the access time only; its split at SAE is printed and agrees with the path
+run within 10.3 mV at every corner in the CI run, but no row holds it.

@@ -361,8 +361,8 @@ below. The cases it checked and found sound follow the table.
        own start level and reference fit, because the bleeders' idle level
        is 40 mV higher at ss_cold and the reference switch conducts less
        there. The stored-0 droop is measured. The splits then agree within
-       8 mV at ss_cold and 6.5 mV at tt (model bench, ``signoff sim`` at
-       1d0745c).
+       10.3 mV at every corner (model bench in the clean-clone CI run at
+       d4a6237; 8.1 mV at ss_cold, 6.5 mV at tt).
      - ``model`` at every corner (split_error_mv, printed).
    * - M.2
      - The access-time row cannot see the model's bitline, reference or TM

@@ -15,6 +15,12 @@ a quarter leg to every reference column for a margin read. Q is held in
 keeper latches between accesses. The core is drawn by a script and every
 bench simulates its extraction.
 
+A self-test controller (`rtl/rom_bist.sv`, the only synthesised logic)
+walks the 64 addresses with TM high and compacts Q into a 16-bit MISR
+signature, and a real-number model of the slice (`model/rom_slice_model.sv`)
+takes its parameters from block simulations at each corner and stands for the
+transistors in the self-test bench.
+
 ## 1 Block diagram
 
 The slice is built from the blocks below, one subcircuit a file under
@@ -28,7 +34,7 @@ BA[5:0], BSEL ──┴► input_register ──► predecoder ──► wl_driv
 rom_core : 16 x 16 cells + 4 reference columns, NMOS precharge, DIS discharge,
            4:1 NMOS column mux + dummy switches, equalizer TG
            ──► SA_IN[3:0], SA_REF[3:0] ──► sense_amp x4 ──► keeper x4 ──► Q[3:0]
-rom_bist (not built yet) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; drives BA, BSEL
+rom_bist (SystemVerilog) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; drives BA, BSEL
 ```
 
 | File                         | Block                                                             |
@@ -42,6 +48,8 @@ rom_bist (not built yet) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; dri
 | `circuits/sense_amp.spice`      | PMOS-input StrongARM latch with a tail keeper                 |
 | `circuits/keeper.spice`         | NOR latch holding Q and the Q driver                          |
 | `circuits/rom_slice.spice`      | The slice joined from the blocks                              |
+| `rtl/rom_bist.sv`               | Self-test controller: synchroniser, clock gate, counter, MISR |
+| `model/rom_slice_model.sv`      | Real-number model of the slice, with the slice's ports        |
 
 `circuits/rom_core.spice` and `circuits/rom_core_weak.spice` (one stored 1 at
 60% width) are written by `scripts/rom_image.py` from the golden image, with
@@ -56,11 +64,12 @@ committed, and CI rebuilds them and fails if they differ.
 ## 2 Results
 
 The table below holds the figures of one clean-clone CI run (`bash .ci/run`
-at commit fef1fe0, `signoff run` on both configurations). Every bench
+at commit d4a6237, `signoff run` on both configurations). Every bench
 simulates the C-only extraction of the drawn core, and the other blocks as
 schematics with estimated wire loads. Worst is over the five corners (tt,
 ss_cold, ff_hot, sf_hot, fs_cold) and, where the row has samples, over the
-fixed-seed mismatch samples.
+fixed-seed mismatch samples. Both configurations end with SIGNOFF PASS, and
+nothing is open.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -68,29 +77,38 @@ fixed-seed mismatch samples.
 | read_corners, words read at 200 MHz | at least 64 | 64 words | every corner | met |
 | access_time, clock to Q | at most 3.0 ns | 2.51 ns (tt 1.76 ns) | ss_cold | met |
 | read_250mhz (stretch) | at least 64 | 64 words | every corner | met |
-| bitline_split_0 (stretch), 20 samples | at least 50 mV | 85.3 mV | ss_cold | met |
-| bitline_split_1 (stretch), 20 samples | at least 50 mV | 84.6 mV | sf_hot | met |
+| bitline_split_0 (stretch), 20 samples | at least 50 mV | 85.4 mV | ss_cold | met |
+| bitline_split_1 (stretch), 20 samples | at least 50 mV | 84.5 mV | sf_hot | met |
 | latch_offset (stretch), sigma of 30 samples | at most 10 mV | 9.2 mV | ff_hot | met |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 57.7 mV | ss_cold, ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 57.9 mV | ss_cold, ff_hot | met |
 | sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 57.0 mV | sf_hot, ff_hot | met |
 | equalization | at most 20 mV | 5.1 mV | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
-| read_power | at most 0.6 mW | 0.456 mW | tt | met |
+| read_power | at most 0.6 mW | 0.458 mW | tt | met |
+| bist_idle_power (stretch) | at most 0.05 mW | 0.042 mW | tt | met |
+| supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.500 mW | tt | met |
+| model_access, model against transistors | at most 15% | 2.98% | sf_hot | met |
+| bist_bench, bist_signature, bist_reset | 0, 1, 0 | 0, 1 (0x6474), 0 | Icarus, model at tt | met |
+| flow_violations | 0 | 0 | routed rom_bist | met |
+| flow_setup_slack, 5% derate | at least 0 ns | 1.130 ns | slow Liberty | met |
+| flow_hold_slack, 5% derate | at least 0 ns | 0.065 ns | fast Liberty | met |
 | rom_core: DRC, LVS (both cores), bitline_tau 0.2 to 0.6 ns | | clean, matched, 0.35 to 0.39 ns | tt, ss_cold, ff_hot | met |
 | rom_core: lu_b_distance, wide_spacing (own kit-rule script) | 20 um, 0 | 14.5 um, 0 | drawn GDS | met |
-| model, self-test and flow rows | | not measured | | not built, pending |
 
-The planted faults are latch_never_fires (one latch's enable tied low, caught
-by nominal_cell_tm_high of the weakcell bench in the run at 5ae815c) and
+The planted faults are latch_never_fires (one latch's enable tied low,
+caught by nominal_cell_tm_high of the weakcell bench), reference_cell_full_width
+(the half cell drawn at the data cell's width, caught by the self-test
+signature through the model's reference parameters), misr_tap_bit4 (a MISR
+tap on bit 4 instead of bit 3, caught by the self-test signature) and
 stored_zero_contacted (a source contact on every stored 0 of the drawn core,
-caught by LVS). The
-datasheet gives every corner, the offsets with their common modes, and the
+caught by LVS). The datasheet gives every corner, the offsets with their
+common modes, the model and its parameters, the self-test procedure and the
 layout.
 
 ## 3 Ports
 
-The transistor slice `rom_slice` has these ports. ST, RST_N, SIG and DONE
-belong to the self-test logic, which is not built yet.
+The slice with its self-test controller has these ports. BA[5:0] and BSEL
+run from rom_bist to the transistor slice `rom_slice` inside the macro.
 
 | Port      | Dir | Description                                              |
 |-----------|-----|----------------------------------------------------------|
@@ -98,15 +116,18 @@ belong to the self-test logic, which is not built yet.
 | A[5:0]    | in  | Address; A[5:2] row, A[1:0] column                       |
 | CE        | in  | Chip enable; low at the clock edge means no access       |
 | TM        | in  | Margin read; adds the quarter-strength reference leg     |
-| BA[5:0]   | in  | Self-test address                                        |
-| BSEL      | in  | Selects BA and forces CE and TM high                     |
+| ST        | in  | Self-test start, asynchronous                            |
+| RST_N     | in  | Asynchronous reset of the self-test logic                |
 | Q[3:0]    | out | Data, bits 15 to 12; 20 fF load each                     |
+| SIG[15:0] | out | Self-test signature, 0x6474 for the golden image         |
+| DONE      | out | Self-test finished                                       |
 | VDD, VSS  | pwr | 1.2 V supply                                             |
 
 Q is undefined from power-up until the first access. An access takes its
 sequence from the clock delayed by the replica path while CLK is high, so CLK
 must stay high for at least 2.0 ns and low for at least 2.0 ns. The read
-benches hold CLK high for exactly 2.0 ns at 200 and 250 MHz.
+benches hold CLK high for exactly 2.0 ns at 200 and 250 MHz. Self-test must
+be run at the typical corner, where the margin-read screen is specified.
 
 ## 4 Departures from the plan
 
@@ -122,8 +143,8 @@ The plan is followed with these changes.
 - The access is gated by the buffered clock delayed past the CE flop's
   clock-to-Q, so a CE-low edge after a read cannot start a runt access.
 - Each bitline has a PRE-gated diode bleeder (0.15/3.0 um diode behind a
-  0.15/0.13 um switch on PRE), which holds the idle precharge at the level of
-  a normal precharge. Without it the bitlines crept above the conduction
+  0.15/0.13 um switch on PRE), which holds the idle precharge near the level
+  of a normal precharge. Without it the bitlines crept above the conduction
   range of the mux and reference switches after a long idle.
 - Each sense latch has a 0.15/3.0 um PMOS, on while SAE is low, that holds its
   tail at about 0.95 V at tt (about 1 uA a latch), so the first decision
@@ -136,6 +157,13 @@ The plan is followed with these changes.
   an unbounded idle, and runs four clocked CE-low cycles before the first
   access. The precharge and weakcell testbenches also start from the
   operating point.
+- The model takes its time constants at the sense inputs (SA_IN and SA_REF),
+  each with a lag behind the wordline, and it has a start level and a
+  reference fit of their own for the first read after a cycle without an
+  access, because the bleeders hold the idle level some 10 to 40 mV above a
+  normal precharge.
+- The self-test clock tree is built below the clock gate only, so the free
+  clock reaches the synchroniser and the gate from the port's driver.
 - The core is about 1,850 um2 against the plan's 1,500 um2.
 
 ## 5 Sign-off
@@ -143,11 +171,12 @@ The plan is followed with these changes.
 The project's sign-off is the command `signoff`, which is a required tool.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints. `signoff/tiller_rom.toml` is the
-configuration of the slice, and it includes `signoff/tiller_rom.limits.toml`,
-the committed copy of the locked limits. `signoff/rom_core.toml` is the
-configuration of the drawn core, where DRC, LVS, the core's own time-constant
-row and the project's kit-rule measurement are judged.
+`signoff/pending`, which CI prints and which is now empty.
+`signoff/tiller_rom.toml` is the configuration of the slice, and it includes
+`signoff/tiller_rom.limits.toml`, the committed copy of the locked limits.
+`signoff/rom_core.toml` is the configuration of the drawn core, where DRC,
+LVS, the core's own time-constant row and the project's kit-rule
+measurement are judged.
 
 ## 6 Set-up and checks
 
@@ -162,21 +191,23 @@ make test           # the unit tests alone
 `make` builds the image, netlists and layout and runs the read testbench at
 tt, and `make check` runs what CI runs. `.ci/run` needs apt's make, patch and
 rsync (it installs them when missing) and pip's numpy, scipy, pytest and
-klayout, and it fails at once when ngspice or signoff is not on PATH.
-`make crossings` runs the shortest benches at the crossings of the ranges
-(recorded in `doc/crossings.rst`), and `make plots` redraws the layout
-picture and the first-read plot from a finished sign-off run.
+klayout, and it fails at once when ngspice, signoff, Icarus, Yosys, OpenROAD
+or KLayout is not on PATH. `make crossings` runs the shortest benches at the
+crossings of the ranges (recorded in `doc/crossings.rst`), `make plots`
+redraws the datasheet plots from a finished sign-off run (`CI_RUN=` its
+build folder, `RUN_NAME=` its name) and a sweep of the model bench, and
+`make selftest` runs self-test on the transistor slice with rom_bist in
+Icarus through d_cosim, at tt, outside CI.
 
-On this machine (8 cores) `.ci/run` took 38 minutes on a clean clone with an
-empty HOME at commit 5ae815c, over the 30-minute aim, and ended with SIGNOFF
-PASS for rom_core, SIGNOFF OPEN for tiller_rom (everything that failed is on
-the open list), 179 tests passed and exit 0. The ten read runs take 11 to 14
-minutes each and start first, the 150 offset runs take about 25 s each and
-the 100 margin runs about 20 s each, and the planted latch fault reruns the
-weakcell bench for about 2.5 minutes at the end. Every figure of that run
-equals the run at fef1fe0 that the results above quote, whose only failure
-was the latch fault, then aimed at a row it does not move (entry 18 of
-`doc/failures.rst`).
+On this machine (8 cores) `.ci/run` took 27 minutes on a clean clone with an
+empty HOME at commit d4a6237, within the 30-minute aim, and ended with
+SIGNOFF PASS for both configurations, the four planted faults caught, 288
+tests passed and exit 0. The ten read runs take about 10 minutes each and
+start first, the 150 offset runs take about 23 s each, the 100 margin runs
+about 20 s, the five model runs about 2 minutes, the flow bench about 3
+minutes, and the faults about 2 minutes at the end. The slice decks use
+trapezoidal integration and the read deck a reltol of 2e-4, which cut the
+run from 38 minutes with access times within 0.3%.
 
 ## 7 Documents
 
