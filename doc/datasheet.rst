@@ -443,10 +443,12 @@ bench gave no failure, three signatures of 0x6474 and no unknown output.
 
 Self-test was also run once on transistors, outside CI: the whole slice at
 tt on the extracted core in ngspice, with ``rom_bist`` in Icarus through
-d_cosim (``make selftest``). The run at d4a6237 (the model bench's tt netlist, rom_bist
-with a 0.35 ns clock-to-output delay, a hand number for the routed logic at
-typical) ended with DONE high and SIG 0x6474, the golden signature, and Q
-before each capture equalled the golden word at all 64 addresses of the walk.
+d_cosim (``make selftest``). The run (the script as at 87b9126, on the
+netlists of the model bench's tt run at 1d0745c, rom_bist with a 0.35 ns
+clock-to-output delay, a hand number for the routed logic at typical) ended
+with DONE high and SIG 0x6474, the golden signature. The walk check that the
+script has since d4a6237, applied afterwards to that run's waveforms, found
+Q equal to the golden word before each capture at all 64 addresses.
 BSEL was high for 320 ns, 64 periods.
 
 8 Real-number model
@@ -767,7 +769,7 @@ clean-clone CI run at d4a6237 of section 5.
 Every row of the specification is met, and ``signoff/pending`` is empty.
 The stretch rows (reads at 250 MHz, the two splits, the latch offset and the
 self-test logic's idle power) are met as well, and they gate nothing. The
-core is about 23% over its area budget. A clean-clone ``.ci/run`` took 27 minutes on 8 cores at d4a6237. The screen and
+core is about 23% over its area budget. A clean-clone ``.ci/run`` took 27 minutes on 8 cores at d4a6237 and 32 minutes at 82ce422 (documents only changed), so the 30-minute aim is not held with margin. The screen and
 self-test are specified at tt only, and at the slow corners the nominal
 TM-high split falls to about 33 mV, so self-test there could fail a good
 slice once mismatch is counted (review finding K.3). The model bench bounds

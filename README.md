@@ -199,15 +199,17 @@ build folder, `RUN_NAME=` its name) and a sweep of the model bench, and
 `make selftest` runs self-test on the transistor slice with rom_bist in
 Icarus through d_cosim, at tt, outside CI.
 
-On this machine (8 cores) `.ci/run` took 27 minutes on a clean clone with an
-empty HOME at commit d4a6237, within the 30-minute aim, and ended with
-SIGNOFF PASS for both configurations, the four planted faults caught, 288
-tests passed and exit 0. The ten read runs take about 10 minutes each and
-start first, the 150 offset runs take about 23 s each, the 100 margin runs
-about 20 s, the five model runs about 2 minutes, the flow bench about 3
-minutes, and the faults about 2 minutes at the end. The slice decks use
-trapezoidal integration and the read deck a reltol of 2e-4, which cut the
-run from 38 minutes with access times within 0.3%.
+On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took
+27 minutes at commit d4a6237 and 32 minutes at 82ce422, which changed only
+documents and plots, so the 30-minute aim was met in one run and missed in
+the other. Both ended with SIGNOFF PASS for both configurations, the four
+planted faults caught, the same figures and exit 0 (288 and 291 tests
+passed). The ten read runs take 10 to 12 minutes each and start first, the
+150 offset runs take about 21 s each, the 100 margin runs about 22 s, the
+five model runs about 2 minutes, the flow bench about 3 minutes, and the
+faults about 2 minutes at the end. The slice decks use trapezoidal
+integration and the read deck a reltol of 2e-4, which cut the run from 38
+minutes with access times within 0.3%.
 
 ## 7 Documents
 
