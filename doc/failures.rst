@@ -251,3 +251,18 @@ VDD, and between them it passes an unknown, so every rising edge reached
 the logic as 0 to x and x to 1, which Icarus counts as two rising edges. A
 counter in a four-port test module advanced by two each cycle for the same
 reason. The bridge now has one threshold at half the supply.
+
+22 Model split at SAE off by 40%
+================================
+
+The fresh review of the model found that at ss_cold its split at SAE was
+-56 mV against the path run's -99 mV for a stored 1, and +163 against +118
+mV for the stored 0 read after idle (``signoff sim`` of the model bench at
+a12eabb). Each time constant had been taken as twice the time to fall to
+vp exp(-1/2) from the wordline, but the sense inputs lag the wordline and
+do not fall as one exponential from it, and the first read after idle
+starts 40 mV higher, where the reference switch conducts less. Each decay
+is now fitted with a lag through two crossings before SAE, and the first
+read after idle has its own start level and reference fit. In the
+clean-clone CI run at d4a6237 the splits agree within 10.3 mV at every
+corner (design review finding M.1).
