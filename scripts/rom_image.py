@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ============================================================================
-# rom_image.py  Golden image, words file and signature
+# rom_image.py  Golden image, words file, signature and coverage
 # ============================================================================
 
 import argparse
+import collections
 import re
 import sys
 
@@ -18,6 +19,7 @@ CUTOFF      = 0.25
 FULL_SCALE  = 32767
 CODE_BITS   = 16
 WORD_SHIFT  = 12
+WORD_BITS   = 4
 WORD_MASK   = 0xF
 GROUPS      = 4
 COLUMNS     = 4
@@ -48,8 +50,10 @@ def twos_complement(value):
     return value & ((1 << CODE_BITS) - 1)
 
 
-def words():
-    return [(twos_complement(value) >> WORD_SHIFT) & WORD_MASK for value in coefficients()]
+def words(shift=WORD_SHIFT):
+    if shift not in range(CODE_BITS - WORD_BITS + 1):
+        raise ValueError(f"no 4-bit word at bit {shift} of a {CODE_BITS}-bit code")
+    return [(twos_complement(value) >> shift) & WORD_MASK for value in coefficients()]
 
 
 # signature() takes a words argument, which hides the function above
@@ -88,6 +92,150 @@ def signature(words=None, order=None):
     for address in addresses:
         state = misr_step(state, image[address])
     return state
+
+
+# ----------------------------------------------------------------------------
+# Self-test coverage
+# ----------------------------------------------------------------------------
+FAULT_CLASSES = {
+    "cell":          "flipped cell",
+    "q_stuck":       "Q stuck",
+    "address_stuck": "address stuck",
+    "wordline":      "dead wordline",
+    "column_select": "dead column select",
+    "bitline":       "dead bitline",
+    "uniform_read":  "all-zero/all-one read",
+}
+STORE_SHIFTS = (12, 8, 4, 0)
+
+Coverage = collections.namedtuple("Coverage", "caught total missed")
+
+
+def check_image(image):
+    image = list(image)
+    if len(image) != TAPS:
+        raise ValueError(f"expected {TAPS} words, got {len(image)}")
+    for address, word in enumerate(image):
+        if not isinstance(word, (int, numpy.integer)) or not 0 <= word <= WORD_MASK:
+            raise ValueError(f"word {address:02x} ({word!r}) is not a 4-bit word")
+    return [int(word) for word in image]
+
+
+def column_of(address):
+    return address & (COLUMNS - 1)
+
+
+# Every address is read once in the walk, so each fault is the image it makes
+# the walk read. A dead wordline has 16 such images, one per word w.
+def fault_reads(image):
+    faults = {kind: [] for kind in FAULT_CLASSES}
+
+    # flipped cell
+    for address in range(TAPS):
+        for bit in range(GROUPS):
+            read = list(image)
+            read[address] ^= 1 << bit
+            faults["cell"].append(((address, bit), [read]))
+
+    # Q bit forced on every read
+    for bit in range(GROUPS):
+        for value in (0, 1):
+            read = [(word & ~(1 << bit)) | (value << bit) for word in image]
+            faults["q_stuck"].append(((bit, value), [read]))
+
+    # A[i] forced, so address k reads the word at k with bit i forced
+    for bit in range(6):
+        for value in (0, 1):
+            read = [image[(address & ~(1 << bit)) | (value << bit)] for address in range(TAPS)]
+            faults["address_stuck"].append(((bit, value), [read]))
+
+    # With no data or reference discharge each latch settles on its own
+    # offset, so the four words of the row read one word w, any of 0 to 15.
+    for row in range(ROWS):
+        reads = []
+        for value in range(WORD_MASK + 1):
+            read = list(image)
+            read[row * COLUMNS:(row + 1) * COLUMNS] = [value] * COLUMNS
+            reads.append(read)
+        faults["wordline"].append(((row,), reads))
+
+    # The sense input stays at precharge while the reference falls, so the
+    # whole column reads 0.
+    for column in range(COLUMNS):
+        read = [0 if column_of(address) == column else word for address, word in enumerate(image)]
+        faults["column_select"].append(((column,), [read]))
+
+    # An open bitline stays at precharge, so its bit reads 0 in the column.
+    for group in range(GROUPS):
+        for column in range(COLUMNS):
+            read = [word & ~(1 << group) if column_of(address) == column else word
+                    for address, word in enumerate(image)]
+            faults["bitline"].append(((group, column), [read]))
+
+    # all-zero and all-one read
+    for value in (0, WORD_MASK):
+        faults["uniform_read"].append(((value,), [[value] * TAPS]))
+
+    return faults
+
+
+def coverage(image=None):
+    """Caught, total and missed faults of each class for the self-test walk.
+
+    A missed dead wordline is given as (row, words that alias)."""
+    image = golden_words() if image is None else check_image(image)
+    golden = signature(image)
+
+    report = {}
+    for kind, faults in fault_reads(image).items():
+        caught = 0
+        missed = []
+        for fault, reads in faults:
+            # A read equal to the image is no fault. A fault with no
+            # differing read at all is counted as missed.
+            differing = [read for read in reads if read != image]
+            aliased = [read for read in differing if signature(read) == golden]
+            if differing and not aliased:
+                caught += 1
+            elif kind == "wordline":
+                missed.append(fault + (tuple(read[fault[0] * COLUMNS] for read in aliased),))
+            else:
+                missed.append(fault)
+        report[kind] = Coverage(caught, len(faults), missed)
+    return report
+
+
+def fault_name(kind, fault):
+    if kind == "cell":
+        return f"cell word {fault[0]:02x} bit {fault[1]}"
+    if kind == "q_stuck":
+        return f"Q{fault[0]} stuck at {fault[1]}"
+    if kind == "address_stuck":
+        return f"A{fault[0]} stuck at {fault[1]}"
+    if kind == "wordline":
+        values = ", ".join(f"{value:04b}" for value in fault[1]) or "no word differs"
+        return f"WL{fault[0]} dead, reading {values}"
+    if kind == "column_select":
+        return f"CS{fault[0]} dead"
+    if kind == "bitline":
+        return f"bitline bl{fault[0]}_{fault[1]} open"
+    return f"every read {fault[0]:04b}"
+
+
+def coverage_table(shifts=STORE_SHIFTS):
+    titles = [f"bits {shift + WORD_BITS - 1}:{shift}" for shift in shifts]
+    reports = [coverage(words(shift)) for shift in shifts]
+
+    lines = [f"{'fault class':<22}" + "".join(f"{title:>12}" for title in titles)]
+    for kind, name in FAULT_CLASSES.items():
+        cells = [f"{report[kind].caught}/{report[kind].total}" for report in reports]
+        lines.append(f"{name:<22}" + "".join(f"{cell:>12}" for cell in cells))
+
+    lines += ["", "missed"]
+    for title, report in zip(titles, reports):
+        names = [fault_name(kind, fault) for kind in FAULT_CLASSES for fault in report[kind].missed]
+        lines += [f"{title:<12}{name}" for name in names] or [f"{title:<12}none"]
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -295,6 +443,10 @@ def command_core(arguments):
     write_core(arguments.out, weak=arguments.weak, wire_loads=not arguments.lvs)
 
 
+def command_coverage(arguments):
+    print(coverage_table())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tiller-rom golden image")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -315,6 +467,9 @@ def main(argv=None):
     model_parser = commands.add_parser("model-words", help="write the model's word function")
     model_parser.add_argument("out")
     model_parser.set_defaults(handler=command_model_words)
+
+    coverage_parser = commands.add_parser("coverage", help="print the self-test's fault coverage")
+    coverage_parser.set_defaults(handler=command_coverage)
 
     arguments = parser.parse_args(argv)
     arguments.handler(arguments)
