@@ -55,14 +55,14 @@ XWL2  ph0 pl2 wlen tm_rb wl2 wlt2 vdd vss wl_driver
 XCORE vss wl1 wl2 vss vss vss vss vss vss vss vss vss vss vss vss vss
 +     vss wlt1 wlt2 vss vss vss vss vss vss vss vss vss vss vss vss vss
 +     cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core
-XSA0  in0 ref0 sae d0 db0 vdd vss sense_amp
+XSA0  in0 ref0 sae eqb d0 db0 vdd vss sense_amp
 XKP0  d0 db0 q0 vdd vss keeper
 Cq0   q0 0 20f
 
 * the latches of groups 1 to 3 load their sense inputs as in the slice
-XSA1  in1 ref1 sae d1 db1 vdd vss sense_amp
-XSA2  in2 ref2 sae d2 db2 vdd vss sense_amp
-XSA3  in3 ref3 sae d3 db3 vdd vss sense_amp
+XSA1  in1 ref1 sae eqb d1 db1 vdd vss sense_amp
+XSA2  in2 ref2 sae eqb d2 db2 vdd vss sense_amp
+XSA3  in3 ref3 sae eqb d3 db3 vdd vss sense_amp
 
 .tran 10p 17n 0 50p
 

@@ -9,11 +9,14 @@ sense latch input offset
 * ----------------------------------------------------------------------------
 * benches/offset.py sets vcm, trise and thigh from the short slice path at
 * the same corner and sample: the sense inputs' common mode at SAE and the
-* SAE edge and high time. vos is planted in series with in, so the result
-* moves by +vos. preset is the first read's split, storing a 1.
+* SAE edge and high time, and EQB's lead before SAE rises and lag after SAE
+* falls. vos is planted in series with in, so the result moves by +vos.
+* preset is the first read's split, storing a 1.
 .param vcm    = 0.45
 .param trise  = 60p
 .param thigh  = 1.1n
+.param lead   = 0.9n
+.param lag    = 50p
 .param vdiff  = 0
 .param vos    = 0
 .param preset = -0.2
@@ -39,10 +42,17 @@ Vos  in   ins  {vos}
 Vsae ssae 0    pulse(0 {vdd} 0.5n {trise} {trise} {thigh} 3n)
 Rsae ssae sae  50
 
+* EQB high from before the judged SAE until after it falls, as in the slice;
+* it is high from the start through the first read, which only sets the keeper
+Veqb seqb 0    pwl(0 {vdd} {0.5n+trise+thigh+lag} {vdd} {0.5n+2*trise+thigh+lag} 0
++                  {3.5n-lead} 0 {3.5n-lead+trise} {vdd}
++                  {3.5n+trise+thigh+lag} {vdd} {3.5n+2*trise+thigh+lag} 0)
+Reqb seqb eqb  50
+
 * ----------------------------------------------------------------------------
 * Latch and keeper
 * ----------------------------------------------------------------------------
-Xsa  ins ref sae d db vdd 0 sense_amp
+Xsa  ins ref sae eqb d db vdd 0 sense_amp
 Xkp  d   db  q   vdd 0  keeper
 Cq   q   0   20f
 

@@ -41,10 +41,10 @@ XWL15  ph3 pl3 wlen tm_rb wl15 wlt15 vdd vss wl_driver
 XTIM   ck ce_r pre eq eqb wlen sae dis vdd vss timing
 
 * sense latches and keepers
-XSA0   in0 ref0 sae d0 db0 vdd vss sense_amp
-XSA1   in1 ref1 sae d1 db1 vdd vss sense_amp
-XSA2   in2 ref2 sae d2 db2 vdd vss sense_amp
-XSA3   in3 ref3 sae d3 db3 vdd vss sense_amp
+XSA0   in0 ref0 sae eqb d0 db0 vdd vss sense_amp
+XSA1   in1 ref1 sae eqb d1 db1 vdd vss sense_amp
+XSA2   in2 ref2 sae eqb d2 db2 vdd vss sense_amp
+XSA3   in3 ref3 sae eqb d3 db3 vdd vss sense_amp
 XKP0   d0 db0 q0 vdd vss keeper
 XKP1   d1 db1 q1 vdd vss keeper
 XKP2   d2 db2 q2 vdd vss keeper
