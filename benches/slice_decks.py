@@ -63,6 +63,9 @@ def deck(title, generator, cycles, idle, running_idle_cycles, control, slice_nam
               f".param idle={idle:g}",
               f".param tstop={{idle+{len(cycles)}*tclk}}",
               ".option reltol=" + f"{reltol:.0e}".replace("e-0", "e-"),
+              "* KLU factors the slice's matrix faster than the default solver, with the",
+              "* same figures (transient only: it breaks .noise)",
+              ".option klu",
               "", "* supply", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
 
     # A running clock costs simulation time and does nothing while CE is low,
