@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from benches import model
+from benches.ngspice_run import BenchError
 from scripts import rom_image
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -33,10 +34,6 @@ END        = re.compile(r"(\w+): end")
 HEX        = re.compile(r"[0-9a-fA-F]{4}")
 
 
-class BenchError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
@@ -58,13 +55,9 @@ def check_netlist(header, netlist):
 
 def model_parameters(folder, header, netlist):
     """Path of the model's parameter file, from the model bench's block runs here."""
-    check_netlist(header, netlist)
-    try:
-        parameters, _ = model.block_parameters(Path(folder), header, netlist)
-        path = Path(folder) / "model_params.txt"
-        model.write_parameter_file(path, parameters)
-    except model.BenchError as error:
-        raise BenchError(f"model parameters: {error}") from None
+    parameters, _ = model.block_parameters(Path(folder), header, netlist)
+    path = Path(folder) / "model_params.txt"
+    model.write_parameter_file(path, parameters)
     return path
 
 
@@ -202,7 +195,13 @@ def main():
         print(f"bist: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        results, signatures, golden = run(folder, model_parameters(folder, header, netlist))
+        check_netlist(header, netlist)
+        try:
+            parameter_file = model_parameters(folder, header, netlist)
+        except BenchError as error:
+            print(f"bist: model parameters: {error}", file=sys.stderr)
+            return 1
+        results, signatures, golden = run(folder, parameter_file)
     except BenchError as error:
         print(f"bist: {error}", file=sys.stderr)
         return 1

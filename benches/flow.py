@@ -13,7 +13,7 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import offset
+from benches import ngspice_run
 
 ROOT        = Path(__file__).resolve().parents[1]
 FLOW_FILES  = ["config.mk", "constraint.sdc", "make_tracks.tcl", "fastroute.tcl"]
@@ -273,7 +273,7 @@ def derive_header(text, corner):
 
 def clock_buffer_delays(folder, header, netlist):
     """ngspice at both corners at once, one thread each. Returns ns by corner name."""
-    offset.write_spiceinit(folder)
+    ngspice_run.write_spiceinit(folder)
     environment = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
     header_text = Path(header).read_text()
     runs = {}
@@ -292,10 +292,10 @@ def clock_buffer_delays(folder, header, netlist):
         log.close()
         code = codes[name]
         text = Path(log.name).read_text()
-        broken = [line for line in text.splitlines() if offset.BROKEN.search(line)]
+        broken = [line for line in text.splitlines() if ngspice_run.BROKEN.search(line)]
         if code != 0 or broken:
             raise FlowError(f"clock buffer at {name}: {broken[0].strip() if broken else f'exit {code}'}")
-        found = offset.figures(text)
+        found = ngspice_run.figures(text)
         if "delay_ps" not in found:
             raise FlowError(f"clock buffer at {name}: no delay_ps in {log.name}")
         if not 0 < found["delay_ps"] < 1000:

@@ -10,9 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import offset as latch_bench
+from benches import ngspice_run
+from benches import offset as offset_bench
 from benches import read_post
 from benches import slice_decks
+from benches.ngspice_run import BenchError
 from scripts import rom_image
 
 BENCHES     = Path(__file__).resolve().parent
@@ -27,6 +29,7 @@ SLICE_DATA  = "model_slice.dat"
 SPLIT_SMALL = 0.03
 SPLIT_LARGE = 0.12
 JUDGED_SAE  = 3.5e-9
+PERIOD_NS   = slice_decks.CLOCK_PERIOD * 1e9
 IVERILOG_SECONDS = 120
 NGSPICE_SECONDS  = 1800
 
@@ -36,8 +39,6 @@ PARAMETERS = ["t_clk_wl", "t_clk_sae", "vp", "vp_ref", "vp_idle", "droop", "tau_
               "offset", "split_fit", "t_rise_fit", "tau_rise", "t_fall_fit", "tau_fall", "t_sae_high"]
 
 EVENT = re.compile(r"^(edge|q|end)\s+(.*)$")
-
-BenchError = latch_bench.BenchError
 
 
 # ----------------------------------------------------------------------------
@@ -157,12 +158,12 @@ PATH_FIGURES = ["t_clk_wl_ns", "t_clk_sae_ns", "vp_mv", "vp_ref_mv", "vp_idle_mv
 
 def path_deck(header, netlist):
     lines = ["model path run", f".include {header}", f".include {netlist}"]
-    lines += latch_bench.circuit_lines(PATH_DECK)
+    lines += ngspice_run.circuit_lines(PATH_DECK)
     return "\n".join(lines) + "\n" + PATH_CONTROL
 
 
 def check_path(found):
-    values = dict(zip(PATH_FIGURES, latch_bench.need(found, PATH_FIGURES, "path")))
+    values = dict(zip(PATH_FIGURES, ngspice_run.need(found, PATH_FIGURES, "path")))
     for name in ("t_clk_wl_ns", "t_clk_sae_ns", "tau_cell_ns", "tau_ref_ns", "tau_ref_idle_ns",
                  "tau_ref_tm_ns", "sae_high_ns"):
         if not 0 < values[name] < 5:
@@ -211,7 +212,7 @@ def latch_trials(path):
 def latch_deck(header, netlist, path):
     rise, high = path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9
     lines = ["model latch runs", f".include {header}", f".include {netlist}"]
-    lines += latch_bench.set_parameters(latch_bench.circuit_lines(LATCH_DECK),
+    lines += ngspice_run.set_parameters(ngspice_run.circuit_lines(LATCH_DECK),
                                         {"vcm": path["cm_one_mv"] / 1000, "trise": rise, "thigh": high})
     lines += [".control"]
     stop = JUDGED_SAE + rise + high + 0.5e-9
@@ -296,15 +297,15 @@ def split_check(parameters, path):
 
 def block_parameters(folder, header, netlist):
     """Model parameters from the path, latch and offset runs at this corner."""
-    latch_bench.write_spiceinit(folder)
-    path = check_path(latch_bench.figures(latch_bench.simulate(folder, "model_path",
+    ngspice_run.write_spiceinit(folder)
+    path = check_path(ngspice_run.figures(ngspice_run.simulate(folder, "model_path",
                                                                path_deck(header, netlist))))
     names = [trial[0] for trial in latch_trials(path)]
-    found = latch_bench.figures(latch_bench.simulate(folder, "model_latch", latch_deck(header, netlist, path)))
-    delays = dict(zip(names, latch_bench.need(found, names, "latch")))
-    offset_deck = latch_bench.latch_deck(header, netlist, path["cm_one_mv"] / 1000,
-                                         path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9)
-    offset_mv, = latch_bench.need(latch_bench.figures(latch_bench.simulate(folder, "model_offset", offset_deck)),
+    found = ngspice_run.figures(ngspice_run.simulate(folder, "model_latch", latch_deck(header, netlist, path)))
+    delays = dict(zip(names, ngspice_run.need(found, names, "latch")))
+    offset_deck = offset_bench.latch_deck(header, netlist, path["cm_one_mv"] / 1000,
+                                          path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9)
+    offset_mv, = ngspice_run.need(ngspice_run.figures(ngspice_run.simulate(folder, "model_offset", offset_deck)),
                                   ["offset_mv"], "offset")
     return model_parameters(path, delays, offset_mv), path
 
@@ -336,7 +337,7 @@ def sequence():
 
 
 def transistor_reads(folder, header, netlist, vdd):
-    latch_bench.simulate(folder, "model_slice", slice_deck(header, netlist))
+    ngspice_run.simulate(folder, "model_slice", slice_deck(header, netlist))
     waves = read_post.load_waveforms(folder / SLICE_DATA)
     return read_post.measure(waves, sequence(), vdd, rom_image.words())
 
@@ -357,8 +358,7 @@ def run_model(folder, parameter_file):
     command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary)]
     command += [str(path) for path in MODEL_FILES]
     run_tool(command, folder, "iverilog")
-    period_ns = 5.0
-    arguments = ["vvp", "-n", str(binary), f"+sequence={sequence_file}", f"+tclk={period_ns:g}",
+    arguments = ["vvp", "-n", str(binary), f"+sequence={sequence_file}", f"+tclk={PERIOD_NS:g}",
                  f"+idle={slice_decks.STOPPED_IDLE * 1e9:g}", f"+thigh={slice_decks.CLOCK_HIGH * 1e9:g}"]
     if parameter_file is not None:
         arguments.append(f"+model_params={parameter_file}")
@@ -453,7 +453,7 @@ def run(folder, header, netlist, vdd):
     transistor_ns = [None if read["delay"] is None else read["delay"] * 1e9 for read in reads]
 
     edges, events, _ = parse_events(run_model(folder, parameter_file))
-    model_ns = model_delays(edges, events, reads, 5.0)
+    model_ns = model_delays(edges, events, reads, PERIOD_NS)
 
     results = {"access_error_pct": access_error(transistor_ns, model_ns),
                "transistor_access_ns": max(value for value in transistor_ns if value is not None),
@@ -477,12 +477,12 @@ def main():
     except KeyError as error:
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 2
-    except read_post.BenchError as error:
+    except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         results, failures = run(folder, header, netlist, vdd)
-    except (BenchError, read_post.BenchError) as error:
+    except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -5,18 +5,15 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from benches.ngspice_run import (BenchError, circuit_lines, control_lines, figures, need,
+                                 set_parameters, simulate, write_spiceinit)
 
 BENCHES     = Path(__file__).resolve().parent
 PATH_DECK   = BENCHES / "margin.sp"
 LATCH_DECK  = BENCHES / "offset.sp"
-FIGURE      = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-# ngspice goes on past a bad instance line, so such a warning voids the run
-BROKEN      = re.compile(r"error|not a valid .* line|ignored!|timestep too small", re.IGNORECASE)
-KIT_INIT    = "libs.tech/ngspice/osdi"
-OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # the first two accesses of the margin path: the first read after idle
 # (stored 0) and a read after it (stored 1)
@@ -52,55 +49,9 @@ echo "sae_high_ns = $&sae_high_ns"
 """
 
 
-class BenchError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def circuit_lines(path):
-    """The deck's circuit lines: no title, model library, control block or end."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    kept = []
-    in_control = False
-    for line in lines[1:]:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            in_control = True
-        if not in_control and not word.startswith((".lib", ".end", ".tran")):
-            kept.append(line)
-        if word.startswith(".endc"):
-            in_control = False
-    if in_control:
-        raise BenchError(f"{path}: .control block is not closed")
-    return kept
-
-
-def control_lines(path):
-    lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    stops = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(stops) != 1 or stops[0] < starts[0]:
-        raise BenchError(f"{path}: expected one .control block")
-    return lines[starts[0]:stops[0] + 1]
-
-
-def set_parameters(lines, values):
-    """Rewrite '.param NAME = ...' lines; every name must be there exactly once."""
-    result = list(lines)
-    for name, value in values.items():
-        pattern = re.compile(rf"^\.param\s+{name}\s*=")
-        hits = [index for index, line in enumerate(result) if pattern.match(line)]
-        if len(hits) != 1:
-            raise BenchError(f"parameter {name} is defined {len(hits)} times in the latch deck")
-        result[hits[0]] = f".param {name} = {value:.6g}"
-    return result
-
-
 def set_read_time(lines, seconds):
     pattern = re.compile(r"^let\s+tread\s*=")
     hits = [index for index, line in enumerate(lines) if pattern.match(line.strip())]
@@ -130,61 +81,13 @@ def latch_deck(header, netlist, common_mode, rise, high):
 
 
 # ----------------------------------------------------------------------------
-# Simulation
+# Bench
 # ----------------------------------------------------------------------------
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return found
-
-
-def need(found, names, where):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{where}: no {', '.join(missing)} in the log")
-    return [found[name] for name in names]
-
-
-def write_spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / KIT_INIT
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {kit / name}" for name in OSDI_MODELS]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def simulate(folder, name, text, seconds=1200):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=seconds)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    broken = [line for line in (result.stdout + result.stderr).splitlines() if BROKEN.search(line)]
-    if broken:
-        raise BenchError(f"{name}: {broken[0].strip()}")
-    return result.stdout
-
-
 def worst(first, steady):
     """The offset of larger magnitude, with its sign."""
     return first if abs(first) >= abs(steady) else steady
 
 
-# ----------------------------------------------------------------------------
-# Bench
-# ----------------------------------------------------------------------------
 def run(folder, header, netlist):
     write_spiceinit(folder)
     found = figures(simulate(folder, "path", path_deck(header, netlist)))

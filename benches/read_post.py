@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy
 
+from benches.ngspice_run import BenchError
 from scripts import rom_image
 
 BITS          = 4
@@ -23,10 +24,6 @@ VOLTAGES      = ["clk"] + [f"{prefix}{bit}" for prefix in ("q", "d", "db") for b
 
 WRAPPED       = re.compile(r"([vi])\((.+)\)")
 BRANCH        = re.compile(r"(.+)#branch")
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -52,7 +49,8 @@ def find_column(keys, kinds, node, path):
     return hits[0]
 
 
-def load_waveforms(path):
+def load_waveforms(path, voltages=VOLTAGES, supply=SUPPLY):
+    """Time, the given node voltages and, unless supply is None, its current."""
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
@@ -78,9 +76,10 @@ def load_waveforms(path):
     data = numpy.array(rows)
 
     waves = {"time": data[:, find_column(keys, ("",), "time", path)]}
-    for node in VOLTAGES:
+    for node in voltages:
         waves[node] = data[:, find_column(keys, ("v", ""), node, path)]
-    waves["supply"] = data[:, find_column(keys, ("i", ""), SUPPLY, path)]
+    if supply is not None:
+        waves["supply"] = data[:, find_column(keys, ("i", ""), supply, path)]
 
     if numpy.any(numpy.diff(waves["time"]) < 0):
         raise BenchError(f"{path}: time goes backwards")

@@ -9,7 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import offset as latch_bench
+import numpy
+
+from benches import ngspice_run, read_post
+from benches.ngspice_run import BenchError
 from scripts import rom_image
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -45,6 +48,7 @@ endmodule
 
 SIGNATURE_BITS = 16
 SECONDS        = 3600
+WALK_NODES     = ["clk", "bsel"] + [f"q{bit}" for bit in range(4)]
 FIGURE = re.compile(r"^(sig\d+|done)\s*=\s*(\S+)")
 
 
@@ -120,33 +124,29 @@ def signature(log, vdd):
             values[match.group(1)] = float(match.group(2))
     missing = [f"sig{bit}" for bit in range(SIGNATURE_BITS) if f"sig{bit}" not in values]
     if missing or "done" not in values:
-        raise latch_bench.BenchError(f"no {', '.join(missing or ['done'])} in the log")
+        raise BenchError(f"no {', '.join(missing or ['done'])} in the log")
     word = sum(1 << bit for bit in range(SIGNATURE_BITS) if values[f"sig{bit}"] > vdd / 2)
     return word, values["done"] > vdd / 2
 
 
 def walk_check(path, vdd):
     """Addresses of the walk whose Q, just before the capturing edge, is not the golden word."""
-    import numpy
-
-    names = Path(path).read_text().splitlines()[0].split()
-    data = numpy.loadtxt(path, skiprows=1)
-    columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
-    time, half = columns["time"], vdd / 2
+    waves = read_post.load_waveforms(path, WALK_NODES, supply=None)
+    time, half = waves["time"], vdd / 2
     rising = lambda wave: time[numpy.nonzero((wave[:-1] < half) & (wave[1:] >= half))[0] + 1]
-    edges, selects = rising(columns["v(clk)"]), rising(columns["v(bsel)"])
+    edges, selects = rising(waves["clk"]), rising(waves["bsel"])
     if len(selects) != 1:
-        raise latch_bench.BenchError(f"BSEL rose {len(selects)} times, once expected")
+        raise BenchError(f"BSEL rose {len(selects)} times, once expected")
 
     # the first edge after BSEL rises registers address n = 0, and the next one captures it
     first = int(numpy.searchsorted(edges, selects[0]))
     words, order = rom_image.words(), rom_image.read_order()
     if first + len(order) >= len(edges):
-        raise latch_bench.BenchError("the run ends before the walk does")
+        raise BenchError("the run ends before the walk does")
     wrong = []
     for n, address in enumerate(order):
         at = numpy.searchsorted(time, edges[first + 1 + n] - 50e-12)
-        word = sum(1 << bit for bit in range(4) if columns[f"v(q{bit})"][at] > half)
+        word = sum(1 << bit for bit in range(4) if waves[f"q{bit}"][at] > half)
         if word != words[address]:
             wrong.append(address)
     return wrong
@@ -171,12 +171,12 @@ def main(argv=None):
     binary = out / "rom_bist_cosim.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RTL), str(out / "rom_bist_cosim.v")],
                    check=True)
-    latch_bench.write_spiceinit(out)
+    ngspice_run.write_spiceinit(out)
     try:
-        log = latch_bench.simulate(out, "selftest", deck(header, netlist, binary), seconds=SECONDS)
+        log = ngspice_run.simulate(out, "selftest", deck(header, netlist, binary), seconds=SECONDS)
         word, done = signature(log, vdd)
         wrong = walk_check(out / "selftest.dat", vdd)
-    except latch_bench.BenchError as error:
+    except BenchError as error:
         print(f"selftest_cosim: {error}", file=sys.stderr)
         return 1
     golden = rom_image.signature()

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import bist
+from benches import bist, ngspice_run
 from scripts import rom_image
 
 ROOT        = Path(__file__).resolve().parents[1]
@@ -114,9 +114,9 @@ def test_golden_signature_is_the_image_one():
 def test_any_missing_line_fails(log, parse):
     lines = log.splitlines()
     for index in range(len(lines)):
-        with pytest.raises(bist.BenchError):
+        with pytest.raises(ngspice_run.BenchError):
             parse("\n".join(lines[:index] + lines[index + 1:]) + "\n")
-    with pytest.raises(bist.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         parse("")
 
 
@@ -133,7 +133,7 @@ def test_any_missing_line_fails(log, parse):
 ])
 def test_garbled_bench_log_fails(old, new):
     assert old in BENCH_LOG
-    with pytest.raises(bist.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         bist.parse_bench(BENCH_LOG.replace(old, new))
 
 
@@ -146,7 +146,7 @@ def test_garbled_bench_log_fails(old, new):
 ])
 def test_garbled_reset_log_fails(old, new):
     assert old in RESET_LOG
-    with pytest.raises(bist.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         bist.parse_reset(RESET_LOG.replace(old, new))
 
 
@@ -157,9 +157,9 @@ def test_netlist_must_name_every_cell(tmp_path):
     header, netlist = signoff_files(tmp_path)
     bist.check_netlist(header, netlist)
     header, netlist = signoff_files(tmp_path, [cell for cell in bist.CELLS if cell != "rom_core"])
-    with pytest.raises(bist.BenchError, match="rom_core"):
+    with pytest.raises(ngspice_run.BenchError, match="rom_core"):
         bist.check_netlist(header, netlist)
-    with pytest.raises(bist.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         bist.check_netlist(header, tmp_path / "missing.spice")
 
 
@@ -171,11 +171,11 @@ def test_configuration_lists_the_bench_cells():
 
 
 def test_missing_tool_crash_and_time_out_fail(tmp_path):
-    with pytest.raises(bist.BenchError, match="not installed"):
+    with pytest.raises(ngspice_run.BenchError, match="not installed"):
         bist.execute(["no_such_simulator"], tmp_path / "a.log", 5, tmp_path)
-    with pytest.raises(bist.BenchError, match="exited 1"):
+    with pytest.raises(ngspice_run.BenchError, match="exited 1"):
         bist.execute(["false"], tmp_path / "b.log", 5, tmp_path)
-    with pytest.raises(bist.BenchError, match="timed out"):
+    with pytest.raises(ngspice_run.BenchError, match="timed out"):
         bist.execute(["sleep", "5"], tmp_path / "c.log", 0.2, tmp_path)
 
 
@@ -183,7 +183,7 @@ def test_compile_error_fails(tmp_path):
     root = project_copy(tmp_path / "project")
     rtl = root / "rtl" / "rom_bist.sv"
     rtl.write_text(rtl.read_text().replace("endmodule", "", 1))
-    with pytest.raises(bist.BenchError, match="iverilog exited"):
+    with pytest.raises(ngspice_run.BenchError, match="iverilog exited"):
         bist.run(tmp_path, None, root=root)
 
 

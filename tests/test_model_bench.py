@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from benches import model
+from benches import model, ngspice_run
 from scripts import rom_image
 
 PATH_VALUES = {"t_clk_wl_ns": 0.79, "t_clk_sae_ns": 1.28, "vp_mv": 612.0, "vp_ref_mv": 608.0,
@@ -31,7 +31,7 @@ def test_regeneration_known_answer():
 
 
 def test_regeneration_swapped_runs_fail():
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.regeneration(0.4, 0.5)
 
 
@@ -45,19 +45,19 @@ def test_path_accepts_a_reference_faster_than_the_cell():
 
 
 def test_path_negative_time_constant_fails():
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.check_path(dict(PATH_VALUES, tau_cell_ns=-0.2))
 
 
 def test_path_missing_figure_fails():
     values = dict(PATH_VALUES)
     del values["sae_high_ns"]
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.check_path(values)
 
 
 def test_path_sae_before_wordline_fails():
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.check_path(dict(PATH_VALUES, t_clk_sae_ns=0.5))
 
 
@@ -112,12 +112,12 @@ def test_split_check_against_the_path_run():
 def test_parameter_file_needs_every_parameter(tmp_path):
     values = dict(PARAMETERS)
     del values["tau_ref_tm"]
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.write_parameter_file(tmp_path / "params.txt", values)
 
 
 def test_parameter_file_rejects_nan(tmp_path):
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.write_parameter_file(tmp_path / "params.txt", dict(PARAMETERS, vp=float("nan")))
 
 
@@ -142,7 +142,7 @@ def test_events_parse():
 @pytest.mark.parametrize("text", [LOG.replace("end 20.000000\n", ""), LOG + "q 9.3 0\n",
                                   LOG + "edge 3 twelve\n", LOG + "garbage\n"])
 def test_events_missing_or_garbled_fail(text):
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.parse_events(text)
 
 
@@ -157,7 +157,7 @@ def test_model_delays_take_the_last_moving_bit():
 
 def test_model_delays_count_mismatch_fails():
     edges, events, _ = model.parse_events(LOG)
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.model_delays(edges, events, [{"address": 4, "bits": [0]}], 5.0)
 
 
@@ -172,7 +172,7 @@ def test_access_error_skips_reads_that_moved_nothing():
 
 
 def test_access_error_without_reads_fails():
-    with pytest.raises(model.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         model.access_error([None], [None])
 
 

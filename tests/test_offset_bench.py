@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import offset
+from benches import ngspice_run, offset
 
 ROOT   = Path(__file__).resolve().parents[1]
 KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -23,16 +23,16 @@ def typical_header(folder):
     header.write_text(f".lib {KIT}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))
-    offset.write_spiceinit(folder)
+    ngspice_run.write_spiceinit(folder)
     return header, netlist
 
 
 def latch_offset(folder, common_mode=0.45, planted=0.0, rise=60e-12, high=1.1e-9):
     header, netlist = typical_header(folder)
     lines = offset.latch_deck(header, netlist, common_mode, rise, high).splitlines()
-    lines = offset.set_parameters(lines, {"vos": planted})
-    text = offset.simulate(folder, f"latch_{planted:g}", "\n".join(lines) + "\n")
-    return offset.need(offset.figures(text), ["offset_mv"], "latch")[0]
+    lines = ngspice_run.set_parameters(lines, {"vos": planted})
+    text = ngspice_run.simulate(folder, f"latch_{planted:g}", "\n".join(lines) + "\n")
+    return ngspice_run.need(ngspice_run.figures(text), ["offset_mv"], "latch")[0]
 
 
 # ----------------------------------------------------------------------------
@@ -52,20 +52,20 @@ def test_read_time_is_before_the_judged_fall():
 
 def test_parameters_are_rewritten_once():
     lines = [".param vcm    = 0.45", ".param vos = 0", "Vin a 0 {vcm}"]
-    result = offset.set_parameters(lines, {"vcm": 0.38, "vos": -0.01})
+    result = ngspice_run.set_parameters(lines, {"vcm": 0.38, "vos": -0.01})
     assert result == [".param vcm = 0.38", ".param vos = -0.01", "Vin a 0 {vcm}"]
-    with pytest.raises(offset.BenchError):
-        offset.set_parameters(lines, {"thigh": 1e-9})
-    with pytest.raises(offset.BenchError):
-        offset.set_parameters(lines + [".param vcm = 0.5"], {"vcm": 0.4})
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.set_parameters(lines, {"thigh": 1e-9})
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.set_parameters(lines + [".param vcm = 0.5"], {"vcm": 0.4})
 
 
 def test_missing_or_garbled_figure_fails():
-    assert offset.figures("offset_mv = -1.25\nnoise\n") == {"offset_mv": -1.25}
-    with pytest.raises(offset.BenchError):
-        offset.need(offset.figures("offset search failed\n"), ["offset_mv"], "latch")
-    with pytest.raises(offset.BenchError):
-        offset.need(offset.figures("offset_mv = 1.2.3\n"), ["offset_mv"], "latch")
+    assert ngspice_run.figures("offset_mv = -1.25\nnoise\n") == {"offset_mv": -1.25}
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.need(ngspice_run.figures("offset search failed\n"), ["offset_mv"], "latch")
+    with pytest.raises(ngspice_run.BenchError):
+        ngspice_run.need(ngspice_run.figures("offset_mv = 1.2.3\n"), ["offset_mv"], "latch")
 
 
 def test_path_deck_takes_the_margin_circuit():
@@ -99,10 +99,10 @@ Vref ref0 0 pwl(0 0.50 4n 0.50 4.1n 0.10)
 
 
 def test_common_modes_on_known_waveforms(tmp_path):
-    offset.write_spiceinit(tmp_path)
-    text = offset.simulate(tmp_path, "known", SYNTHETIC + offset.PATH_CONTROL.format(stop="8n"))
-    first, steady, rise, high = offset.need(
-        offset.figures(text), ["cm_first_mv", "cm_steady_mv", "sae_rise_ps", "sae_high_ns"], "known")
+    ngspice_run.write_spiceinit(tmp_path)
+    text = ngspice_run.simulate(tmp_path, "known", SYNTHETIC + offset.PATH_CONTROL.format(stop="8n"))
+    first, steady, rise, high = ngspice_run.need(
+        ngspice_run.figures(text), ["cm_first_mv", "cm_steady_mv", "sae_rise_ps", "sae_high_ns"], "known")
     assert first == pytest.approx(600, abs=1)
     assert steady == pytest.approx(200, abs=1)
     assert rise == pytest.approx(100, abs=2)
@@ -125,8 +125,8 @@ def test_dead_latch_gives_no_figure(tmp_path):
     text = offset.latch_deck(header, netlist, 0.45, 60e-12, 1.1e-9)
     dead = text.replace("Vsae ssae 0    pulse(0 {vdd} 0.5n {trise} {trise} {thigh} 3n)", "Vsae ssae 0 0")
     assert dead != text
-    output = offset.simulate(tmp_path, "dead", dead)
-    assert "offset_mv" not in offset.figures(output)
+    output = ngspice_run.simulate(tmp_path, "dead", dead)
+    assert "offset_mv" not in ngspice_run.figures(output)
 
 
 def test_broken_deck_fails(tmp_path):
@@ -134,5 +134,5 @@ def test_broken_deck_fails(tmp_path):
     text = offset.latch_deck(header, netlist, 0.45, 60e-12, 1.1e-9)
     broken = text.replace("Rin  sin  in   {rbl}", "Rin  sin  in")
     assert broken != text
-    with pytest.raises(offset.BenchError, match="not a valid"):
-        offset.simulate(tmp_path, "broken", broken)
+    with pytest.raises(ngspice_run.BenchError, match="not a valid"):
+        ngspice_run.simulate(tmp_path, "broken", broken)

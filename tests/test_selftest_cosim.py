@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from benches import offset as latch_bench
+from benches import ngspice_run
 from scripts import selftest_cosim
 
 
@@ -35,13 +35,13 @@ def test_signature_threshold_is_half_the_supply():
 
 def test_signature_missing_bit_fails():
     text = "\n".join(line for line in log_of(0x6474).splitlines() if not line.startswith("sig9 "))
-    with pytest.raises(latch_bench.BenchError, match="sig9"):
+    with pytest.raises(ngspice_run.BenchError, match="sig9"):
         selftest_cosim.signature(text, 1.2)
 
 
 def test_signature_missing_done_fails():
     text = "\n".join(line for line in log_of(0x6474).splitlines() if not line.startswith("done"))
-    with pytest.raises(latch_bench.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         selftest_cosim.signature(text, 1.2)
 
 
@@ -109,5 +109,5 @@ def test_walk_check_without_select_fails(tmp_path):
     for row in rows:
         row[6] = "0.0"
     (tmp_path / "run.dat").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    with pytest.raises(latch_bench.BenchError):
+    with pytest.raises(ngspice_run.BenchError):
         selftest_cosim.walk_check(tmp_path / "run.dat", 1.2)
