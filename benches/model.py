@@ -59,7 +59,7 @@ IDLE_LEVELS      = (0.05, 0.15)
 
 PATH_CONTROL = """\
 .control
-save v(vdd) v(clk) v(sae) v(wl1) v(wl2) v(in0) v(ref0)
+save v(vdd) v(clk) v(sae) v(eqb) v(wl1) v(wl2) v(in0) v(ref0)
 tran 10p 17n 0 50p
 let half = 0.5*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]
@@ -74,6 +74,8 @@ meas tran t_sae3   when v(sae)=$&half rise=3
 meas tran t_low    when v(sae)=$&low  rise=2
 meas tran t_high   when v(sae)=$&high rise=2
 meas tran t_fall   when v(sae)=$&half fall=2
+meas tran t_eqb_rise when v(eqb)=$&half rise=2
+meas tran t_eqb_fall when v(eqb)=$&half fall=2
 meas tran vp0      find v(in0)  at=$&t_wl1
 meas tran in_zero  find v(in0)  at=$&t_sae1
 meas tran vp       find v(in0)  at=$&t_wl2
@@ -123,6 +125,8 @@ let cm_zero_mv      = 1000*cm_zero
 let cm_one_mv       = 1000*cm_one
 let sae_rise_ps     = 1e12*(t_high - t_low)/0.8
 let sae_high_ns     = 1e9*(t_fall - t_sae2)
+let eqb_lead_ns     = 1e9*(t_sae2 - t_eqb_rise)
+let eqb_lag_ns      = 1e9*(t_eqb_fall - t_fall)
 echo "t_clk_wl_ns = $&t_clk_wl_ns"
 echo "t_clk_sae_ns = $&t_clk_sae_ns"
 echo "vp_mv = $&vp_mv"
@@ -144,6 +148,8 @@ echo "cm_zero_mv = $&cm_zero_mv"
 echo "cm_one_mv = $&cm_one_mv"
 echo "sae_rise_ps = $&sae_rise_ps"
 echo "sae_high_ns = $&sae_high_ns"
+echo "eqb_lead_ns = $&eqb_lead_ns"
+echo "eqb_lag_ns = $&eqb_lag_ns"
 .endc
 .end
 """.replace("{cell[0]}", str(CELL_LEVELS[0])).replace("{cell[1]}", str(CELL_LEVELS[1])) \
@@ -153,7 +159,7 @@ PATH_FIGURES = ["t_clk_wl_ns", "t_clk_sae_ns", "vp_mv", "vp_ref_mv", "vp_idle_mv
                 "tau_cell_ns", "delay_cell_ns", "tau_ref_ns", "delay_ref_ns", "tau_ref_idle_ns",
                 "delay_ref_idle_ns", "tau_ref_tm_ns", "delay_ref_tm_ns",
                 "split0_mv", "split1_mv", "split_tm_mv", "cm_zero_mv", "cm_one_mv", "sae_rise_ps",
-                "sae_high_ns"]
+                "sae_high_ns", "eqb_lead_ns", "eqb_lag_ns"]
 
 
 def path_deck(header, netlist):
@@ -213,7 +219,8 @@ def latch_deck(header, netlist, path):
     rise, high = path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9
     lines = ["model latch runs", f".include {header}", f".include {netlist}"]
     lines += ngspice_run.set_parameters(ngspice_run.circuit_lines(LATCH_DECK),
-                                        {"vcm": path["cm_one_mv"] / 1000, "trise": rise, "thigh": high})
+                                        {"vcm": path["cm_one_mv"] / 1000, "trise": rise, "thigh": high,
+                                         "lead": path["eqb_lead_ns"] * 1e-9, "lag": path["eqb_lag_ns"] * 1e-9})
     lines += [".control"]
     stop = JUDGED_SAE + rise + high + 0.5e-9
     for name, common_mode, preset, vdiff, edge in latch_trials(path):
@@ -304,7 +311,8 @@ def block_parameters(folder, header, netlist):
     found = ngspice_run.figures(ngspice_run.simulate(folder, "model_latch", latch_deck(header, netlist, path)))
     delays = dict(zip(names, ngspice_run.need(found, names, "latch")))
     offset_deck = offset_bench.latch_deck(header, netlist, path["cm_one_mv"] / 1000,
-                                          path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9)
+                                          path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9,
+                                          path["eqb_lead_ns"] * 1e-9, path["eqb_lag_ns"] * 1e-9)
     offset_mv, = ngspice_run.need(ngspice_run.figures(ngspice_run.simulate(folder, "model_offset", offset_deck)),
                                   ["offset_mv"], "offset")
     return model_parameters(path, delays, offset_mv), path

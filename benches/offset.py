@@ -20,10 +20,11 @@ LATCH_DECK  = BENCHES / "offset.sp"
 PATH_STOP   = "11n"
 READ_MARGIN = 20e-12
 JUDGED_SAE  = 3.5e-9
+LATCH_PERIOD = 3e-9
 
 PATH_CONTROL = """\
 .control
-save v(vdd) v(sae) v(in0) v(ref0)
+save v(vdd) v(sae) v(eqb) v(in0) v(ref0)
 tran 10p {stop} 0 50p
 let half = 0.5*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]
@@ -33,6 +34,8 @@ meas tran t_steady when v(sae)=$&half rise=2
 meas tran t_low    when v(sae)=$&low  rise=2
 meas tran t_high   when v(sae)=$&high rise=2
 meas tran t_fall   when v(sae)=$&half fall=2
+meas tran t_eqb_rise when v(eqb)=$&half rise=2
+meas tran t_eqb_fall when v(eqb)=$&half fall=2
 let common = (v(in0)+v(ref0))/2
 meas tran cm_first  find common at=$&t_first
 meas tran cm_steady find common at=$&t_steady
@@ -40,10 +43,14 @@ let cm_first_mv   = 1000*cm_first
 let cm_steady_mv  = 1000*cm_steady
 let sae_rise_ps   = 1e12*(t_high - t_low)/0.8
 let sae_high_ns   = 1e9*(t_fall - t_steady)
+let eqb_lead_ns   = 1e9*(t_steady - t_eqb_rise)
+let eqb_lag_ns    = 1e9*(t_eqb_fall - t_fall)
 echo "cm_first_mv = $&cm_first_mv"
 echo "cm_steady_mv = $&cm_steady_mv"
 echo "sae_rise_ps = $&sae_rise_ps"
 echo "sae_high_ns = $&sae_high_ns"
+echo "eqb_lead_ns = $&eqb_lead_ns"
+echo "eqb_lag_ns = $&eqb_lag_ns"
 .endc
 .end
 """
@@ -72,10 +79,10 @@ def path_deck(header, netlist):
     return "\n".join(lines) + "\n" + PATH_CONTROL.format(stop=PATH_STOP)
 
 
-def latch_deck(header, netlist, common_mode, rise, high):
+def latch_deck(header, netlist, common_mode, rise, high, lead, lag):
     lines = ["offset latch bisection", f".include {header}", f".include {netlist}"]
     circuit = set_parameters(circuit_lines(LATCH_DECK),
-                             {"vcm": common_mode, "trise": rise, "thigh": high})
+                             {"vcm": common_mode, "trise": rise, "thigh": high, "lead": lead, "lag": lag})
     control = set_read_time(control_lines(LATCH_DECK), read_time(rise, high))
     return "\n".join(lines + circuit + control + [".end"]) + "\n"
 
@@ -91,15 +98,21 @@ def worst(first, steady):
 def run(folder, header, netlist):
     write_spiceinit(folder)
     found = figures(simulate(folder, "path", path_deck(header, netlist)))
-    cm_first, cm_steady, rise_ps, high_ns = need(
-        found, ["cm_first_mv", "cm_steady_mv", "sae_rise_ps", "sae_high_ns"], "path")
+    cm_first, cm_steady, rise_ps, high_ns, lead_ns, lag_ns = need(
+        found, ["cm_first_mv", "cm_steady_mv", "sae_rise_ps", "sae_high_ns", "eqb_lead_ns", "eqb_lag_ns"],
+        "path")
     if not (0 < rise_ps < 1000 and 0 < high_ns < 5):
         raise BenchError(f"path: SAE edge {rise_ps} ps, high {high_ns} ns is not a pulse")
-    results = {"cm_first_mv": cm_first, "cm_steady_mv": cm_steady,
-               "sae_rise_ps": rise_ps, "sae_high_ns": high_ns}
+    # EQB must rise after the first read of the latch deck has ended
+    if not (0 < lead_ns < LATCH_PERIOD * 1e9 - 2 * rise_ps * 1e-3 - high_ns - lag_ns and -0.5 < lag_ns < 1):
+        raise BenchError(f"path: EQB leads SAE by {lead_ns} ns and lags it by {lag_ns} ns, "
+                         "which the latch deck cannot replay")
+    results = {"cm_first_mv": cm_first, "cm_steady_mv": cm_steady, "sae_rise_ps": rise_ps,
+               "sae_high_ns": high_ns, "eqb_lead_ns": lead_ns, "eqb_lag_ns": lag_ns}
 
     for name, common_mode in (("first", cm_first), ("steady", cm_steady)):
-        text = latch_deck(header, netlist, common_mode / 1000, rise_ps * 1e-12, high_ns * 1e-9)
+        text = latch_deck(header, netlist, common_mode / 1000, rise_ps * 1e-12, high_ns * 1e-9,
+                          lead_ns * 1e-9, lag_ns * 1e-9)
         offset, = need(figures(simulate(folder, f"latch_{name}", text)), ["offset_mv"], f"latch_{name}")
         results[f"offset_{name}_mv"] = offset
     results["offset_mv"] = worst(results["offset_first_mv"], results["offset_steady_mv"])

@@ -11,7 +11,7 @@ XMN1 saeb sae  vss  vss sg13_lv_nmos w=6u   l=0.13u
 * tail
 * narrow on purpose: it limits the pair's current at ff_hot, which lengthens
 * the integration and keeps the offset there under 10 mV
-XMP2 tail saeb vdd  vdd sg13_lv_pmos w=1u l=0.13u
+XMP2 tail saeb vdd  vdd sg13_lv_pmos w=2u   l=0.13u
 
 * tail keeper
 * Holds the tail at about 0.95 V (tt) while the sense inputs are equalized,
