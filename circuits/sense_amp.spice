@@ -29,10 +29,10 @@ XMP4 xdb  ref  tail vdd sg13_lv_pmos w=8u   l=0.25u ng=4
 
 * cross-coupled pair
 * the PMOS pair sets the largest share of the offset, and wider is slower
-XMP5 d    db   xd   vdd sg13_lv_pmos w=3.2u l=0.13u
-XMP6 db   d    xdb  vdd sg13_lv_pmos w=3.2u l=0.13u
-XMN2 d    db   vss  vss sg13_lv_nmos w=1.2u l=0.13u
-XMN3 db   d    vss  vss sg13_lv_nmos w=1.2u l=0.13u
+XMP5 d    db   xd   vdd sg13_lv_pmos w=1.6u l=0.13u
+XMP6 db   d    xdb  vdd sg13_lv_pmos w=1.6u l=0.13u
+XMN2 d    db   vss  vss sg13_lv_nmos w=0.3u l=0.13u
+XMN3 db   d    vss  vss sg13_lv_nmos w=0.3u l=0.13u
 
 * reset
 * xd and xdb are not grounded: they settle near |Vtp| through the cross pair,

@@ -291,7 +291,7 @@ CORE_DEVICES = {
     "bleed":      (0.15, 3.00, "diode that pins the idle precharge at its 3 ns level"),
     "bleed_gate": (0.15, 0.13, "minimum, so PRE carries almost no extra gate"),
     "discharge":  (0.30, 0.13, "grounds a bitline within the DIS pulse"),
-    "switch":     (0.50, 0.30, "mux and reference switch, gate at VDD"),
+    "switch":     (0.50, 0.30, "long enough for a lower Vt than the followers, so it conducts at Vp"),
     "equalize":   (0.50, 0.13, "equalizer transmission gate"),
 }
 WEAK_WIDTH     = 0.18
