@@ -65,7 +65,9 @@ XSA1  in1 ref1 sae d1 db1 vdd vss sense_amp
 XSA2  in2 ref2 sae d2 db2 vdd vss sense_amp
 XSA3  in3 ref3 sae d3 db3 vdd vss sense_amp
 
-.tran 10p 17n 0 50p
+* the last figure is taken when SAE rises for the third access, before 15 ns at
+* every corner and crossing
+.tran 10p 15.5n 0 50p
 
 * ----------------------------------------------------------------------------
 * Figures

@@ -24,6 +24,7 @@ JUDGED_SAE  = 3.5e-9
 PATH_CONTROL = """\
 .control
 save v(vdd) v(sae) v(in0) v(ref0)
+option reltol=3e-4
 tran 10p {stop} 0 50p
 let half = 0.5*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]
