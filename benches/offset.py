@@ -19,12 +19,13 @@ LATCH_DECK  = BENCHES / "offset.sp"
 # (stored 0) and a read after it (stored 1)
 PATH_STOP   = "11n"
 READ_MARGIN = 20e-12
-JUDGED_SAE  = 3.5e-9
+JUDGED_SAE   = 3.5e-9
 LATCH_PERIOD = 3e-9
 
 PATH_CONTROL = """\
 .control
 save v(vdd) v(sae) v(eqb) v(in0) v(ref0)
+option reltol=3e-4
 tran 10p {stop} 0 50p
 let half = 0.5*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]
