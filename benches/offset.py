@@ -96,18 +96,24 @@ def worst(first, steady):
     return first if abs(first) >= abs(steady) else steady
 
 
+def check_timing(rise_ps, high_ns, lead_ns, lag_ns):
+    if not (0 < rise_ps < 1000 and 0 < high_ns < 5):
+        raise BenchError(f"path: SAE edge {rise_ps} ps, high {high_ns} ns is not a pulse")
+
+    # EQB must rise after the first read of the latch deck has ended
+    room_ns = LATCH_PERIOD * 1e9 - 2 * rise_ps * 1e-3 - high_ns - lag_ns
+    if not (0 < lead_ns < room_ns and -0.5 < lag_ns < 1):
+        raise BenchError(f"path: EQB leads SAE by {lead_ns} ns and lags it by {lag_ns} ns, "
+                         "which the latch deck cannot replay")
+
+
 def run(folder, header, netlist):
     write_spiceinit(folder)
     found = figures(simulate(folder, "path", path_deck(header, netlist)))
     cm_first, cm_steady, rise_ps, high_ns, lead_ns, lag_ns = need(
         found, ["cm_first_mv", "cm_steady_mv", "sae_rise_ps", "sae_high_ns", "eqb_lead_ns", "eqb_lag_ns"],
         "path")
-    if not (0 < rise_ps < 1000 and 0 < high_ns < 5):
-        raise BenchError(f"path: SAE edge {rise_ps} ps, high {high_ns} ns is not a pulse")
-    # EQB must rise after the first read of the latch deck has ended
-    if not (0 < lead_ns < LATCH_PERIOD * 1e9 - 2 * rise_ps * 1e-3 - high_ns - lag_ns and -0.5 < lag_ns < 1):
-        raise BenchError(f"path: EQB leads SAE by {lead_ns} ns and lags it by {lag_ns} ns, "
-                         "which the latch deck cannot replay")
+    check_timing(rise_ps, high_ns, lead_ns, lag_ns)
     results = {"cm_first_mv": cm_first, "cm_steady_mv": cm_steady, "sae_rise_ps": rise_ps,
                "sae_high_ns": high_ns, "eqb_lead_ns": lead_ns, "eqb_lag_ns": lag_ns}
 

@@ -106,5 +106,6 @@ CW_dis     dis     vss  8f
 CW_wlen    wlen    vss  6f
 CW_sae     sae     vss  6f
 CW_eq      eq      vss  6f
-CW_eqb     eqb     vss  6f
+* EQB also runs to the four latch keepers
+CW_eqb     eqb     vss  10f
 .ends timing

@@ -14,7 +14,7 @@ PATH_VALUES = {"t_clk_wl_ns": 0.79, "t_clk_sae_ns": 1.28, "vp_mv": 612.0, "vp_re
                "vp_idle_mv": 650.0, "droop_mv": 9.0, "tau_cell_ns": 0.60, "delay_cell_ns": 0.05,
                "tau_ref_ns": 1.30, "delay_ref_ns": 0.04, "tau_ref_idle_ns": 1.6, "delay_ref_idle_ns": 0.06, "tau_ref_tm_ns": 0.80, "delay_ref_tm_ns": 0.03, "split0_mv": 150.0,
                "split1_mv": -110.0, "split_tm_mv": -45.0, "cm_zero_mv": 540.0, "cm_one_mv": 420.0,
-               "sae_rise_ps": 60.0, "sae_high_ns": 0.70}
+               "sae_rise_ps": 60.0, "sae_high_ns": 0.70, "eqb_lead_ns": 0.45, "eqb_lag_ns": 0.20}
 
 PARAMETERS = {"t_clk_wl": 0.8, "t_clk_sae": 1.3, "vp": 0.6, "vp_ref": 0.6, "vp_idle": 0.65, "droop": 0.0,
               "tau_cell": 0.5, "delay_cell": 0.0, "tau_ref": 1.0, "delay_ref": 0.0, "tau_ref_idle": 1.4,
