@@ -42,12 +42,46 @@ figure = "precharge.eq_mv"
 max    = 20
 """
 
-# name: (process, vdd, temp, res/cap/hbt, scale of the estimated wire loads)
+# Slow process at low supply and hot gives the slowest access, so it is run
+# with the read bench and the sample counts of the locked rows.
+SLOWEST_ROWS = """
+[[spec]]
+name   = "crossing_words"
+figure = "read.words_ok"
+min    = 64
+
+[[spec]]
+name   = "crossing_access"
+figure = "read.access_ns"
+max    = 3.0
+
+[[spec]]
+name    = "crossing_split_0"
+figure  = "margin.split0_mv"
+min     = 50
+samples = 20
+
+[[spec]]
+name    = "crossing_split_1"
+figure  = "margin.split1_mv"
+min     = 50
+samples = 20
+
+[[spec]]
+name      = "crossing_offset"
+figure    = "offset.offset_mv"
+max       = 10
+samples   = 30
+statistic = "sigma"
+"""
+
+# name: (process, vdd, temp, res/cap/hbt, scale of the estimated wire loads, benches, rows)
 CROSSINGS = {
-    "ss_cold_high": ("ss", 1.32, -40, "wcs", 1.0),
-    "ff_hot_low":   ("ff", 1.08, 85,  "bcs", 1.0),
-    "ss_light":     ("ss", 1.08, -40, "wcs", 0.5),
-    "ff_heavy":     ("ff", 1.32, 85,  "bcs", 2.0),
+    "ss_cold_high": ("ss", 1.32, -40, "wcs", 1.0, BENCHES, ROWS),
+    "ff_hot_low":   ("ff", 1.08, 85,  "bcs", 1.0, BENCHES, ROWS),
+    "ss_light":     ("ss", 1.08, -40, "wcs", 0.5, BENCHES, ROWS),
+    "ff_heavy":     ("ff", 1.32, 85,  "bcs", 2.0, BENCHES, ROWS),
+    "ss_hot":       ("ss", 1.08, 85,  "wcs", 1.0, ["read", "margin", "offset"], SLOWEST_ROWS),
 }
 WIRE = re.compile(r"^(CW_\S+\s+\S+\s+\S+\s+)([0-9.]+)f\s*$")
 
@@ -66,8 +100,19 @@ def scaled_schematic(path, scale, folder):
     return copy
 
 
+def without_tables(text, headers):
+    """The configuration without the tables of the given headers."""
+    kept, dropping = [], False
+    for line in text.splitlines():
+        if line.startswith("["):
+            dropping = line.strip() in headers
+        if not dropping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def configuration(name, folder):
-    process, vdd, temp, extreme, scale = CROSSINGS[name]
+    process, vdd, temp, extreme, scale, _, rows = CROSSINGS[name]
     text = CONFIG.read_text()
     text = text.replace('include = "signoff/tiller_rom.limits.toml"', 'kind = "models"\nkit  = "ihp-sg13g2"\n'
                         '[models]\nno_liberty = "crossing run of the benches only"\n')
@@ -75,10 +120,10 @@ def configuration(name, folder):
         for path in re.findall(r'schematic\s*=\s*"(circuits/[^"]+)"', text):
             if "rom_core" not in path:
                 text = text.replace(f'"{path}"', f'"{scaled_schematic(path, scale, folder)}"')
-    text = re.sub(r"\[\[fault\]\][^\[]*", "", text)
+    text = without_tables(text, ("[[fault]]", "[[spec]]", "[[goal]]"))
     text += (f'\n[[corner]]\nname    = "{name}"\nprocess = "{process}"\nvdd     = {vdd}\n'
              f'temp    = {temp}\nres     = "{extreme}"\ncap     = "{extreme}"\nhbt     = "{extreme}"\n')
-    text += ROWS
+    text += rows
     config = folder / f"{name}.toml"
     config.write_text(text)
     return config
@@ -95,7 +140,7 @@ def main(argv=None):
         folder = ROOT / OUT / name
         folder.mkdir(parents=True, exist_ok=True)
         config = configuration(name, folder)
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", name,
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), *CROSSINGS[name][5], "--corner", name,
                    "-j", str(arguments.j), "--out", str(OUT / name / "run")]
         print("$", " ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT)
