@@ -16,8 +16,9 @@ PATH_DECK   = BENCHES / "margin.sp"
 LATCH_DECK  = BENCHES / "offset.sp"
 
 # the first two accesses of the margin path: the first read after idle
-# (stored 0) and a read after it (stored 1)
-PATH_STOP   = "11n"
+# (stored 0) and a read after it (stored 1), to EQB falling after the second
+# SAE, which comes near 11.2 ns for ss at 1.08 V and 85 C
+PATH_STOP   = "12n"
 READ_MARGIN = 20e-12
 JUDGED_SAE   = 3.5e-9
 LATCH_PERIOD = 3e-9
