@@ -59,11 +59,16 @@ read: netlists decks layout
 check: netlists decks layout signoff test pending
 
 # The configurations run side by side, each into its own log, which is
-# printed when both have ended.
+# printed when both have ended. Their cores add up to the machine's eight, so
+# no run waits for a core and the CPU time is not inflated by oversubscription.
+SIGNOFF_JOBS := tiller_rom=7 rom_core=1
+
 signoff:
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    name=$$(basename $$config .toml); \
+	    jobs=$$(echo "$(SIGNOFF_JOBS)" | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
+	    signoff run $${jobs:+-j $$jobs} $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
