@@ -18,7 +18,8 @@ XMP2 tail saeb vdd  vdd sg13_lv_pmos w=2u   l=0.13u
 * at about 1 uA through the pair and the reset devices. Left floating over an
 * idle time, the tail decays to 0.25 V at ss_cold, and its step at SAE then
 * kicks both inputs up by some 200 mV. EQB turns it off when precharge ends,
-* so the pair stops conducting and loads the sense inputs less as they split.
+* so the tail droops and the pair draws less current and loads the sense
+* inputs less while they split.
 XMP9 tail eqb  vdd  vdd sg13_lv_pmos w=0.15u l=3u
 
 * input pair

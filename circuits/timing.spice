@@ -70,8 +70,10 @@ XMP_pre    pre     preb    vdd     vdd  sg13_lv_pmos w=3.00u l=0.13u
 XMN_pre    pre     preb    vss     vss  sg13_lv_nmos w=1.50u l=0.13u
 XMP_eq     eq      preb    vdd     vdd  sg13_lv_pmos w=1.20u l=0.13u
 XMN_eq     eq      preb    vss     vss  sg13_lv_nmos w=0.60u l=0.13u
-XMP_eqb    eqb     eq      vdd     vdd  sg13_lv_pmos w=1.20u l=0.13u
-XMN_eqb    eqb     eq      vss     vss  sg13_lv_nmos w=0.60u l=0.13u
+* twice the EQ driver, because EQB also gates the four latches' tail keepers,
+* and its rise must not come later than the wordline's
+XMP_eqb    eqb     eq      vdd     vdd  sg13_lv_pmos w=2.40u l=0.13u
+XMN_eqb    eqb     eq      vss     vss  sg13_lv_nmos w=1.20u l=0.13u
 
 * WLEN from t2 to t9
 XMP_w1     wlen_b  t2      vdd     vdd  sg13_lv_pmos w=1.00u l=0.13u
