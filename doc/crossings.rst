@@ -58,9 +58,11 @@ twice their value with fast ones. The core's extraction is not scaled.
 2 Results
 =========
 
-Every block worked at every crossing, and no row of the specification was
-missed. The table below holds the worst of the two samples for the margin
-and offset figures.
+The crossings were run again once the sense path changed (tail keeper on
+EQB, 0.5/0.30 um mux and reference switches, EQB driver doubled), at commit
+c28e99f with ``python3 -m scripts.crossings``. Every block worked at every
+crossing, and no row of the specification was missed. The table below
+holds the worst of the two samples for the margin and offset figures.
 
 .. list-table::
    :header-rows: 1
@@ -72,51 +74,100 @@ and offset figures.
      - ff_heavy
      - Limit
    * - Stored-0 split at SAE (mV)
-     - 133.4
-     - 145.7
-     - 87.4
-     - 183.8
+     - 162.9
+     - 161.9
+     - 116.5
+     - 193.7
      - 50 min
    * - Stored-1 split at SAE (mV)
-     - 139.5
-     - 96.0
-     - 93.8
-     - 124.8
+     - 148.9
+     - 99.5
+     - 101.1
+     - 127.9
      - 50 min
    * - Stored-1 split with TM high (mV)
-     - 66.5
-     - 35.8
-     - 43.5
-     - 51.1
+     - 74.6
+     - 39.7
+     - 49.0
+     - 56.8
      -
    * - SAE after the wordline, time constants
-     - 1.19 to 1.29
-     - 0.91 to 1.01
-     - 1.46 to 1.54
-     - 0.77 to 0.82
+     - 0.91 to 1.00
+     - 0.79 to 0.87
+     - 1.04 to 1.15
+     - 0.73 to 0.80
      - 0.8 to 2.0 (plan)
    * - Latch offset, larger of the two samples (mV)
-     - -3.4
-     - 3.5
-     - -3.0
-     - 3.7
+     - -3.8
+     - 4.0
+     - -2.9
+     - 4.2
      -
    * - Sense input to reference at the wordline's 10% (mV)
-     - 4.2
-     - 2.6
-     - 5.3
-     - 2.0
+     - 7.3
+     - 4.3
+     - 12.2
+     - 3.2
      - 20 max
    * - Column select settled to EQ falling (ns)
+     - 0.13
+     - 0.19
+     - 0.22
      - 0.12
-     - 0.18
-     - 0.21
-     - 0.11
      - above 0
 
 Two figures are close to a bound without missing a row. With twice the
-periphery wire load at ff_hot, SAE comes 0.77 to 0.82 bitline time constants
-after the wordline, at the lower edge of the plan's window, while both splits
-keep more than 120 mV. At ss_light the stored-0 split drops to 87 mV, the
-lowest of the crossings. No block was changed for the crossings, so no case
-was added as a row of the project's own configuration.
+periphery wire load at ff_hot, SAE comes 0.73 to 0.80 bitline time constants
+after the wordline, below the lower edge of the plan's window, while both
+splits keep more than 120 mV. The lower-Vt switches couple the sense inputs
+to the bitline during the wordline's rise, which lengthens the bitline's
+time constant and so moves SAE earlier in time constants at every crossing
+than before the change. The equalization figure at ss_light is 12.2 mV
+against 20. No block was changed for the crossings, so no case was added as
+a row of the project's own configuration.
+
+3 The slowest access
+====================
+
+Slow process at 1.08 V and 85 C reads slower than any locked corner,
+because at the low supply the mobility lost when hot outweighs the lower
+thresholds. It is run as the crossing ss_hot (ss, wcs, 1.08 V, 85 C) with
+the read bench and with the sample counts of the locked rows (20 for the
+margin bench, 30 for the offset bench), by ``python3 -m scripts.crossings
+ss_hot`` at commit a451288 (the offset bench again at 95ac049, after its
+path run was lengthened to reach EQB's fall there). The sense path is as
+in section 2, with the EQB driver not yet doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - Limit
+   * - Words read at 200 MHz
+     - 64
+     - 64
+   * - Clock-to-Q access time (ns)
+     - 2.720
+     - 3.0 max
+   * - Stored-0 split at SAE, worst of 20 (mV)
+     - 124.7
+     - 50 min
+   * - Stored-1 split at SAE, worst of 20 (mV)
+     - 88.9
+     - 50 min
+   * - Stored-1 split with TM high, worst of 20 (mV)
+     - 41.4
+     -
+   * - SAE after the wordline, time constants
+     - 0.84 to 0.99
+     - 0.8 to 2.0 (plan)
+   * - Latch offset sigma of 30 (mV)
+     - 5.75
+     - 10 max
+   * - Sense margin, stored 0 and stored 1 (mV)
+     - 107.5 and 71.6
+     - 50 min
+
+The access time there was 2.748 ns before the change, in a run of the
+review of a52afe4. It is the datasheet's worst-case access time.

@@ -429,6 +429,73 @@ The golden signature comes from ``scripts/rom_image.py``, which computes it
 from the golden words in the same order. A signature of 0x376b means every
 word read as 0000, and 0xFFFF with DONE low means that no run took place.
 
+The signature detects a fault when the fault changes it.
+``python3 -m scripts.rom_image coverage`` computes this for seven fault
+classes and any image: a single flipped cell, a Q bit stuck at 0 or 1, an
+address bit stuck at 0 or 1, a dead wordline, a dead column select, an open
+data bitline, and a read of all zeros or all ones. A dead wordline leaves
+neither the data bitlines nor the reference bitline of its row to fall, so
+each latch settles on its own offset. The row is then taken to read any one
+of the 16 words, and the fault counts as detected only if every such word
+that differs from the row's contents changes the signature. A dead column
+select and an open bitline read 0, because the sense input stays at the
+precharge level while the reference falls. The table below gives the
+detected and total faults of each class for the four images of the 16-bit
+store, bits 15:12 being this slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault class
+     - Bits 15:12
+     - Bits 11:8
+     - Bits 7:4
+     - Bits 3:0
+   * - Flipped cell
+     - 256/256
+     - 256/256
+     - 256/256
+     - 256/256
+   * - Q bit stuck at 0 or 1
+     - 8/8
+     - 8/8
+     - 8/8
+     - 8/8
+   * - Address bit stuck at 0 or 1
+     - 12/12
+     - 12/12
+     - 12/12
+     - 12/12
+   * - Dead wordline
+     - 16/16
+     - 14/16
+     - 13/16
+     - 16/16
+   * - Dead column select
+     - 4/4
+     - 4/4
+     - 4/4
+     - 4/4
+   * - Open data bitline
+     - 16/16
+     - 16/16
+     - 16/16
+     - 16/16
+   * - All-zero or all-one read
+     - 2/2
+     - 2/2
+     - 2/2
+     - 2/2
+
+Only dead wordlines escape, in the images of bits 11:8 (rows 4 and 11) and
+bits 7:4 (rows 0, 9 and 15), each for one word that the row may settle on.
+The four words of a row are read two reads apart in the self-test order, so
+a dead wordline makes a short burst of errors, which the MISR cancels when
+each error equals the one before it shifted by two bits. An image can be
+built whose signature equals that of an all-zero read (the unit tests hold
+one), so a slice with such contents that read all zeros would pass. None of
+the four images of the store is such an image.
+
 The self-checking bench (``benches/bist_tb.sv``, the bist bench) runs
 self-test around the model after reset, then twice more without reset, the
 second time with ST held high for 150 cycles past DONE, while A, CE and TM

@@ -421,3 +421,164 @@ The reviewer found these cases sound, each from the run named:
 
 The reviewer also noted that bist_tb samples 0.5 ns after each edge, which is
 before a routed netlist's BA and BSEL arrive, so the bench is for RTL only.
+
+7 Review of the drawn core, the model and the self-test
+=======================================================
+
+Main at a52afe4 was cloned clean and its CI run was repeated with an empty
+HOME, then single benches were rerun with ``signoff sim`` on the extracted
+core. The findings below are from those runs, and each names the fix and
+the run that covers it. Figures after the fix are from the clean-clone CI
+run at @CIRUN@ unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - 5.1
+     - Both sense margins were met with about 7 mV in hand (57.9 and 57.0
+       mV against 50), with the latch and keeper still schematics, so
+       their layout had almost nothing to spend.
+     - serious for the drawn latch
+     - The tail keeper is gated by EQB and the mux and reference switches
+       are 0.5/0.30 um, whose lower Vt conducts at the precharge level
+       (design failures, entry 23). Margins @M0@ and @M1@ mV, offset
+       sigma @OFF@ mV. The project's aims of 75 mV and 7 mV are not met
+       after three recorded attempts and stand in the pending list.
+     - ``margin`` and ``offset`` at every corner; project goals
+       sense_margin_0_aim_mv, sense_margin_1_aim_mv, latch_offset_aim.
+   * - 5.2
+     - The sign-off took 190 CPU minutes in the review's run, about 100
+       minutes of wall time on a 2-core machine against CI's 120.
+     - serious for what follows
+     - KLU in the slice and short-path decks, the offset bench's path run
+       at reltol 3e-4, the margin deck stopped after its last SAE, and the
+       two configurations run within the machine's eight cores. CI prints
+       the sign-off's CPU minutes. The README gives the minutes per bench
+       before and after.
+     - ``.ci/run``; ``scripts/run_minutes.py`` on the run folders.
+   * - 5.3
+     - ss at 1.08 V and 85 C reads with a slower access (2.748 ns) than
+       any CI corner, and the datasheet understated the worst case.
+     - serious for the datasheet
+     - The case is a crossing with the read, margin and offset benches
+       at the locked sample counts (``make crossings``). With the changed
+       sense path its access is 2.720 ns, and the datasheet gives it as
+       the worst case.
+     - ``python3 -m scripts.crossings ss_hot``, recorded in the crossings
+       document.
+   * - 5.4
+     - The margin-read screen held at every corner in the review's runs,
+       but nothing in CI showed it.
+     - minor
+     - Project rows hold the three weak-cell figures at every corner, and
+       project goals print the TM-high margin of a nominal stored 1 (its
+       split less three sigma of the offset) at each corner.
+     - ``weakcell`` and ``margin`` at every corner.
+   * - 5.5
+     - The operating point is no idle state at the hot corners, and no
+       standby current was given.
+     - minor
+     - A standby bench takes the supply current from a transient after the
+       slice has settled with CE low, with the clock stopped and running.
+     - ``standby`` at every corner.
+   * - 5.6
+     - No power figure by block.
+     - minor
+     - Every block of the read deck has its own supply source, and every
+       read run prints the power of each block beside their sum.
+     - ``read`` at every corner.
+   * - 5.7
+     - Self-test coverage was not stated, and an image can alias an
+       all-zero read.
+     - minor
+     - ``scripts/rom_image.py coverage`` reports seven fault classes for
+       any image, and the datasheet gives the table for the four images of
+       the store.
+     - ``tests/test_rom_image.py``.
+   * - 5.8
+     - Run helpers imported from the offset bench, two BenchError classes,
+       the model bench's clock typed twice, and a second waveform parser.
+     - minor
+     - ``benches/ngspice_run.py`` holds the run helpers and the one
+       BenchError, ``slice_decks.CLOCK_PERIOD`` the period, and the
+       co-simulation's word check reads through ``read_post``.
+     - the unit tests.
+
+8 Review of the sense-path change
+=================================
+
+The gated tail keeper, a wider cross-coupled pair (since reverted) and the
+0.5/0.30 um switches were given to a fresh reviewer with the specification,
+the plan and the change only. The reviewer built one-group decks of its own
+on the kit's models (its own core, wordline drivers and select, with the
+project's latch, keeper and timing block), without extracted wiring, at
+ss_cold, fs_cold, ff_hot, tt and ss at 1.08 V and 85 C, old and new
+variants side by side, and 16 mismatch runs at tt. It did not run sf_hot,
+the extracted core or idle times longer than 1 us. Its findings and the
+resolutions are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - S.1
+     - At ss, 1.08 V, 85 C the first read after idle (a stored 0) decided
+       in 525 ps against 451 ps, which left 45 ps to 3.0 ns in the
+       reviewer's deck. The wider cross pair and the tail's longer droop
+       with the keeper off each add to it.
+     - serious
+     - The cross pairs are back at 1.6/0.13 and 0.3/0.13 um. On the
+       extracted core the access at ss_cold is @ACC@ ns and at ss, 1.08 V,
+       85 C 2.720 ns, both below the figures before the change.
+     - ``read`` at every corner; the ss_hot crossing.
+   * - S.2
+     - The four keeper gates on the 1.2/0.6 um EQB driver delay EQB's rise
+       by about 0.13 ns, past the wordline's 10% point at ss_hot, ff_hot
+       and fs_cold, so the equalizer's PMOS is still on as the split
+       starts.
+     - minor
+     - The EQB driver is doubled to 2.4/1.2 um, and EQB's wire load
+       estimate is 10 fF.
+     - ``margin`` and ``precharge`` at every corner.
+   * - S.3
+     - At 250 MHz the 15-stage chain has not recovered when the next access
+       starts at ss_hot, so PRE and EQ fall 0.14 ns late and EQ rises
+       0.1 ns before SAE falls. The decision ends 0.38 ns before EQ
+       shorts the inputs.
+     - minor
+     - None. This predates the change, the 250 MHz row is a stretch row
+       that reads every word at every corner, and the start of the
+       sequence from the rising edge alone is not built (R.1).
+     - ``read`` at tclk 4 ns, every corner.
+   * - S.4
+     - The lower-Vt switches tie the sense inputs to their bitlines before
+       the wordline rises, so the bitline to reference bitline difference
+       reaches the equalization figure (17 to 20 mV at ss_cold in the
+       reviewer's deck).
+     - minor
+     - None yet. On the extracted core the equalization figure is
+       @EQ@ mV at ss_cold against 20 mV. A reference follower matched to
+       the reference bitline's heavier load is the proposed fix, and is
+       not built.
+     - ``precharge`` at every corner.
+
+The reviewer found these cases sound: the first read after idle at ss_cold
+and fs_cold (stored-0 splits of 138 and 191 mV, decisions within 30 ps of a
+later read), the tail at EQB's rise after idle (1.006 V against 0.97 to
+0.99 V later), a column change at every access and TM changed between
+accesses at every corner it ran, a CE-low cycle after a read, the reset
+between decisions at 250 MHz, EQB's fall after SAE, and the split law of
+the plan recomputed. It measured the 0.30 um switch's Vt 78 mV below the
+0.13 um device's at ss_cold. It also noted that the pair keeps conducting
+while the keeper is off, only less, and the latch's comment now says so.

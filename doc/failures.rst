@@ -266,3 +266,88 @@ is now fitted with a lag through two crossings before SAE, and the first
 read after idle has its own start level and reference fit. In the
 clean-clone CI run at d4a6237 the splits agree within 10.3 mV at every
 corner (design review finding M.1).
+
+23 Sense margin short of the project's 75 mV aim
+================================================
+
+Before the latch is drawn the project aimed at both sense margins of at
+least 75 mV and an offset sigma of at most 7 mV at every corner, without
+the access time at ss_cold growing past the 2.51 ns of the clean-clone CI
+run at a52afe4. Four variants were run with ``signoff sim`` on the extracted
+core (margin bench at ss_cold and sf_hot with 20 samples, offset bench at
+ff_hot with 30, read bench at ss_cold), from working copies that were not
+committed. The table below gives the worst figures. The margin is the worst
+split less three sigma of the ff_hot offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Offset sigma, ff_hot (mV)
+     - Stored-0 split (mV)
+     - Stored-1 split (mV)
+     - Access, ss_cold (ns)
+   * - As landed at a52afe4 (CI run)
+     - 9.18
+     - 85.4
+     - 84.5
+     - 2.510
+   * - 1. Tail keeper on EQB, cross pairs 3.2/0.13 (PMOS) and 1.2/0.13 um
+       (NMOS), tail 1.0 um
+     - 7.74
+     - 86.9
+     - 88.2
+     - 2.672
+   * - 2. As 1, input pair 12/0.25 um
+     - 6.74 (latch deck at the a52afe4 common modes)
+     - 72.0
+     - 76.0
+     - not run
+   * - 3. Tail keeper on EQB, cross pairs as in 1, tail 2 um, mux and
+       reference switches 0.5/0.30 um
+     - 9.02
+     - 114.8
+     - 90.6
+     - 2.551
+   * - Kept: tail keeper on EQB, pairs as landed, switches 0.5/0.30 um
+     - 9.54
+     - 113.9
+     - 89.7
+     - 2.481
+
+The narrower tail of variant 1 lengthens the pair's integration, which
+divides the cross-coupled pairs' mismatch by more gain, but it slows every
+decision at ss_cold by about 160 ps. A larger input pair (variant 2) lowers
+the offset but loads the sense inputs, and both splits fall by about
+15 mV. The wider cross pairs of variant 3 load d and db and cost 70 ps. A
+run of the latch deck that switched the mismatch off group by group put
+about 4.8 mV of the ff_hot sigma on the cross-coupled PMOS, 4.0 mV on the
+cross-coupled NMOS and 3.4 mV on the input pair, all at the steady read's
+low common mode (about 0.48 V), where the pair is in strong inversion.
+
+The longer switches were the one large gain. Vt falls with channel length
+in this process, so a 0.30 um switch conducts at the precharge level that
+the 0.13 um followers set, and at ss_cold the first read after idle now
+passes most of the reference bitline's fall to SA_REF (stored-0 split from
+86 to 114 mV). 0.20 um gave 128.6 and 90.0 mV, 0.40 um 121.0 and 82.2 mV at
+ss_cold, so 0.30 um is kept for the stored 1.
+
+What binds now is the stored-1 split (about 90 mV at ss_cold and sf_hot)
+and the ff_hot offset. Together they leave about 61 mV, above the
+specification's 50 mV but short of the aim. What remains to try is a faster
+keeper and Q path, which would pay for the narrower tail of variant 1, and
+a reference column whose precharge matches its heavier bitline. The aims
+stand in the pending list with the figures of the clean-clone CI run.
+
+24 Read deck tolerances that moved the access time
+==================================================
+
+The read deck was tried at a reltol of 3e-4 and at trtol 8 and 10 (KLU at
+reltol 2e-4 as the reference, 12 accesses at tt on the extracted core,
+ngspice run by hand on the deck of the a52afe4 CI run). reltol 3e-4 took
+12% fewer Newton iterations but moved every Q edge by 18.8 ps (1.07% of the
+access time), and trtol 10 moved them by 14.6 ps (0.83%), both against a
+tolerance of 1% that the sign-off's figures had to hold. trtol 8 moved them
+by 7.9 ps and saved nothing. The read deck keeps reltol 2e-4 with the
+default trtol. About three quarters of its time is device evaluation (400
+of 533 s of that run), so KLU only shortens the rest.

@@ -146,9 +146,17 @@ The plan is followed with these changes.
   0.15/0.13 um switch on PRE), which holds the idle precharge near the level
   of a normal precharge. Without it the bitlines crept above the conduction
   range of the mux and reference switches after a long idle.
-- Each sense latch has a 0.15/3.0 um PMOS, on while SAE is low, that holds its
-  tail at about 0.95 V at tt (about 1 uA a latch), so the first decision
-  after an idle time is not slower than the others.
+- Each sense latch has a 0.15/3.0 um PMOS, on while EQB is low (the sense
+  inputs equalized), that holds its tail at about 0.95 V at tt (about 1 uA a
+  latch), so the first decision after an idle time is not slower than the
+  others. It is off from the end of precharge until SAE has fired, so the
+  input pair draws less and loads the sense inputs less while they split.
+  EQB is therefore a port of the latch, and its driver in the timing block
+  is twice the EQ driver.
+- The mux, reference and dummy switches are 0.5/0.30 um, not minimum
+  length. Vt falls with length in this process, so they conduct at the
+  precharge level that the 0.13 um followers set, and the sense inputs
+  follow the bitlines on the first read after idle.
 - The quarter leg is 0.15/1.5 um, whose DC current is 0.33 of a cell's (a
   DC deck of the cell sizes at tt, run once outside CI, schematic devices). The
   reference bitline carries twice the cells of a data bitline, and at the
