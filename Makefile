@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp benches/model_slice.sp
+DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp benches/model_slice.sp \
+           benches/standby.sp
 
 .PHONY: all netlists decks layout read check signoff test pending crossings plots selftest clean
 
@@ -36,7 +37,8 @@ model/rom_slice_words.svh: scripts/rom_image.py
 
 decks: $(DECKS)
 
-$(DECKS): benches/slice_decks.py benches/read_sequence.py scripts/rom_image.py
+$(DECKS): benches/slice_decks.py benches/read_sequence.py benches/read_post.py scripts/rom_image.py \
+          circuits/rom_slice.spice
 	$(PYTHON) -m benches.slice_decks $(basename $(notdir $@))
 
 # -----------------------------------------------------------------------------

@@ -22,6 +22,10 @@ DATA_FILE     = "read.dat"
 SUPPLY        = "vdd"
 VOLTAGES      = ["clk"] + [f"{prefix}{bit}" for prefix in ("q", "d", "db") for bit in range(BITS)]
 
+# blocks of the read deck, each on its own supply net vdd_BLOCK
+BLOCKS        = ["clk_buffer", "input_register", "predecoder", "wl_driver", "timing", "rom_core",
+                 "sense_amp", "keeper"]
+
 WRAPPED       = re.compile(r"([vi])\((.+)\)")
 BRANCH        = re.compile(r"(.+)#branch")
 
@@ -49,8 +53,11 @@ def find_column(keys, kinds, node, path):
     return hits[0]
 
 
-def load_waveforms(path, voltages=VOLTAGES, supply=SUPPLY):
-    """Time, the given node voltages and, unless supply is None, its current."""
+def load_waveforms(path, voltages=VOLTAGES, supply=SUPPLY, blocks=None):
+    """Time, the given node voltages and, unless supply is None, its current.
+
+    With blocks, each block's current from source vdd_BLOCK, and their sum as
+    the supply current."""
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
@@ -78,7 +85,11 @@ def load_waveforms(path, voltages=VOLTAGES, supply=SUPPLY):
     waves = {"time": data[:, find_column(keys, ("",), "time", path)]}
     for node in voltages:
         waves[node] = data[:, find_column(keys, ("v", ""), node, path)]
-    if supply is not None:
+    if blocks is not None:
+        waves["blocks"] = {block: data[:, find_column(keys, ("i", ""), f"vdd_{block}", path)]
+                           for block in blocks}
+        waves["supply"] = numpy.sum(list(waves["blocks"].values()), axis=0)
+    elif supply is not None:
         waves["supply"] = data[:, find_column(keys, ("i", ""), supply, path)]
 
     if numpy.any(numpy.diff(waves["time"]) < 0):
@@ -130,8 +141,9 @@ def unresolved_latches(waves, start, stop, vdd):
     return missing
 
 
-def supply_energy(waves, start, stop, vdd):
-    time, current = segment(waves["time"], waves["supply"], start, stop)
+def supply_energy(waves, start, stop, vdd, current=None):
+    current = waves["supply"] if current is None else current
+    time, current = segment(waves["time"], current, start, stop)
     return -vdd * float(numpy.sum((current[1:] + current[:-1]) * numpy.diff(time)) / 2)
 
 
@@ -187,6 +199,7 @@ def measure(waves, sequence, vdd, golden):
     failures = []
     worst = 0.0
     energy = 0.0
+    block_energy = dict.fromkeys(waves.get("blocks", {}), 0.0)
     held = None
     last_read = None
     reads = []
@@ -234,15 +247,21 @@ def measure(waves, sequence, vdd, golden):
                       "word": sampled})
 
         energy += supply_energy(waves, edge, stop, vdd)
+        for block, current in waves.get("blocks", {}).items():
+            block_energy[block] += supply_energy(waves, edge, stop, vdd, current)
         held = sampled
         last_read = address
 
+    def milliwatts(joules):
+        return joules / (len(reads) * period) * 1e3
+
     return {
-        "words_ok":  sum(1 for ok in good.values() if ok),
-        "access_ns": worst * 1e9,
-        "power_mw":  energy / (len(reads) * period) * 1e3,
-        "failures":  failures,
-        "reads":     reads,
+        "words_ok":    sum(1 for ok in good.values() if ok),
+        "access_ns":   worst * 1e9,
+        "power_mw":    milliwatts(energy),
+        "block_power": {block: milliwatts(joules) for block, joules in block_energy.items()},
+        "failures":    failures,
+        "reads":       reads,
     }
 
 
@@ -273,7 +292,7 @@ def main(sequence=None, environ=None):
                 raise BenchError(f"no access sequence: {error}") from None
             sequence = accesses()
         sequence = check_sequence(sequence)
-        waves = load_waveforms(Path(folder) / DATA_FILE)
+        waves = load_waveforms(Path(folder) / DATA_FILE, supply=None, blocks=BLOCKS)
         figures = measure(waves, sequence, vdd, rom_image.words())
     except BenchError as error:
         print(f"read_post: {error}", file=sys.stderr)
@@ -282,6 +301,8 @@ def main(sequence=None, environ=None):
     print(f"words_ok = {figures['words_ok']}")
     print(f"access_ns = {figures['access_ns']:.4f}")
     print(f"power_mw = {figures['power_mw']:.4f}")
+    for block, power in figures["block_power"].items():
+        print(f"power_{block}_mw = {power:.5f}")
     for line in figures["failures"]:
         print(line)
     return 0

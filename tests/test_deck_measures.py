@@ -76,9 +76,9 @@ def netlist(waves):
     return lines
 
 
-def simulate(folder, waves, control, stop_ns):
-    lines = ["deck measures on synthetic waveforms", *netlist(waves),
-             f".tran {STEP_NS * NS:g} {stop_ns * NS:g} 0 {STEP_NS * NS:g}",
+def simulate(folder, waves, control, stop_ns, extra=(), step_ns=STEP_NS):
+    lines = ["deck measures on synthetic waveforms", *netlist(waves), *extra,
+             f".tran {step_ns * NS:g} {stop_ns * NS:g} 0 {step_ns * NS:g}",
              ".control", *control, ".endc", ".end"]
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "check.sp").write_text("\n".join(lines) + "\n")
@@ -439,3 +439,140 @@ def test_weakcell_fails_when_the_record_ends_early(tmp_path):
     waves, control, stop = weak_waves(reads, stop=full - 3.0)
     run = simulate(tmp_path, waves, control, stop)
     assert run.problems
+
+
+# ----------------------------------------------------------------------------
+# Standby bench
+# ----------------------------------------------------------------------------
+# The supply draws 400 uA until the keepers resolve, then 40 uA. Each rising
+# clock edge adds a 300 uA triangle on a 0.4 ns base, 60 fC a cycle, so the
+# running clock draws 52 uA on average.
+STANDBY_HIGH      = 400.0
+STANDBY_LOW       = 40.0
+STANDBY_PEAK      = 300.0
+STANDBY_BASE      = 0.4
+STANDBY_CLOCKED   = STANDBY_LOW + STANDBY_PEAK * STANDBY_BASE / 2 / 5.0
+STANDBY_FIGURES   = ("standby_stopped_ua", "standby_clocked_ua")
+
+
+def standby_timing():
+    deck = slice_decks.standby_deck()
+    tclk = float(TCLK.search(deck).group(1)) / NS
+    idle = slice_decks.STANDBY_STOPPED / NS
+    edges = [idle + (index + 0.5) * tclk - 0.05 for index in range(slice_decks.STANDBY_CYCLES)]
+    return deck, edges, idle + slice_decks.STANDBY_CYCLES * tclk
+
+
+def standby_run(folder, settle=150.0, resolve=None, peaks=None, decay=None, stop=None, supply=True,
+                drop_net=None):
+    """Supply current in uA and keeper nets for a settling at settle ns, resolving at resolve ns."""
+    deck, edges, full = standby_timing()
+    stop = full if stop is None else stop
+    resolve = settle if resolve is None else resolve
+    peaks = peaks or {}
+
+    points = [(0.0, STANDBY_HIGH), (settle, STANDBY_HIGH), (settle + 1.0, STANDBY_LOW)]
+    if decay:
+        # exponential tail of the given amplitude and time constant after the step
+        amplitude, tau = decay
+        points = [(0.0, STANDBY_HIGH), (settle, STANDBY_HIGH)]
+        points += [(settle + 1.0 + 10.0 * index, STANDBY_LOW + amplitude * math.exp(-10.0 * index / tau))
+                   for index in range(int((edges[0] - settle - 20.0) / 10.0))]
+    for index, edge in enumerate(edges):
+        if edge + STANDBY_BASE >= stop:
+            break
+        level = points[-1][1] if not decay else STANDBY_LOW
+        peak = peaks.get(index, STANDBY_PEAK)
+        points += [(edge, level), (edge + STANDBY_BASE / 2, level + peak), (edge + STANDBY_BASE, level)]
+    points.append((stop, points[-1][1]))
+    current = [(time, value * 1e-6) for time, value in points if time <= stop]
+
+    waves = {}
+    for bit in range(slice_decks.KEEPERS):
+        high, low = (VDD, 0.0) if bit in (0, 3) else (0.0, VDD)
+        waves[f"xdut.xper.xkp{bit}.qb"] = steps(VDD / 2, [(resolve, resolve + 1.0, high)], stop)
+        waves[f"xdut.xper.xkp{bit}.qhold"] = steps(VDD / 2, [(resolve, resolve + 1.0, low)], stop)
+    if drop_net:
+        del waves[drop_net]
+    extra = [f"Iload vdd 0 {pwl(current)}"]
+    if supply:
+        extra.insert(0, f"Vdd vdd 0 {VDD}")
+    return simulate(folder, waves, control_block(deck), stop, extra=extra, step_ns=0.05)
+
+
+def test_standby_known_answers(tmp_path):
+    run = standby_run(tmp_path)
+    assert_clean(run, STANDBY_FIGURES)
+    assert run.figures["standby_stopped_ua"] == pytest.approx(STANDBY_LOW, rel=1e-3)
+    assert run.figures["standby_clocked_ua"] == pytest.approx(STANDBY_CLOCKED, rel=2e-3)
+
+
+def test_standby_first_clocked_cycles_are_not_used(tmp_path):
+    # the first seven cycles draw three times the charge; the window must start after them
+    run = standby_run(tmp_path, peaks={index: 3 * STANDBY_PEAK for index in range(7)})
+    assert_clean(run, STANDBY_FIGURES)
+    assert run.figures["standby_clocked_ua"] == pytest.approx(STANDBY_CLOCKED, rel=2e-3)
+
+
+def test_standby_window_includes_the_last_cycles(tmp_path):
+    # cycles 7 to 14 carry twice the charge, so the figure doubles its clocked part
+    peaks = {index: 2 * STANDBY_PEAK for index in range(7, 15)}
+    run = standby_run(tmp_path, peaks=peaks)
+    assert_clean(run, STANDBY_FIGURES)
+    assert run.figures["standby_clocked_ua"] == pytest.approx(2 * STANDBY_CLOCKED - STANDBY_LOW, rel=2e-3)
+
+
+def test_standby_settling_inside_the_window_is_not_used(tmp_path):
+    start = slice_decks.STANDBY_WINDOW_START / NS
+    run = standby_run(tmp_path, settle=start + 100.0)
+    assert "standby_stopped_ua" not in run.figures
+    assert run.problems
+    assert run.figures["standby_clocked_ua"] == pytest.approx(STANDBY_CLOCKED, rel=2e-3)
+
+
+def test_standby_metastable_plateau_is_not_used(tmp_path):
+    # a flat current with the keepers still at VDD/2 agrees in both halves, but is no idle state
+    start = slice_decks.STANDBY_WINDOW_START / NS
+    run = standby_run(tmp_path, settle=150.0, resolve=start + 10.0)
+    assert "standby_stopped_ua" not in run.figures
+    assert run.problems
+
+
+def test_standby_slow_tail_is_not_used(tmp_path):
+    # 10 uA decaying with 400 ns still moves the halves by more than 1%
+    run = standby_run(tmp_path, decay=(10.0, 400.0))
+    assert "standby_stopped_ua" not in run.figures
+    assert run.problems
+
+
+def test_standby_fast_tail_is_used(tmp_path):
+    # 10 uA decaying with 50 ns has gone long before the window
+    run = standby_run(tmp_path, decay=(10.0, 50.0))
+    assert_clean(run, STANDBY_FIGURES)
+    assert run.figures["standby_stopped_ua"] == pytest.approx(STANDBY_LOW, rel=1e-3)
+
+
+def test_standby_clocked_drift_is_not_used(tmp_path):
+    peaks = {index: STANDBY_PEAK * (1 + 0.2 * index) for index in range(slice_decks.STANDBY_CYCLES)}
+    run = standby_run(tmp_path, peaks=peaks)
+    assert "standby_clocked_ua" not in run.figures
+    assert run.problems
+
+
+def test_standby_fails_without_the_supply_source(tmp_path):
+    run = standby_run(tmp_path, supply=False)
+    assert run.problems
+    assert not set(STANDBY_FIGURES) & set(run.figures)
+
+
+def test_standby_fails_without_a_keeper_net(tmp_path):
+    run = standby_run(tmp_path, drop_net="xdut.xper.xkp2.qhold")
+    assert run.problems
+    assert "standby_stopped_ua" not in run.figures
+
+
+def test_standby_fails_when_the_record_ends_early(tmp_path):
+    _, _, full = standby_timing()
+    run = standby_run(tmp_path, stop=full - 10.0)
+    assert run.problems
+    assert "standby_clocked_ua" not in run.figures

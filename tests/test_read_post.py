@@ -20,9 +20,13 @@ LATCH_ON = 0.6e-9
 LATCH_OFF = 3.0e-9
 CURRENT  = 0.25e-3
 GOLDEN   = rom_image.words()
+BLOCKS   = read_post.BLOCKS
 NAMES    = (["time", "v(clk)"] + [f"v(q{bit})" for bit in range(4)]
             + [f"v(d{bit})" for bit in range(4)] + [f"v(db{bit})" for bit in range(4)]
-            + ["i(vdd)"])
+            + [f"i(vdd_{block})" for block in BLOCKS])
+
+# unequal shares of the supply current, so a swapped column shows
+SHARES   = dict(zip(BLOCKS, numpy.array([3, 5, 2, 8, 4, 1, 7, 6]) / 36))
 
 
 def lead_sequence():
@@ -67,7 +71,7 @@ class Wave:
 def write_record(folder, sequence=SEQUENCE, delays=None, q_words=None, unresolved=(),
                  weak_latch=False, after_falling=False, inverted_clock=False,
                  end_after=PERIOD + 0.3e-9, free_running=True, pulse=None,
-                 names=NAMES, order=None, idle_current=1e-3, idle=IDLE):
+                 names=NAMES, order=None, idle_current=1e-3, idle=IDLE, pulse_block="wl_driver"):
     delays = delays or {}
     q_words = q_words or {}
     edges = FIRST + PERIOD * numpy.arange(idle + len(sequence))
@@ -89,6 +93,7 @@ def write_record(folder, sequence=SEQUENCE, delays=None, q_words=None, unresolve
     d = [Wave(0.0) for _ in range(4)]
     db = [Wave(0.0) for _ in range(4)]
     supply = Wave(-idle_current)
+    extra = Wave(0.0)
     held = 0b1111
     for index, (address, edge) in enumerate(zip(sequence, accesses)):
         target = q_words.get(index, held if address is None else GOLDEN[address])
@@ -110,17 +115,20 @@ def write_record(folder, sequence=SEQUENCE, delays=None, q_words=None, unresolve
 
         supply.ramp(edge, -CURRENT, 1e-12)
         if pulse:
-            supply.ramp(edge + 1.0e-9, -CURRENT - pulse, 0.5e-9)
-            supply.ramp(edge + 1.5e-9, -CURRENT, 0.5e-9)
+            extra.ramp(edge + 1.0e-9, -pulse, 0.5e-9)
+            extra.ramp(edge + 1.5e-9, 0.0, 0.5e-9)
         supply.ramp(edge + PERIOD, -idle_current, 1e-12)
 
     # uneven time grid holding every corner of every wave
-    waves = [clock] + q + d + db + [supply]
+    waves = [clock] + q + d + db + [supply, extra]
     random = numpy.random.default_rng(7)
     grid = numpy.arange(0.0, end, 40e-12) + random.uniform(0, 30e-12, int(numpy.ceil(end / 40e-12)))
     corners = numpy.concatenate([wave.times() for wave in waves])
     grid = numpy.unique(numpy.concatenate((grid[grid < end], corners[corners < end], [end])))
-    columns = [grid] + [wave.sample(grid) for wave in waves]
+    columns = [grid] + [wave.sample(grid) for wave in waves[:-2]]
+    for block in BLOCKS:
+        current = SHARES[block] * supply.sample(grid)
+        columns.append(current + extra.sample(grid) if block == pulse_block else current)
 
     order = order or list(range(len(names)))
     table = numpy.column_stack([columns[index] for index in order])
@@ -151,7 +159,7 @@ def figures_of(folder, capsys, **options):
     write_record(folder, **options)
     code, figures, notes, _ = run(folder, capsys, options.get("sequence", SEQUENCE))
     assert code == 0
-    assert set(figures) == {"words_ok", "access_ns", "power_mw"}
+    assert set(figures) == {"words_ok", "access_ns", "power_mw"} | {f"power_{block}_mw" for block in BLOCKS}
     return figures, notes
 
 
@@ -178,15 +186,37 @@ def test_power_integrates_uneven_rows(tmp_path, capsys):
     assert figures["power_mw"] == pytest.approx(0.45 * VDD, rel=0.01)
 
 
+def test_block_powers(tmp_path, capsys):
+    figures, _ = figures_of(tmp_path, capsys)
+    for block in BLOCKS:
+        assert figures[f"power_{block}_mw"] == pytest.approx(0.30 * SHARES[block], rel=0.01), block
+    total = sum(figures[f"power_{block}_mw"] for block in BLOCKS)
+    assert total == pytest.approx(figures["power_mw"], rel=1e-3)
+
+
+@pytest.mark.parametrize("pulse_block", ["timing", "keeper"])
+def test_block_pulse_lands_on_its_block(tmp_path, capsys, pulse_block):
+    # the 0.2 mA of the triangle is 0.24 mW on its own block alone
+    figures, _ = figures_of(tmp_path, capsys, pulse=2e-3, pulse_block=pulse_block)
+    for block in BLOCKS:
+        expected = 0.30 * SHARES[block] + (0.24 if block == pulse_block else 0.0)
+        assert figures[f"power_{block}_mw"] == pytest.approx(expected, rel=0.01), block
+    total = sum(figures[f"power_{block}_mw"] for block in BLOCKS)
+    assert total == pytest.approx(figures["power_mw"], rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(0.54, rel=0.01)
+
+
 def test_column_names_and_order(tmp_path, capsys):
     names = [name.upper() for name in NAMES]
     names = [name[2:-1] if name.startswith("V(") else name for name in names]
-    names[-1] = "vdd#branch"
+    names[-1] = f"vdd_{BLOCKS[-1]}#branch"
     order = list(numpy.random.default_rng(3).permutation(len(NAMES)))
     order.remove(0)
     figures, _ = figures_of(tmp_path, capsys, names=names, order=[0] + order[::-1])
     assert figures["words_ok"] == 64
     assert figures["access_ns"] == pytest.approx(1.40, abs=0.02)
+    for block in BLOCKS:
+        assert figures[f"power_{block}_mw"] == pytest.approx(0.30 * SHARES[block], rel=0.01), block
 
 
 @pytest.mark.parametrize("end_after", [PERIOD, 1.5 * PERIOD])
@@ -316,9 +346,18 @@ def test_missing_column(tmp_path, capsys):
     assert "db2" in assert_fails(tmp_path, capsys)
 
 
-def test_missing_supply_column(tmp_path, capsys):
-    write_record(tmp_path, order=list(range(len(NAMES) - 1)))
-    assert "vdd" in assert_fails(tmp_path, capsys)
+@pytest.mark.parametrize("block", BLOCKS)
+def test_missing_block_column(tmp_path, capsys, block):
+    keep = [index for index, name in enumerate(NAMES) if name != f"i(vdd_{block})"]
+    write_record(tmp_path, order=keep)
+    assert f"vdd_{block}" in assert_fails(tmp_path, capsys)
+
+
+def test_single_supply_column_fails(tmp_path, capsys):
+    # a record of the one-supply deck has no block columns
+    names = NAMES[:-len(BLOCKS)] + ["i(vdd)"] + NAMES[-len(BLOCKS) + 1:]
+    write_record(tmp_path, names=names)
+    assert "vdd_clk_buffer" in assert_fails(tmp_path, capsys)
 
 
 def test_garbled_number(tmp_path, capsys):

@@ -2,11 +2,12 @@
 # test_slice_decks.py  Sequences and pin timing of the slice-level decks
 # ============================================================================
 
+import os
 import re
 
 import pytest
 
-from benches import read_sequence, slice_decks
+from benches import read_post, read_sequence, slice_decks
 from scripts import rom_image
 
 
@@ -92,3 +93,106 @@ def test_weakcell_samples_just_before_the_next_edge():
     samples = [float(value) for value in re.findall(r"find v\(q0\) at=(\S+)", deck)]
     edges = [slice_decks.STOPPED_IDLE + (index + 0.5) * 5e-9 for index in range(len(samples))]
     assert samples == pytest.approx([edge + 0.95 * 5e-9 for edge in edges], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Read deck blocks
+# ----------------------------------------------------------------------------
+ROOT = os.path.join(slice_decks.HERE, "..")
+
+
+def statements(text):
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.split() for line in joined]
+
+
+def file_instances(name):
+    body = []
+    inside = False
+    with open(f"{ROOT}/circuits/rom_slice.spice") as handle:
+        for fields in statements(handle.read()):
+            if fields[0] == ".subckt":
+                inside = fields[1] == name
+            elif fields[0] == ".ends":
+                inside = False
+            elif inside:
+                body.append(fields)
+    return body
+
+
+def deck_instances(deck):
+    return [fields for fields in statements(deck) if fields[0].lower().startswith("x")]
+
+
+def control_lines(deck):
+    lines = [line.strip() for line in deck.splitlines()]
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+def test_read_deck_places_every_block_once_with_the_file_nets():
+    # rom_slice's and rom_periphery's ports carry the same names as their nets
+    # in the deck, so each leaf line must equal the file's with vdd renamed
+    deck = slice_decks.read_deck()
+    expected = []
+    for fields in file_instances("rom_slice"):
+        if fields[-1] == "rom_periphery":
+            expected += file_instances("rom_periphery")
+        else:
+            expected.append(fields)
+    assert len(expected) == 1 + 1 + 1 + 16 + 1 + 4 + 4 + 1
+    renamed = [[f"vdd_{fields[-1]}" if net == "vdd" else net for net in fields] for fields in expected]
+    assert deck_instances(deck) == renamed
+    assert "XDUT" not in deck
+
+
+def test_read_deck_has_one_source_for_each_block():
+    deck = slice_decks.read_deck()
+    sources = [fields for fields in statements(deck) if fields[0].lower().startswith("vdd")]
+    assert sorted(fields[0] for fields in sources) == sorted(f"Vdd_{block}" for block in read_post.BLOCKS)
+    for fields in sources:
+        assert fields[1:] == [fields[0].lower(), "0", "{vdd}"]
+    supplied = {fields[-1]: {net for net in fields if net.startswith("vdd")} for fields in deck_instances(deck)}
+    assert supplied == {block: {f"vdd_{block}"} for block in read_post.BLOCKS}
+    # the blocks are fed from their own sources alone
+    assert not re.search(r"\svdd\s", deck.replace("{vdd}", ""))
+
+
+def test_read_deck_saves_and_writes_every_block_current():
+    deck = slice_decks.read_deck()
+    lines = control_lines(deck)
+    save = next(line for line in lines if line.startswith("save "))
+    write = next(line for line in lines if line.startswith("wrdata "))
+    for block in read_post.BLOCKS:
+        assert f"i(vdd_{block})" in save.split() and f"i(vdd_{block})" in write.split()
+    for node in read_post.VOLTAGES:
+        assert f"v({node})" in write.split()
+    assert "xdut" not in deck.lower()
+
+
+def test_other_decks_keep_the_slice_whole():
+    for build in (slice_decks.precharge_deck, slice_decks.weakcell_deck, slice_decks.model_slice_deck):
+        deck = build()
+        assert [fields[0] for fields in deck_instances(deck)] == ["XDUT"]
+        assert "Vdd vdd 0 {vdd}" in deck
+
+
+def test_slice_parse_refuses_a_taken_inner_net():
+    # ck is inner to rom_periphery, so a deck net of that name would join it
+    with pytest.raises(ValueError, match="taken"):
+        slice_decks.leaf_instances(reserved=["ck"])
+
+
+def test_slice_parse_refuses_a_missing_vdd_pin(tmp_path):
+    text = open(f"{ROOT}/circuits/rom_slice.spice").read()
+    broken = tmp_path / "rom_slice.spice"
+    broken.write_text(text.replace("XCLK   clk ck vdd vss clk_buffer", "XCLK   clk ck vss vss clk_buffer"))
+    with pytest.raises(ValueError, match="XCLK"):
+        slice_decks.block_lines(slice_decks.leaf_instances(path=str(broken)))

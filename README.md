@@ -57,8 +57,9 @@ estimated wire loads, and `circuits/rom_core_lvs.spice` and
 `circuits/rom_core_weak_lvs.spice` without them, for LVS. `scripts/draw_core.py`
 draws both cores from the same image and device table into `build/layout`
 (`make layout`; the GDS is never committed). The slice-level decks
-`benches/read.sp`, `benches/precharge.sp` and `benches/weakcell.sp` are
-written by `benches/slice_decks.py`. The generated netlists and decks are
+`benches/read.sp`, `benches/precharge.sp`, `benches/weakcell.sp`,
+`benches/model_slice.sp` and `benches/standby.sp` are written by
+`benches/slice_decks.py`. The generated netlists and decks are
 committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
