@@ -332,13 +332,14 @@ def weakcell_deck():
 # ----------------------------------------------------------------------------
 # Standby testbench
 # ----------------------------------------------------------------------------
-# At the hot corners the operating point leaves keepers at their metastable
-# point (QB = QHOLD near VDD/2, Q in mid-rail), two at ff_hot and all four at
-# sf_hot, and their Q drivers draw 330 uA and 160 uA. Nothing but numerical
-# noise resolves them: in 5 us stopped runs they fell 146 ns in at ff_hot
-# and 60 ns in at sf_hot, and the supply stayed flat to 0.01% from then on.
-# The stopped window therefore starts at 1 us, about 7 times the longest
-# settling seen, and the deck checks that every keeper has resolved there.
+# At three corners the operating point leaves keepers at their metastable
+# point (QB = QHOLD near VDD/2, Q in mid-rail): two at ff_hot, all four at
+# sf_hot and fs_cold. Their Q drivers then draw 330, 160 and 60 uA. Nothing
+# but numerical noise resolves them, and in stopped runs they fell 146 ns in
+# at ff_hot, 60 ns at sf_hot and 40 ns at fs_cold. From then on the supply
+# stayed flat to 0.01%. The stopped window therefore starts at 1 us, about 7
+# times the longest settling seen, and the deck checks that every keeper has
+# resolved there.
 STANDBY_STOPPED        = 2e-6
 STANDBY_WINDOW_START   = 1e-6
 
