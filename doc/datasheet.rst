@@ -23,9 +23,13 @@ history of its column.
 A transmission gate equalizes each sense input with its reference during
 precharge, and a PMOS-input StrongARM latch compares the selected bitline
 with a reference column of half-strength cells. TM adds a quarter leg to
-every reference column for the margin read. A weak PMOS holds each latch's
-tail at about 0.95 V between decisions at tt, for about 1 uA a latch, so the
-first decision after an idle time is as fast as any other.
+every reference column for the margin read. The mux and reference switches
+are 0.5/0.30 um, longer than the followers, so their lower threshold lets
+them conduct at the precharge level. A weak PMOS holds each latch's tail at
+about 0.95 V while the sense inputs are equalized, at tt for about 1 uA a
+latch, so the first decision after an idle time is as fast as any other.
+It is off from the end of precharge to SAE, so the input pair loads the
+sense inputs less while they split.
 
 The self-test controller ``rom_bist`` is the only synthesised logic. It
 takes the address port, reads all 64 words with TM high and compacts Q into
@@ -210,7 +214,7 @@ ns and hold of 0.15 ns at ck are design numbers that no bench measures.
 ============================
 
 The figures below come from one clean-clone CI run (``bash .ci/run``, which
-runs ``signoff run`` on both configurations) at commit d4a6237. Every bench
+runs ``signoff run`` on both configurations) at commit c28e99f. Every bench
 simulates the C-only extraction of the drawn core with the schematics of the
 other blocks, which carry estimated wire loads. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_hot (1.08 V,
@@ -235,11 +239,11 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 64
      - 64
    * - Clock-to-Q access time (ns)
-     - 1.76
-     - 2.51
+     - 1.75
+     - 2.48
      - 1.39
-     - 2.24
-     - 2.06
+     - 2.22
+     - 2.05
      - 3.0 max
    * - Words read at 250 MHz
      - 64
@@ -249,87 +253,187 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 64
      - 64 (stretch)
    * - Supply power reading at 200 MHz (mW)
-     - 0.458
-     - 0.327
-     - 0.636
-     - 0.357
-     - 0.352
+     - 0.460
+     - 0.330
+     - 0.635
+     - 0.359
+     - 0.356
      - 0.6 max at tt
    * - Stored-0 split at SAE (mV)
-     - 146.7
-     - 85.4
-     - 182.9
-     - 92.9
-     - 148.2
+     - 171.8
+     - 113.9
+     - 196.5
+     - 122.1
+     - 173.8
      - 50 min (stretch)
    * - Stored-1 split at SAE (mV)
-     - 112.9
-     - 84.9
-     - 120.8
-     - 84.5
+     - 120.1
      - 94.8
+     - 123.9
+     - 89.7
+     - 105.2
      - 50 min (stretch)
    * - Stored-1 split with TM high (mV)
-     - 43.8
-     - 35.0
-     - 45.3
-     - 34.2
-     - 32.6
+     - 51.5
+     - 42.4
+     - 50.3
+     - 40.5
+     - 39.9
      -
    * - SAE after the wordline, bitline time constants
-     - 1.08 to 1.32
-     - 1.44 to 1.64
+     - 0.87 to 1.00
+     - 1.03 to 1.22
+     - 0.74 to 0.84
      - 0.78 to 0.91
-     - 0.98 to 1.24
-     - 1.44 to 1.66
+     - 1.06 to 1.23
      - 0.8 to 2.0 (plan)
    * - Latch offset sigma (mV)
-     - 7.2
-     - 3.8
-     - 9.2
      - 7.8
-     - 5.2
+     - 4.3
+     - 9.5
+     - 8.4
+     - 5.6
      - 10 max (stretch)
    * - Sense input to reference at the wordline's 10% (mV)
-     - 3.2
-     - 5.1
-     - 1.6
-     - 3.4
-     - 4.9
+     - 5.7
+     - 12.8
+     - 2.4
+     - 7.2
+     - 8.5
      - 20 max
    * - Selected bitline to reference bitline at the same time (mV)
-     - 10.0
-     - 27.9
-     - 6.8
-     - 19.7
-     - 11.5
+     - 9.7
+     - 17.8
+     - 8.7
+     - 13.7
+     - 11.3
      -
    * - Column select settled to EQ falling (ns)
      - 0.15
-     - 0.18
-     - 0.14
      - 0.20
+     - 0.14
+     - 0.21
      - 0.13
      - above 0
    * - Model access error (%)
-     - 2.4
+     - 2.6
+     - 2.0
+     - 2.7
+     - 2.6
      - 2.3
-     - 2.5
-     - 3.0
-     - 2.5
      - 15 max
 
+The slowest access is not at a locked corner. Slow process at 1.08 V and
+85 C reads all 64 words with an access time of 2.72 ns, which is the
+worst-case access time of the slice (the crossing ss_hot of the crossings
+document, ``python3 -m scripts.crossings ss_hot`` at commit @SSHOT@).
+
 The power at ff_hot is above 0.6 mW, which the specification bounds at tt
-only. At ff_hot some samples place SAE at 0.78 time constants, just below
-the plan's window of 0.8 to 2.0, with stored-1 splits of 121 mV and more.
+only. At ff_hot and sf_hot some samples place SAE below 0.8 time constants,
+the lower edge of the plan's window, with stored-1 splits of 90 mV and
+more. The 0.5/0.30 um switches couple the sense inputs to the bitline while
+the wordline rises, so the bitline's time constant is longer than with the
+0.13 um switches of earlier runs, and SAE sits earlier in time constants.
 With the self-test logic idle (0.042 mW, section 9) the supply power reading
-at 200 MHz is 0.500 mW at tt, against 0.6 mW.
+at 200 MHz is 0.502 mW at tt, against 0.6 mW.
+
+The read bench gives every block its own supply source, so each read run
+prints the power of each block, and the blocks add up to the slice's read
+power. The table below is the tt run at 200 MHz, from ``signoff sim
+signoff/tiller_rom.toml read --corner tt`` at commit 8dff1f6 (the power by
+block change, run on its working tree before it was committed), whose total
+of 0.4586 mW is 0.005% off the same run on the deck before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt (mW)
+     - Share
+   * - clk_buffer
+     - 0.0250
+     - 5.4%
+   * - input_register (eight flops)
+     - 0.0290
+     - 6.3%
+   * - predecoder
+     - 0.0208
+     - 4.5%
+   * - wl_driver (16)
+     - 0.0296
+     - 6.4%
+   * - timing
+     - 0.1634
+     - 35.6%
+   * - rom_core
+     - 0.1009
+     - 22.0%
+   * - sense_amp (4)
+     - 0.0650
+     - 14.2%
+   * - keeper (4, with the 20 fF Q loads)
+     - 0.0250
+     - 5.5%
+   * - Total
+     - 0.4586
+     - 100%
+
+The timing block takes more than a third of the read power, most of it in
+the delay line and the drivers of PRE, WLEN, SAE and DIS, each of which
+switches every access. The core's share is the bitlines and reference
+columns, which DIS grounds on every access.
+
+The standby current with CE low is given in the table below, from the
+standby bench (``signoff sim signoff/tiller_rom.toml standby`` at commit
+8dff1f6, one corner at a time). The slice starts from its operating point
+with CE low, the clock is held low for 2 us and the current is averaged over
+the second microsecond, then the clock runs at 200 MHz with CE still low and
+the current is averaged over eight cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock stopped (uA)
+     - Clock running at 200 MHz (uA)
+   * - tt
+     - 35.7
+     - 70.3
+   * - ss_cold
+     - 10.0
+     - 40.5
+   * - ff_hot
+     - 69.7
+     - 109.7
+   * - sf_hot
+     - 20.5
+     - 51.7
+   * - fs_cold
+     - 27.6
+     - 58.7
+
+The operating point is no idle state at the hot corners. There it leaves
+some keepers at their metastable point, where both halves of the NOR latch
+conduct (402.6 uA at ff_hot, of which 333 uA is in two keepers), and only
+the transient resolves them, after 146 ns at ff_hot, about 60 ns at sf_hot
+and about 40 ns at fs_cold. The bench therefore averages only after 1 us,
+and prints its figure only when every keeper has resolved and the two
+halves of the window agree within 1%. With the clock running the clock
+buffer, the register flops and the timing block's replica path add their
+switching, while the access gate keeps PRE, WLEN, SAE and DIS still. The
+bench's rows (``standby_stopped`` at most 80 uA and ``standby_clocked`` at
+most 120 uA, every corner) are stretch rows of the project that state these
+maxima.
 
 6 Sense margin and offset
 =========================
 
 The sense margin is the worst split less three sigma of latch offset, each
-taken at its worst corner. Both goals are met on the extracted core.
+taken at its worst corner. Both goals of the specification are met on the
+extracted core. The project holds its own aim of 75 mV as a goal on both
+margins and 7 mV on the offset sigma, so that the latch's layout has margin
+to spend. The stored-0 margin meets it, and the other two aims stand open
+in the pending list (design failures, entry 23).
 
 .. list-table::
    :header-rows: 1
@@ -340,23 +444,24 @@ taken at its worst corner. Both goals are met on the extracted core.
      - Margin
      - Limit
    * - sense_margin_0_mv
-     - 85.4 mV (ss_cold)
-     - 9.2 mV (ff_hot)
-     - 57.9 mV
-     - 50 mV min
+     - 113.9 mV (ss_cold)
+     - 9.5 mV (ff_hot)
+     - 85.5 mV
+     - 50 mV min (project aim 75)
    * - sense_margin_1_mv
-     - 84.5 mV (sf_hot)
-     - 9.2 mV (ff_hot)
-     - 57.0 mV
-     - 50 mV min
+     - 89.7 mV (sf_hot)
+     - 9.5 mV (ff_hot)
+     - 61.3 mV
+     - 50 mV min (project aim 75, open)
 
 The offset bench measures the latch at the common modes that the slice
 presents at SAE. It first runs the margin bench's short slice path at the
 same corner and sample, and takes the mean of SA_IN and SA_REF at SAE for
 the first read after idle (a stored 0) and for the read after it (a stored
-1), with the slice's own SAE edge and high time. It then searches the
-latch's offset at each common mode and reports the larger of the two. The
-table below gives both, with the common modes (range over 30 samples).
+1), with the slice's own SAE edge and high time and EQB's lead before SAE
+and lag after it. It then searches the latch's offset at each common mode
+and reports the larger of the two. The table below gives both, with the
+common modes (range over 30 samples).
 
 .. list-table::
    :header-rows: 1
@@ -367,30 +472,30 @@ table below gives both, with the common modes (range over 30 samples).
      - Common mode, read after it (mV)
      - Offset sigma there (mV)
    * - tt
-     - 535 to 567
-     - 4.6
-     - 337 to 370
-     - 7.2
-   * - ss_cold
-     - 415 to 455
-     - 2.7
-     - 224 to 261
-     - 3.7
-   * - ff_hot
-     - 672 to 703
-     - 6.1
-     - 463 to 493
-     - 9.1
-   * - sf_hot
-     - 492 to 525
-     - 5.0
-     - 315 to 349
+     - 521 to 554
+     - 4.9
+     - 341 to 371
      - 7.8
+   * - ss_cold
+     - 397 to 433
+     - 2.8
+     - 224 to 258
+     - 4.2
+   * - ff_hot
+     - 671 to 707
+     - 6.4
+     - 482 to 519
+     - 9.5
+   * - sf_hot
+     - 476 to 512
+     - 5.4
+     - 321 to 351
+     - 8.3
    * - fs_cold
-     - 421 to 454
+     - 408 to 443
      - 3.5
-     - 229 to 264
-     - 5.1
+     - 228 to 266
+     - 5.6
 
 7 Margin read and self-test
 ===========================
@@ -403,10 +508,49 @@ with twice the cells of a data bitline and the leg's own channel charge as
 WLT rises, gives the screen below. At tt on the extracted core a cell of
 60% width reads correctly with TM low and fails with TM high, and nominal
 cells read correctly with TM high (the weakcell bench, nominal slice, no
-mismatch). The escape rate of the screen under latch mismatch is not
-measured. The screen is specified at the typical corner, and self-test must
-be run there. At the other corners the nominal TM-high split falls to
-33 to 45 mV.
+mismatch). The project's rows hold the same three figures at every corner,
+and they are met at all five in the clean-clone CI run at c28e99f. The
+escape rate of the screen under latch mismatch is not measured.
+
+The table below gives, for each corner, the TM-high split of a nominal
+stored 1 (worst of the margin bench's 20 samples), the latch offset sigma
+there (30 samples), and their difference with three sigma, the TM-high
+margin of a nominal cell, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TM-high split (mV)
+     - Offset sigma (mV)
+     - TM-high margin (mV)
+   * - tt
+     - 51.5
+     - 7.8
+     - 28.1
+   * - ss_cold
+     - 42.4
+     - 4.3
+     - 29.6
+   * - ff_hot
+     - 50.3
+     - 9.5
+     - 21.9
+   * - sf_hot
+     - 40.5
+     - 8.4
+     - 15.5
+   * - fs_cold
+     - 39.9
+     - 5.6
+     - 23.0
+
+The margin is positive at every corner, so a good slice passes self-test
+at any corner of the operating range, with 15.5 mV in hand at sf_hot, the
+least. The screen of a weak cell (a stored 1 at 60% width failing with TM
+high) is shown on the nominal slice at every corner, and is specified at
+tt. Self-test may therefore be run at any corner, and a production screen
+for weak cells should be run at tt, where it is specified.
 
 Self-test is run as follows.
 
@@ -505,7 +649,7 @@ that the held ST starts nothing more. The reset test
 (``benches/bist_reset_tb.sv``) starts with every input unknown and counts
 unknown bits on SIG, DONE, BA and BSEL through 40 idle cycles, a run and 40
 more cycles. Both take the model's parameters from the model bench's block
-runs at tt on the extracted core. In the clean-clone CI run at d4a6237 the
+runs at tt on the extracted core. In the clean-clone CI run at c28e99f the
 bench gave no failure, three signatures of 0x6474 and no unknown output.
 
 Self-test was also run once on transistors, outside CI: the whole slice at
@@ -596,7 +740,7 @@ operating point (the first read after idle, word 4, then words 9, 12 and 1,
 and words 13 and 8 with TM high, each moving all four bits), runs the model
 on the same accesses, and prints the largest relative difference of the
 clock-to-Q times. The table gives the figures of the clean-clone CI run at
-d4a6237 (extracted core).
+c28e99f (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -609,45 +753,50 @@ d4a6237 (extracted core).
      - Stored-1 split, path and model (mV)
      - TM-high split, path and model (mV)
    * - tt
-     - 1.752
-     - 1.714
-     - 2.40
-     - 170.1, 173.5
-     - 126.1, 132.6
-     - 55.7, 53.6
+     - 1.745
+     - 1.706
+     - 2.57
+     - 186.8, 173.9
+     - 129.1, 125.0
+     - 58.5, 50.9
    * - ss_cold
-     - 2.499
-     - 2.442
-     - 2.30
-     - 118.2, 126.2
-     - 98.8, 104.9
-     - 47.4, 47.8
+     - 2.475
+     - 2.425
+     - 2.04
+     - 146.5, 140.0
+     - 104.6, 99.1
+     - 51.6, 42.7
    * - ff_hot
-     - 1.381
-     - 1.350
-     - 2.55
-     - 203.4, 204.6
-     - 134.1, 144.4
-     - 55.3, 46.3
+     - 1.379
+     - 1.349
+     - 2.68
+     - 208.9, 186.7
+     - 133.1, 130.5
+     - 57.5, 48.5
    * - sf_hot
-     - 2.233
-     - 2.167
-     - 2.98
-     - 115.6, 124.9
-     - 97.9, 103.4
-     - 47.2, 38.2
+     - 2.214
+     - 2.157
+     - 2.56
+     - 135.2, 129.2
+     - 97.8, 95.9
+     - 47.4, 39.6
    * - fs_cold
-     - 2.053
-     - 2.011
-     - 2.46
-     - 178.1, 170.1
-     - 107.8, 106.7
-     - 44.2, 45.1
+     - 2.040
+     - 2.005
+     - 2.26
+     - 199.1, 183.2
+     - 114.8, 105.4
+     - 48.4, 41.2
 
-The error is at most 2.98% (sf_hot) against the limit of 15%, and the model
-is early at every corner by 1 to 3%. The splits agree within 10.3 mV; the
-largest differences are in the TM-high split at ff_hot and sf_hot, where the
-model is 9 mV low. The main parameters at three corners were the following (ns and V).
+The error is at most 2.68% (ff_hot) against the limit of 15%, and the model
+is early at every corner by 1 to 3%. The splits agree within 22.3 mV. The
+largest difference is the stored-0 split after idle at ff_hot, where the
+model is 22 mV low (10.3 mV was the largest difference before the sense
+path changed). With the tail keeper off during the read the stored-0 input
+is now lifted by 5 to 13 mV by SAE instead of drooping (droop is negative
+at every corner). The cause of the larger difference has not been analysed,
+and no row bounds the split. The main parameters at three corners were the
+following (ns and V).
 
 .. list-table::
    :header-rows: 1
@@ -657,60 +806,60 @@ model is 9 mV low. The main parameters at three corners were the following (ns a
      - ss_cold
      - ff_hot
    * - t_clk_wl
-     - 0.789
-     - 1.170
+     - 0.787
+     - 1.175
      - 0.608
    * - t_clk_sae
-     - 1.276
-     - 1.734
-     - 1.042
+     - 1.264
+     - 1.723
+     - 1.034
    * - vp
-     - 0.612
-     - 0.440
-     - 0.777
+     - 0.627
+     - 0.465
+     - 0.790
    * - vp_idle
-     - 0.621
-     - 0.480
-     - 0.774
+     - 0.625
+     - 0.482
+     - 0.781
    * - tau_cell
+     - 0.446
      - 0.430
-     - 0.425
-     - 0.479
+     - 0.488
    * - delay_cell
-     - 0.153
-     - 0.196
-     - 0.124
+     - 0.152
+     - 0.182
+     - 0.135
    * - tau_ref
-     - 0.793
-     - 0.777
-     - 0.874
+     - 0.820
+     - 0.789
+     - 0.854
    * - tau_ref_idle
-     - 1.021
-     - 1.116
-     - 1.026
+     - 0.954
+     - 0.985
+     - 0.986
    * - tau_ref_tm
-     - 0.506
-     - 0.518
-     - 0.530
+     - 0.534
+     - 0.523
+     - 0.562
    * - t_rise_fit
-     - 0.288
-     - 0.450
-     - 0.205
+     - 0.296
+     - 0.459
+     - 0.211
    * - tau_rise
-     - 0.041
-     - 0.059
-     - 0.025
+     - 0.043
+     - 0.070
+     - 0.026
    * - t_fall_fit
-     - 0.457
-     - 0.712
-     - 0.328
+     - 0.461
+     - 0.714
+     - 0.330
    * - tau_fall
-     - 0.052
-     - 0.075
-     - 0.036
+     - 0.053
+     - 0.077
+     - 0.035
    * - t_sae_high
-     - 0.700
-     - 0.876
+     - 0.704
+     - 0.885
      - 0.608
 
 Every corner's full set, with the reference lags, vp_ref, the droop and the
@@ -771,18 +920,23 @@ The core (array, reference columns, precharge followers, bleeders,
 discharge, 4:1 mux, reference and dummy switches, equalizers) is drawn by
 ``scripts/draw_core.py`` from the golden image and the generator's device
 table. It measures 52.7 by 35.1 um (1,851 um2 against the plan's 1,500 um2).
+The mux, reference and dummy switches are drawn 0.30 um long in the same
+footprint as the earlier 0.13 um switches.
 Each group is ordered data 0, data 1, half cells, quarter cells, data 2,
 data 3, so the reference column sits in its middle. The SA_IN and SA_REF
 tracks of each group lie each between two VSS shields and carry the same
-length of wire, and a VSS line separates neighbouring groups. In the
-extraction (``signoff extract signoff/tiller_rom.toml rom_core`` of the
-same layout) SA_IN and SA_REF each have 0.23 fF to EQ, and SA_IN has 1.5 fF
-more than SA_REF to the column selects through its switches' gates.
+length of wire, and a VSS line separates neighbouring groups. In an
+extraction of the layout with the 0.13 um switches (``signoff extract
+signoff/tiller_rom.toml rom_core``) SA_IN and SA_REF each had 0.23 fF to
+EQ, and SA_IN 1.5 fF more than SA_REF to the column selects through its
+switches' gates. The extraction with the 0.30 um switches has not been
+read for these couplings.
 
 ``signoff run signoff/rom_core.toml`` in the CI run of section 5 finds it
 DRC-clean in the kit's deck, LVS-matched for rom_core and rom_core_weak, and
 its stored-1 bitline time constant (core alone, row bitline_tau, limit 0.2
-to 0.6 ns) 0.36 ns at tt, 0.35 ns at ss_cold and 0.39 ns at ff_hot. The project's own measurement of two kit rules on the
+to 0.6 ns) 0.37 ns at tt, 0.36 ns at ss_cold and 0.40 ns at ff_hot. The
+project's own measurement of two kit rules on the
 GDS finds the worst LU.b distance 14.5 um (limit 20 um) and no wide-line
 spacing violation. The wordlines, PRE and DIS are poly lines of about 53 um
 with no metal strap, and their resistance is not extracted (C-only
@@ -833,12 +987,19 @@ clean-clone CI run at d4a6237 of section 5.
 12 Not yet met
 ==============
 
-Every row of the specification is met, and ``signoff/pending`` is empty.
-The stretch rows (reads at 250 MHz, the two splits, the latch offset and the
-self-test logic's idle power) are met as well, and they gate nothing. The
-core is about 23% over its area budget. A clean-clone ``.ci/run`` took 27 minutes on 8 cores at d4a6237 and 32 minutes at 82ce422 (documents only changed), so the 30-minute aim is not held with margin. The screen and
-self-test are specified at tt only, and at the slow corners the nominal
-TM-high split falls to about 33 mV, so self-test there could fail a good
-slice once mismatch is counted (review finding K.3). The model bench bounds
-the access time only; its split at SAE is printed and agrees with the path
-run within 10.3 mV at every corner in the CI run, but no row holds it.
+Every row of the specification is met. The stretch rows (reads at 250 MHz,
+the two splits, the latch offset and the self-test logic's idle power) are
+met as well, and they gate nothing. Two of the project's own aims stand
+open in ``signoff/pending``: the stored-1 sense margin of 75 mV (61.3 mV in
+the clean-clone CI run at c28e99f) and the offset sigma of 7 mV (9.5 mV at
+ff_hot, 8.4 mV at sf_hot and 7.8 mV at tt), after three recorded attempts.
+The stored-0 margin meets its aim (85.5 mV), and the aim now holds it.
+
+The core is about 23% over its area budget. The equalization figure at
+ss_cold is 12.8 mV against 20, more than before the switches were
+lengthened, and the matched reference follower that the review proposes is
+not built. At ff_hot and sf_hot SAE can come below 0.8 bitline time
+constants. The screen of a weak cell is specified at tt, and its escape
+rate under latch mismatch is not measured. The model bench bounds the
+access time only. Its split at SAE is printed and agrees with the path run
+within 22.3 mV, and no row holds it.

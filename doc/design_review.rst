@@ -429,7 +429,7 @@ Main at a52afe4 was cloned clean and its CI run was repeated with an empty
 HOME, then single benches were rerun with ``signoff sim`` on the extracted
 core. The findings below are from those runs, and each names the fix and
 the run that covers it. Figures after the fix are from the clean-clone CI
-run at @CIRUN@ unless another run is named.
+run at c28e99f unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -447,8 +447,8 @@ run at @CIRUN@ unless another run is named.
      - serious for the drawn latch
      - The tail keeper is gated by EQB and the mux and reference switches
        are 0.5/0.30 um, whose lower Vt conducts at the precharge level
-       (design failures, entry 23). Margins @M0@ and @M1@ mV, offset
-       sigma @OFF@ mV. The project's aims of 75 mV and 7 mV are not met
+       (design failures, entry 23). Margins 85.5 and 61.3 mV, offset
+       sigma 9.48 mV at ff_hot. The project's aims of 75 mV and 7 mV are not met
        after three recorded attempts and stand in the pending list.
      - ``margin`` and ``offset`` at every corner; project goals
        sense_margin_0_aim_mv, sense_margin_1_aim_mv, latch_offset_aim.
@@ -539,7 +539,7 @@ resolutions are below.
        with the keeper off each add to it.
      - serious
      - The cross pairs are back at 1.6/0.13 and 0.3/0.13 um. On the
-       extracted core the access at ss_cold is @ACC@ ns and at ss, 1.08 V,
+       extracted core the access at ss_cold is 2.48 ns and at ss, 1.08 V,
        85 C 2.720 ns, both below the figures before the change.
      - ``read`` at every corner; the ss_hot crossing.
    * - S.2
@@ -568,7 +568,7 @@ resolutions are below.
        reviewer's deck).
      - minor
      - None yet. On the extracted core the equalization figure is
-       @EQ@ mV at ss_cold against 20 mV. A reference follower matched to
+       12.8 mV at ss_cold against 20 mV. A reference follower matched to
        the reference bitline's heavier load is the proposed fix, and is
        not built.
      - ``precharge`` at every corner.

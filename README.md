@@ -65,36 +65,54 @@ committed, and CI rebuilds them and fails if they differ.
 ## 2 Results
 
 The table below holds the figures of one clean-clone CI run (`bash .ci/run`
-at commit d4a6237, `signoff run` on both configurations). Every bench
+at commit c28e99f, `signoff run` on both configurations). Every bench
 simulates the C-only extraction of the drawn core, and the other blocks as
 schematics with estimated wire loads. Worst is over the five corners (tt,
 ss_cold, ff_hot, sf_hot, fs_cold) and, where the row has samples, over the
-fixed-seed mismatch samples. Both configurations end with SIGNOFF PASS, and
-nothing is open.
+fixed-seed mismatch samples. rom_core ends with SIGNOFF PASS. Every row of
+the specification is met in tiller_rom, and two of the project's own aims
+are open (below), so with the pending list as it now stands its verdict is
+SIGNOFF OPEN. The figures before the sense path changed are those of the
+clean-clone run at a52afe4, in brackets.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | read_typical, words read at 200 MHz | at least 64 | 64 words | tt | met |
 | read_corners, words read at 200 MHz | at least 64 | 64 words | every corner | met |
-| access_time, clock to Q | at most 3.0 ns | 2.51 ns (tt 1.76 ns) | ss_cold | met |
+| access_time, clock to Q | at most 3.0 ns | 2.48 ns [2.51] (tt 1.75 ns) | ss_cold | met |
 | read_250mhz (stretch) | at least 64 | 64 words | every corner | met |
-| bitline_split_0 (stretch), 20 samples | at least 50 mV | 85.4 mV | ss_cold | met |
-| bitline_split_1 (stretch), 20 samples | at least 50 mV | 84.5 mV | sf_hot | met |
-| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 9.2 mV | ff_hot | met |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 57.9 mV | ss_cold, ff_hot | met |
-| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 57.0 mV | sf_hot, ff_hot | met |
-| equalization | at most 20 mV | 5.1 mV | ss_cold | met |
+| bitline_split_0 (stretch), 20 samples | at least 50 mV | 113.9 mV [85.4] | ss_cold | met |
+| bitline_split_1 (stretch), 20 samples | at least 50 mV | 89.7 mV [84.5] | sf_hot | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 9.48 mV [9.18] | ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 85.5 mV [57.9] | ss_cold, ff_hot | met |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 61.3 mV [57.0] | sf_hot, ff_hot | met |
+| equalization | at most 20 mV | 12.8 mV [5.1] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
-| read_power | at most 0.6 mW | 0.458 mW | tt | met |
+| read_power | at most 0.6 mW | 0.460 mW [0.458] | tt | met |
 | bist_idle_power (stretch) | at most 0.05 mW | 0.042 mW | tt | met |
-| supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.500 mW | tt | met |
-| model_access, model against transistors | at most 15% | 2.98% | sf_hot | met |
+| supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.502 mW | tt | met |
+| model_access, model against transistors | at most 15% | 2.68% [2.98] | ff_hot | met |
 | bist_bench, bist_signature, bist_reset | 0, 1, 0 | 0, 1 (0x6474), 0 | Icarus, model at tt | met |
 | flow_violations | 0 | 0 | routed rom_bist | met |
 | flow_setup_slack, 5% derate | at least 0 ns | 1.130 ns | slow Liberty | met |
 | flow_hold_slack, 5% derate | at least 0 ns | 0.065 ns | fast Liberty | met |
-| rom_core: DRC, LVS (both cores), bitline_tau 0.2 to 0.6 ns | | clean, matched, 0.35 to 0.39 ns | tt, ss_cold, ff_hot | met |
+| rom_core: DRC, LVS (both cores), bitline_tau 0.2 to 0.6 ns | | clean, matched, 0.36 to 0.40 ns | tt, ss_cold, ff_hot | met |
 | rom_core: lu_b_distance, wide_spacing (own kit-rule script) | 20 um, 0 | 14.5 um, 0 | drawn GDS | met |
+
+The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
+
+| Project row or goal | Bound | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| the three weak-cell rows at every corner | 1 each | 1 each | every corner | met |
+| tm_high_margin_CORNER_mv, TM-high split less 3 sigma, each corner | none | 15.5 mV (tt 28.1) | sf_hot | printed |
+| sense_margin_0_aim_mv | at least 75 mV | 85.5 mV | ss_cold, ff_hot | met, held |
+| sense_margin_1_aim_mv | at least 75 mV | 61.3 mV | sf_hot, ff_hot | open |
+| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 9.48 mV | ff_hot (also tt, sf_hot) | open |
+| standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.7 uA | ff_hot | met (signoff sim at 8dff1f6) |
+
+The worst-case access time is 2.72 ns, at ss with 1.08 V and 85 C, which no
+locked corner holds (the crossings document). The datasheet gives the power
+of each block, the standby current and the self-test coverage.
 
 The planted faults are latch_never_fires (one latch's enable tied low,
 caught by nominal_cell_tm_high of the weakcell bench), reference_cell_full_width
@@ -180,7 +198,8 @@ The plan is followed with these changes.
 The project's sign-off is the command `signoff`, which is a required tool.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints and which is now empty.
+`signoff/pending`, which CI prints. It now holds two of the project's own
+aims for the sense path, each with its best figure.
 `signoff/tiller_rom.toml` is the configuration of the slice, and it includes
 `signoff/tiller_rom.limits.toml`, the committed copy of the locked limits.
 `signoff/rom_core.toml` is the configuration of the drawn core, where DRC,
@@ -208,17 +227,41 @@ build folder, `RUN_NAME=` its name) and a sweep of the model bench, and
 `make selftest` runs self-test on the transistor slice with rom_bist in
 Icarus through d_cosim, at tt, outside CI.
 
-On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took
-27 minutes at commit d4a6237 and 32 minutes at 82ce422, which changed only
-documents and plots, so the 30-minute aim was met in one run and missed in
-the other. Both ended with SIGNOFF PASS for both configurations, the four
-planted faults caught, the same figures and exit 0 (288 and 291 tests
-passed). The ten read runs take 10 to 12 minutes each and start first, the
-150 offset runs take about 21 s each, the 100 margin runs about 22 s, the
-five model runs about 2 minutes, the flow bench about 3 minutes, and the
-faults about 2 minutes at the end. The slice decks use trapezoidal
-integration and the read deck a reltol of 2e-4, which cut the run from 38
-minutes with access times within 0.3%.
+The sign-off's CPU time is a budget of 150 minutes, so that a machine
+with 2 cores stays within CI's 120 minutes. `.ci/run` prints the wall and
+CPU minutes of `make signoff` (user and system time of every child, from
+`/usr/bin/time`). The table below gives the minutes of each bench from the
+run folders (first file to last) of two clean-clone runs of `.ci/run` with
+an empty HOME on this machine (8 cores): before the cut at a52afe4, and
+after it at c28e99f. The slice decks run with KLU, the offset bench's path
+run at a reltol of 3e-4 (offsets within 0.2 mV of the run before, at tt),
+the margin deck stops after its last SAE, and the two configurations share
+the eight cores (tiller_rom 7, rom_core 1) instead of starting up to 16
+runs at once. c28e99f also holds the sense-path change of the design
+review's section 8, and the weak-cell bench runs at every corner there.
+
+| Bench | Runs | a52afe4 (min) | c28e99f (min) |
+|-------|------|---------------|---------------|
+| read | 10 | 86.1 | 57.3 |
+| offset | 150 | 40.5 | 31.3 |
+| margin | 100 | 26.3 | 19.6 |
+| precharge | 5 | 8.4 | 6.6 |
+| model | 5 | 8.2 | 7.5 |
+| weakcell | 1, then 5 | 2.3 | 7.8 |
+| flow | 1 | 2.5 | 3.0 |
+| bist | 1 | 0.3 | 0.4 |
+| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 |
+| `make signoff`, CPU (user and system) | | not measured alone | 123.6 |
+| `.ci/run`, CPU | | 165.3 | 124.4 |
+| `.ci/run`, wall | | 25 | 22 |
+
+At a52afe4 the run folders add up to more than the CPU time, because up to
+16 runs shared the eight cores and a folder's span then includes waiting.
+The run at c28e99f shared the machine with design-time runs of the
+crossings and of the standby bench, so its figures are if anything high.
+The faults rerun their rows after the benches and take about 2 minutes of
+wall time. The standby bench, added after c28e99f, takes about 1 minute a
+corner.
 
 ## 7 Documents
 
