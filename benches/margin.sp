@@ -5,7 +5,6 @@ tiller-rom margin testbench
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .option reltol=1e-4
-.option klu
 
 * ----------------------------------------------------------------------------
 * Stimulus

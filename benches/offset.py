@@ -78,6 +78,10 @@ def read_time(rise, high):
 def path_deck(header, netlist):
     lines = ["offset common mode path", f".include {header}", f".include {netlist}"]
     lines += circuit_lines(PATH_DECK)
+
+    # KLU moved one margin-bench split by 1.6 mV, so only this path run,
+    # which gives common modes and edges, takes it
+    lines.append(".option klu")
     return "\n".join(lines) + "\n" + PATH_CONTROL.format(stop=PATH_STOP)
 
 

@@ -134,9 +134,9 @@ because at the low supply the mobility lost when hot outweighs the lower
 thresholds. It is run as the crossing ss_hot (ss, wcs, 1.08 V, 85 C) with
 the read bench and with the sample counts of the locked rows (20 for the
 margin bench, 30 for the offset bench), by ``python3 -m scripts.crossings
-ss_hot`` at commit a451288 (the offset bench again at 95ac049, after its
-path run was lengthened to reach EQB's fall there). The sense path is as
-in section 2, with the EQB driver not yet doubled.
+ss_hot``. The margin and offset benches ran at commit c28e99f and the read
+bench at a373cc0, which adds only the read deck's supply source per block
+to it, so the sense path is the one of section 2.
 
 .. list-table::
    :header-rows: 1
@@ -148,26 +148,26 @@ in section 2, with the EQB driver not yet doubled.
      - 64
      - 64
    * - Clock-to-Q access time (ns)
-     - 2.720
+     - 2.724
      - 3.0 max
    * - Stored-0 split at SAE, worst of 20 (mV)
-     - 124.7
+     - 123.5
      - 50 min
    * - Stored-1 split at SAE, worst of 20 (mV)
-     - 88.9
+     - 88.7
      - 50 min
    * - Stored-1 split with TM high, worst of 20 (mV)
-     - 41.4
+     - 41.3
      -
    * - SAE after the wordline, time constants
-     - 0.84 to 0.99
+     - 0.84 to 0.98
      - 0.8 to 2.0 (plan)
    * - Latch offset sigma of 30 (mV)
-     - 5.75
+     - 6.00
      - 10 max
    * - Sense margin, stored 0 and stored 1 (mV)
-     - 107.5 and 71.6
+     - 105.5 and 70.7
      - 50 min
 
-The access time there was 2.748 ns before the change, in a run of the
-review of a52afe4. It is the datasheet's worst-case access time.
+The access time there was 2.748 ns before the sense path changed, in a run
+of the review of a52afe4. It is the datasheet's worst-case access time.

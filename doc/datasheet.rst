@@ -324,9 +324,9 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 15 max
 
 The slowest access is not at a locked corner. Slow process at 1.08 V and
-85 C reads all 64 words with an access time of 2.72 ns, which is the
+85 C reads all 64 words with an access time of 2.724 ns, which is the
 worst-case access time of the slice (the crossing ss_hot of the crossings
-document, ``python3 -m scripts.crossings ss_hot`` at commit @SSHOT@).
+document, ``python3 -m scripts.crossings ss_hot``, read bench at commit a373cc0).
 
 The power at ff_hot is above 0.6 mW, which the specification bounds at tt
 only. At ff_hot and sf_hot some samples place SAE below 0.8 time constants,

@@ -468,7 +468,7 @@ run at c28e99f unless another run is named.
      - serious for the datasheet
      - The case is a crossing with the read, margin and offset benches
        at the locked sample counts (``make crossings``). With the changed
-       sense path its access is 2.720 ns, and the datasheet gives it as
+       sense path its access is 2.724 ns, and the datasheet gives it as
        the worst case.
      - ``python3 -m scripts.crossings ss_hot``, recorded in the crossings
        document.
@@ -540,7 +540,7 @@ resolutions are below.
      - serious
      - The cross pairs are back at 1.6/0.13 and 0.3/0.13 um. On the
        extracted core the access at ss_cold is 2.48 ns and at ss, 1.08 V,
-       85 C 2.720 ns, both below the figures before the change.
+       85 C 2.724 ns, both below the figures before the change.
      - ``read`` at every corner; the ss_hot crossing.
    * - S.2
      - The four keeper gates on the 1.2/0.6 um EQB driver delay EQB's rise

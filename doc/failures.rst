@@ -351,3 +351,21 @@ tolerance of 1% that the sign-off's figures had to hold. trtol 8 moved them
 by 7.9 ps and saved nothing. The read deck keeps reltol 2e-4 with the
 default trtol. About three quarters of its time is device evaluation (400
 of 533 s of that run), so KLU only shortens the rest.
+
+25 KLU in the margin and precharge decks
+========================================
+
+The CPU cut was checked by a whole ``signoff run`` of the slice at 0cd649e,
+which holds the cut alone (KLU in every slice and short-path deck, the
+offset bench's path run at reltol 3e-4, the margin deck stopped after its
+last SAE) on the sense path of a52afe4, against the clean-clone CI run at
+a52afe4. Words, read power and the flow figures were equal, access times
+within 0.32%, offsets within 0.23 mV, model errors within 0.39 points and
+equalization within 0.001 mV at four corners. Two things failed. One margin
+sample (fs_cold, sample 5) moved its stored-0 split by 1.6 mV, against a
+tolerance of 1 mV, and a rerun of that sample by hand showed that KLU alone
+moves it. The precharge deck at ff_hot stopped at 1.5 ns with a time step
+too small on the buffered clock node, so equalization had no figure there.
+The margin deck and the precharge deck therefore keep the default solver,
+and the offset bench adds KLU to its own path run only, whose offsets
+stayed within 0.23 mV.

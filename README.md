@@ -110,7 +110,7 @@ The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
 | latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 9.48 mV | ff_hot (also tt, sf_hot) | open |
 | standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.7 uA | ff_hot | met (signoff sim at 8dff1f6) |
 
-The worst-case access time is 2.72 ns, at ss with 1.08 V and 85 C, which no
+The worst-case access time is 2.724 ns, at ss with 1.08 V and 85 C, which no
 locked corner holds (the crossings document). The datasheet gives the power
 of each block, the standby current and the self-test coverage.
 
@@ -233,12 +233,17 @@ CPU minutes of `make signoff` (user and system time of every child, from
 `/usr/bin/time`). The table below gives the minutes of each bench from the
 run folders (first file to last) of two clean-clone runs of `.ci/run` with
 an empty HOME on this machine (8 cores): before the cut at a52afe4, and
-after it at c28e99f. The slice decks run with KLU, the offset bench's path
-run at a reltol of 3e-4 (offsets within 0.2 mV of the run before, at tt),
-the margin deck stops after its last SAE, and the two configurations share
-the eight cores (tiller_rom 7, rom_core 1) instead of starting up to 16
-runs at once. c28e99f also holds the sense-path change of the design
-review's section 8, and the weak-cell bench runs at every corner there.
+after it at c28e99f. The read, weak-cell, standby and model slice decks
+and the offset bench's path run take KLU, the offset bench's path run runs
+at a reltol of 3e-4, the margin deck stops after its last SAE, and the two
+configurations share the eight cores (tiller_rom 7, rom_core 1) instead of
+starting up to 16 runs at once. c28e99f also holds the sense-path change of
+the design review's section 8, and the weak-cell bench runs at every corner
+there. A whole sign-off of the cut alone, at 0cd649e on the sense path of
+a52afe4, kept every figure within the bounds set for the cut except one
+margin sample and the precharge deck at ff_hot, both moved by KLU, so after
+c28e99f those two decks went back to the default solver (design failures,
+entry 25).
 
 | Bench | Runs | a52afe4 (min) | c28e99f (min) |
 |-------|------|---------------|---------------|
