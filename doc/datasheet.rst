@@ -957,13 +957,12 @@ ss_cold: address 4 (0000) from the operating point, address 0 (1111), a
 CE-low cycle in which Q holds, address 4 again and address 1. Figure 3 shows
 the first read after idle at ss_cold, a stored 0 on column 0 of group 0,
 from the margin bench with mismatch sample 1, the worst stored-0 split. The
-sense inputs follow their bitlines, and SA_REF is 85 mV below SA_IN at SAE.
-Figure 4 gives the split and the latch offset against corner, and Figure 5
-the worst clock-to-Q of the model bench's six transistor reads and of the
-model on the same reads, against supply at three temperatures (tt process,
-nine runs of ``signoff sim`` of the model bench at b0acab8, whose model
-and benches equal those of d4a6237). Figures 2 to 4 are from the
-clean-clone CI run at d4a6237 of section 5.
+sense inputs follow their bitlines, and SA_REF is 114 mV below SA_IN at
+SAE. Figure 4 gives the split and the latch offset against corner, and
+Figure 5 the worst clock-to-Q of the model bench's six transistor reads and
+of the model on the same reads, against supply at three temperatures (tt
+process, nine runs of ``signoff sim`` of the model bench at 081736b).
+Figures 2 to 4 are from the clean-clone CI run at c28e99f of section 5.
 
 .. figure:: plots/read_ss_cold.png
 

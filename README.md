@@ -222,7 +222,7 @@ rsync (it installs them when missing) and pip's numpy, scipy, pytest and
 klayout, and it fails at once when ngspice, signoff, Icarus, Yosys, OpenROAD
 or KLayout is not on PATH. `make crossings` runs the shortest benches at the
 crossings of the ranges (recorded in `doc/crossings.rst`), `make plots`
-redraws the datasheet plots from a finished sign-off run (`CI_RUN=` its
+redraws the datasheet plots (it needs pip's matplotlib, which CI does not install) from a finished sign-off run (`CI_RUN=` its
 build folder, `RUN_NAME=` its name) and a sweep of the model bench, and
 `make selftest` runs self-test on the transistor slice with rom_bist in
 Icarus through d_cosim, at tt, outside CI.
