@@ -384,8 +384,8 @@ switches every access. The core's share is the bitlines and reference
 columns, which DIS grounds on every access.
 
 The standby current with CE low is given in the table below, from the
-standby bench (``signoff sim signoff/tiller_rom.toml standby`` at commit
-8dff1f6, one corner at a time). The slice starts from its operating point
+standby bench in the clean-clone CI run at 41adb2e (the same figures as
+``signoff sim`` of the bench at 8dff1f6). The slice starts from its operating point
 with CE low, the clock is held low for 2 us and the current is averaged over
 the second microsecond, then the clock runs at 200 MHz with CE still low and
 the current is averaged over eight cycles.
@@ -404,7 +404,7 @@ the current is averaged over eight cycles.
      - 40.5
    * - ff_hot
      - 69.7
-     - 109.7
+     - 109.6
    * - sf_hot
      - 20.5
      - 51.7

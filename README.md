@@ -108,7 +108,7 @@ The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
 | sense_margin_0_aim_mv | at least 75 mV | 85.5 mV | ss_cold, ff_hot | met, held |
 | sense_margin_1_aim_mv | at least 75 mV | 61.3 mV | sf_hot, ff_hot | open |
 | latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 9.48 mV | ff_hot (also tt, sf_hot) | open |
-| standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.7 uA | ff_hot | met (signoff sim at 8dff1f6) |
+| standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.6 uA | ff_hot | met (CI run at 41adb2e) |
 
 The worst-case access time is 2.724 ns, at ss with 1.08 V and 85 C, which no
 locked corner holds (the crossings document). The datasheet gives the power
@@ -245,28 +245,33 @@ margin sample and the precharge deck at ff_hot, both moved by KLU, so after
 c28e99f those two decks went back to the default solver (design failures,
 entry 25).
 
-| Bench | Runs | a52afe4 (min) | c28e99f (min) |
-|-------|------|---------------|---------------|
-| read | 10 | 86.1 | 57.3 |
-| offset | 150 | 40.5 | 31.3 |
-| margin | 100 | 26.3 | 19.6 |
-| precharge | 5 | 8.4 | 6.6 |
-| model | 5 | 8.2 | 7.5 |
-| weakcell | 1, then 5 | 2.3 | 7.8 |
-| flow | 1 | 2.5 | 3.0 |
-| bist | 1 | 0.3 | 0.4 |
-| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 |
-| `make signoff`, CPU (user and system) | | not measured alone | 123.6 |
-| `.ci/run`, CPU | | 165.3 | 124.4 |
-| `.ci/run`, wall | | 25 | 22 |
+| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) |
+|-------|------|---------------|---------------|---------------|
+| read | 10 | 86.1 | 57.3 | 59.2 |
+| offset | 150 | 40.5 | 31.3 | 27.8 |
+| margin | 100 | 26.3 | 19.6 | 23.1 |
+| precharge | 5 | 8.4 | 6.6 | 6.9 |
+| model | 5 | 8.2 | 7.5 | 5.2 |
+| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 |
+| standby | 5 | | | 4.7 |
+| flow | 1 | 2.5 | 3.0 | 2.1 |
+| bist | 1 | 0.3 | 0.4 | 0.3 |
+| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 |
+| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 |
+| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 |
+| `.ci/run`, wall | | 25 | 22 | 22 |
 
 At a52afe4 the run folders add up to more than the CPU time, because up to
 16 runs shared the eight cores and a folder's span then includes waiting.
 The run at c28e99f shared the machine with design-time runs of the
 crossings and of the standby bench, so its figures are if anything high.
-The faults rerun their rows after the benches and take about 2 minutes of
-wall time. The standby bench, added after c28e99f, takes about 1 minute a
-corner.
+41adb2e adds the standby bench and takes the margin and precharge decks off
+KLU, and its run had the machine to itself. Its figures equal those of
+c28e99f in the results table above (splits within 0.6 mV, access times
+within 0.05%), and it ended with SIGNOFF PASS for rom_core, SIGNOFF OPEN for
+tiller_rom with only the two aims open, 339 tests passed and exit 0. The
+faults rerun their rows after the benches and take about 2 minutes of wall
+time.
 
 ## 7 Documents
 
