@@ -28,10 +28,8 @@ SLICE_DATA  = "model_slice.dat"
 # splits of the two latch runs on each side; the larger is the model's fit point
 SPLIT_SMALL = 0.03
 SPLIT_LARGE = 0.12
-JUDGED_SAE  = 3.5e-9
 PERIOD_NS   = slice_decks.CLOCK_PERIOD * 1e9
 IVERILOG_SECONDS = 120
-NGSPICE_SECONDS  = 1800
 
 # Model parameters in the order the model reads them, in ns and V
 PARAMETERS = ["t_clk_wl", "t_clk_sae", "vp", "vp_ref", "vp_idle", "droop", "tau_cell", "delay_cell",
@@ -222,10 +220,10 @@ def latch_deck(header, netlist, path):
                                         {"vcm": path["cm_one_mv"] / 1000, "trise": rise, "thigh": high,
                                          "lead": path["eqb_lead_ns"] * 1e-9, "lag": path["eqb_lag_ns"] * 1e-9})
     lines += [".control"]
-    stop = JUDGED_SAE + rise + high + 0.5e-9
+    stop = offset_bench.JUDGED_SAE + rise + high + 0.5e-9
     for name, common_mode, preset, vdiff, edge in latch_trials(path):
         lines += LATCH_TRIAL.format(vcm=common_mode, preset=preset, vdiff=vdiff, stop=stop, edge=edge,
-                                    judged=JUDGED_SAE, name=name).splitlines()
+                                    judged=offset_bench.JUDGED_SAE, name=name).splitlines()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

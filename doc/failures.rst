@@ -355,7 +355,8 @@ of 533 s of that run), so KLU only shortens the rest.
 25 KLU in the margin and precharge decks
 ========================================
 
-The CPU cut was checked by a whole ``signoff run`` of the slice at 0cd649e,
+The CPU cut was checked by a whole ``signoff run`` of the slice at 0cd649e
+(extracted core, schematic periphery),
 which holds the cut alone (KLU in every slice and short-path deck, the
 offset bench's path run at reltol 3e-4, the margin deck stopped after its
 last SAE) on the sense path of a52afe4, against the clean-clone CI run at
@@ -369,3 +370,22 @@ too small on the buffered clock node, so equalization had no figure there.
 The margin deck and the precharge deck therefore keep the default solver,
 and the offset bench adds KLU to its own path run only, whose offsets
 stayed within 0.23 mV.
+
+26 Offset path ending before EQB fell
+=====================================
+
+The first run of the slowest case (ss, 1.08 V, 85 C, ``python3 -m
+scripts.crossings ss_hot`` at a451288, extracted core) gave no offset in
+any of its 30 samples: the path run's measure of EQB's fall after the
+second SAE was out of its interval, because the run stopped at 11 ns and
+EQB falls near 11.2 ns there. The run now ends at 12 ns, and the latch deck
+refuses an EQB lead or lag that it cannot replay (``tests/test_offset_bench.py``).
+
+27 Pending row left for an aim that was met
+===========================================
+
+The clean-clone CI run at c28e99f ended with SIGNOFF FAIL, because the
+pending list held the stored-0 margin aim of 75 mV, which that run met
+(85.5 mV), and a pending row under which nothing fails is itself a
+failure. The row was removed, so the aim's goal now holds the margin, and
+the two aims still unmet keep their rows with the figures of that run.
