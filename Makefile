@@ -60,19 +60,21 @@ read: netlists decks layout
 # -----------------------------------------------------------------------------
 check: netlists decks layout signoff test pending
 
-# The configurations run side by side, each into its own log, which is
-# printed when both have ended. Their cores add up to the machine's eight, so
-# no run waits for a core and the CPU time is not inflated by oversubscription.
-SIGNOFF_JOBS := tiller_rom=7 rom_core=1
+# The slice's configuration runs beside the others, which follow one another
+# on a single core. Its jobs are the machine's cores less that one, so no run
+# waits for a core and the CPU time is not inflated by oversubscription.
+CORES       := $(shell nproc)
+SLICE_JOBS  := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
+SLICE_CONF  := signoff/tiller_rom.toml
+OTHER_CONFS := $(filter-out $(SLICE_CONF),$(CONFIGS))
 
 signoff:
-	@mkdir -p build; status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    jobs=$$(echo "$(SIGNOFF_JOBS)" | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
-	    signoff run $${jobs:+-j $$jobs} $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	@mkdir -p build; status=0; \
+	signoff run -j $(SLICE_JOBS) $(SLICE_CONF) > build/tiller_rom.signoff.log 2>&1 & slice=$$!; \
+	for config in $(OTHER_CONFS); do \
+	    signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$slice || status=1; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 

@@ -15,7 +15,7 @@ from scripts import rom_image
 
 ROOT  = Path(__file__).resolve().parents[1]
 CELLS = ("clk_buffer", "input_register", "predecoder", "wl_driver", "timing",
-         "rom_core", "sense_amp", "keeper")
+         "rom_core", "sense_amp", "keeper", "slice_routing")
 
 DESIGN_FILES    = ("rtl/rom_bist.sv", "model/rom_slice_model.sv")
 INCLUDE_FOLDER  = "model"

@@ -16,6 +16,7 @@ PINS         = ["a5", "a4", "a3", "a2", "a1", "a0", "ce", "tm", "ba5", "ba4", "b
 SLICE        = "clk a5 a4 a3 a2 a1 a0 ce tm ba5 ba4 ba3 ba2 ba1 ba0 bsel q0 q1 q2 q3 vdd vss"
 SLICE_FILE   = os.path.join(HERE, "..", "circuits", "rom_slice.spice")
 SUPPLY       = ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+PASSIVE      = ["slice_routing"]
 
 
 # ----------------------------------------------------------------------------
@@ -176,6 +177,10 @@ def block_lines(leaves, width=100):
     """Instance lines with each block's vdd pin on its own supply net."""
     lines = []
     for instance, nets, cell in leaves:
+        # the routing estimate is passive and draws no supply of its own
+        if nets.count("vdd") == 0 and cell in PASSIVE:
+            lines.append(f"{instance:<6} " + " ".join(nets + [cell]))
+            continue
         if nets.count("vdd") != 1:
             raise ValueError(f"{instance}: {nets.count('vdd')} vdd pins")
         fields = [block_supply(cell) if net == "vdd" else net for net in nets] + [cell]
@@ -189,8 +194,12 @@ def block_lines(leaves, width=100):
     return lines
 
 
+def supplied_blocks(leaves):
+    return list(dict.fromkeys(cell for _, _, cell in leaves if cell not in PASSIVE))
+
+
 def block_supplies(leaves):
-    cells = list(dict.fromkeys(cell for _, _, cell in leaves))
+    cells = supplied_blocks(leaves)
     # source Vdd_BLOCK, so its current is i(vdd_BLOCK) as the supply's is i(vdd)
     return [f"V{block_supply(cell)[1:]} {block_supply(cell)} 0 {{vdd}}" for cell in cells]
 
@@ -210,7 +219,7 @@ def read_deck():
     cycles = [cycle(pins[0][0], ce=0)] + [cycle(address, ce) for address, ce in pins]
 
     leaves = leaf_instances(reserved=[f"{pin}_src" for pin in PINS + ["clk"]])
-    blocks = list(dict.fromkeys(cell for _, _, cell in leaves))
+    blocks = supplied_blocks(leaves)
     if sorted(blocks) != sorted(read_post.BLOCKS):
         raise ValueError(f"slice blocks {blocks} are not the read figures' {read_post.BLOCKS}")
     supply = ["* one supply a block, so the read figures split the power by block"]

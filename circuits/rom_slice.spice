@@ -49,6 +49,9 @@ XKP0   d0 db0 q0 vdd vss keeper
 XKP1   d1 db1 q1 vdd vss keeper
 XKP2   d2 db2 q2 vdd vss keeper
 XKP3   d3 db3 q3 vdd vss keeper
+
+* wiring between the blocks
+XRT    sae eqb q0 q1 q2 q3 vss slice_routing
 .ends rom_periphery
 
 * ----------------------------------------------------------------------------

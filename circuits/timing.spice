@@ -102,12 +102,10 @@ XMN_d2     d_n     t15     vss     vss  sg13_lv_nmos w=0.60u l=0.13u
 XMP_dis    dis     dis_b   vdd     vdd  sg13_lv_pmos w=3.00u l=0.13u
 XMN_dis    dis     dis_b   vss     vss  sg13_lv_nmos w=1.50u l=0.13u
 
-* estimated wire loads at 0.2 fF/um
+* estimated wire loads at 0.2 fF/um; SAE and EQB to the latches are in
+* routing.spice
 CW_pre     pre     vss  8f
 CW_dis     dis     vss  8f
 CW_wlen    wlen    vss  6f
-CW_sae     sae     vss  6f
 CW_eq      eq      vss  6f
-* EQB also runs to the four latch keepers
-CW_eqb     eqb     vss  10f
 .ends timing

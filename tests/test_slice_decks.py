@@ -147,8 +147,10 @@ def test_read_deck_places_every_block_once_with_the_file_nets():
             expected += file_instances("rom_periphery")
         else:
             expected.append(fields)
-    assert len(expected) == 1 + 1 + 1 + 16 + 1 + 4 + 4 + 1
+    assert len(expected) == 1 + 1 + 1 + 16 + 1 + 4 + 4 + 1 + 1
     renamed = [[f"vdd_{fields[-1]}" if net == "vdd" else net for net in fields] for fields in expected]
+    # the passive routing estimate keeps its nets and has no supply pin
+    assert ["XRT", "sae", "eqb", "q0", "q1", "q2", "q3", "vss", "slice_routing"] in renamed
     assert deck_instances(deck) == renamed
     assert "XDUT" not in deck
 
@@ -160,7 +162,7 @@ def test_read_deck_has_one_source_for_each_block():
     for fields in sources:
         assert fields[1:] == [fields[0].lower(), "0", "{vdd}"]
     supplied = {fields[-1]: {net for net in fields if net.startswith("vdd")} for fields in deck_instances(deck)}
-    assert supplied == {block: {f"vdd_{block}"} for block in read_post.BLOCKS}
+    assert supplied == {**{block: {f"vdd_{block}"} for block in read_post.BLOCKS}, "slice_routing": set()}
     # the blocks are fed from their own sources alone
     assert not re.search(r"\svdd\s", deck.replace("{vdd}", ""))
 
@@ -195,4 +197,12 @@ def test_slice_parse_refuses_a_missing_vdd_pin(tmp_path):
     broken = tmp_path / "rom_slice.spice"
     broken.write_text(text.replace("XCLK   clk ck vdd vss clk_buffer", "XCLK   clk ck vss vss clk_buffer"))
     with pytest.raises(ValueError, match="XCLK"):
+        slice_decks.block_lines(slice_decks.leaf_instances(path=str(broken)))
+
+
+def test_slice_parse_refuses_a_supply_less_block_that_is_not_passive(tmp_path):
+    text = open(f"{ROOT}/circuits/rom_slice.spice").read()
+    broken = tmp_path / "rom_slice.spice"
+    broken.write_text(text.replace("vss slice_routing", "vss keeper"))
+    with pytest.raises(ValueError, match="XRT"):
         slice_decks.block_lines(slice_decks.leaf_instances(path=str(broken)))
