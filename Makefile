@@ -42,12 +42,16 @@ $(DECKS): benches/slice_decks.py benches/read_sequence.py benches/read_post.py s
 	$(PYTHON) -m benches.slice_decks $(basename $(notdir $@))
 
 # -----------------------------------------------------------------------------
-# Drawn core, into build/ only
+# Drawn core, sense latch and keeper, into build/ only
 # -----------------------------------------------------------------------------
-layout: build/layout/rom_core.gds
+layout: build/layout/rom_core.gds build/layout/sense_amp.gds
 
 build/layout/rom_core.gds: scripts/draw_core.py scripts/rom_image.py
 	$(PYTHON) -m scripts.draw_core build/layout
+
+# the latch takes its width from the core's group pitch; keeper.gds comes with it
+build/layout/sense_amp.gds: scripts/draw_sense.py scripts/draw_core.py scripts/rom_image.py
+	$(PYTHON) -m scripts.draw_sense build/layout
 
 # -----------------------------------------------------------------------------
 # Read bench at the typical corner
