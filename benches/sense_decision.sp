@@ -10,19 +10,23 @@ sense latch decision time into its keeper
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-* The SAE edge, its high time and EQB's lead and lag are those that the
-* offset bench starts from. side = 1 puts in 10 mV above ref, -1 below, and
-* the first read stores the opposite value so the judged read flips the keeper.
+* The SAE edge and EQB's lead and lag are those that the offset bench starts
+* from. SAE stays high for 2 ns, longer than in the slice, so the decision
+* is measured at every corner. side = 1 puts in 10 mV above ref, -1 below,
+* and the first read stores the opposite value, so the judged read flips the
+* keeper.
 .param side   = 1
 .param vcm    = 0.45
 .param vdiff  = {side*10m}
 .param preset = {-side*0.2}
 .param trise  = 60p
-.param thigh  = 1.1n
+.param thigh  = 2n
 .param lead   = 0.9n
 .param lag    = 50p
 .param rbl    = 3k
 .param cbl    = 12f
+.param first  = 0.5n
+.param judged = 5n
 
 * ----------------------------------------------------------------------------
 * Supply and inputs
@@ -31,7 +35,7 @@ Vdd  vdd  0    {vdd}
 Vss  vss  0    0
 
 * bitline and mux model: 3 kohm of mux and 12 fF on each input
-Vpre spre 0    pwl(0 {preset} 1.8n {preset} 1.9n 0)
+Vpre spre 0    pwl(0 {preset} {first+trise+thigh} {preset} {first+trise+thigh+0.1n} 0)
 Vin  sin  spre {vcm+vdiff/2}
 Vref sref 0    {vcm-vdiff/2}
 Rin  sin  in   {rbl}
@@ -39,12 +43,13 @@ Rref sref ref  {rbl}
 Cin  in   0    {cbl}
 Cref ref  0    {cbl}
 
-* first read at 0.5 ns sets the keeper, the judged read starts at 3.5 ns
-Vsae ssae 0    pulse(0 {vdd} 0.5n {trise} {trise} {thigh} 3n)
+* the first read sets the keeper, the judged read follows
+Vsae ssae 0    pwl(0 0 {first} 0 {first+trise} {vdd} {first+trise+thigh} {vdd} {first+2*trise+thigh} 0
++                  {judged} 0 {judged+trise} {vdd} {judged+trise+thigh} {vdd} {judged+2*trise+thigh} 0)
 Rsae ssae sae  50
-Veqb seqb 0    pwl(0 {vdd} {0.5n+trise+thigh+lag} {vdd} {0.5n+2*trise+thigh+lag} 0
-+                  {3.5n-lead} 0 {3.5n-lead+trise} {vdd}
-+                  {3.5n+trise+thigh+lag} {vdd} {3.5n+2*trise+thigh+lag} 0)
+Veqb seqb 0    pwl(0 {vdd} {first+trise+thigh+lag} {vdd} {first+2*trise+thigh+lag} 0
++                  {judged-lead} 0 {judged-lead+trise} {vdd}
++                  {judged+trise+thigh+lag} {vdd} {judged+2*trise+thigh+lag} 0)
 Reqb seqb eqb  50
 
 * ----------------------------------------------------------------------------
@@ -68,7 +73,7 @@ let side  = 1
 while side > -2
   alterparam side = $&side
   reset
-  tran 2p 4.6n
+  tran 2p 7n
   let half  = 0.5*v(vdd)[0]
   let split = abs(v(d) - v(db))
   let t_sae = 0
@@ -77,9 +82,9 @@ while side > -2
   meas tran t_dec when split=$&half rise=1 td=$&t_sae
   let last    = length(time) - 1
   let q_after = v(q)[last] gt half
-  meas tran q_first find v(q) at=3.4n
+  meas tran q_first find v(q) at=4.9n
   let flipped = (q_first gt half) ne q_after
-  if t_sae > 3.4n and t_dec > t_sae and flipped
+  if t_sae > 4.9n and t_dec > t_sae and flipped
     let decision = 1e12*(t_dec - t_sae)
     if side > 0
       echo "decision_in_high_ps = $&decision"

@@ -70,29 +70,16 @@ SENSE_STRIPS = [
      "tokens": ["tail", ("dummy", "tail"), "tail", ("XMP4", "ref"), "xdb", ("XMP4", "ref"), "tail",
                 ("XMP3", "in"), "xd", ("XMP3", "in"), "tail", ("dummy", "tail"), "tail"],
      "gates": [("ref", "in")], "diffusions": ["tail", ("xdb", "xd")]},
-    {"name": "input_twist", "straps": ["in", "ref"]},
-    {"name": "cross_p_a", "type": "p",
-     "tokens": ["|", "xd", ("XMP5", "db"), "d", "|", "db", ("XMP6", "d"), "xdb", "|"],
-     "gates": [("db", "d")], "diffusions": [("d", "db"), ("xd", "xdb")]},
-    {"name": "cross_p_b", "type": "p",
-     "tokens": ["|", "xdb", ("XMP6", "d"), "db", "|", "d", ("XMP5", "db"), "xd", "|"],
-     "gates": [("d", "db")], "diffusions": [("db", "d"), ("xdb", "xd")]},
+    {"name": "input_twist", "straps": ["xd", "in", "ref", "xdb"]},
+    {"name": "cross", "block": "cross"},
+    {"name": "reset", "type": "n",
+     "tokens": ["|", "d", ("XMN6", "saeb"), "vss", "|", "xdb", ("XMN4", "saeb"), "xd", "|",
+                "vss", ("XMN7", "saeb"), "db", "|"],
+     "gates": ["saeb"], "diffusions": [("d", "db"), "vss", ("xdb", "xd")]},
     {"name": "enable", "type": "n",
      "tokens": ["|", "vss", ("XMN1", "sae"), "saeb", ("XMN1", "sae"), "vss", ("XMN1", "sae"), "saeb",
                 ("XMN1", "sae"), "vss", "|"],
      "gates": ["sae"], "diffusions": ["saeb", "vss"]},
-    {"name": "reset", "type": "n",
-     "tokens": ["|", "d", ("XMN6", "saeb"), "vss", "|", "xd", ("XMN4", "saeb"), "xdb", "|",
-                "vss", ("XMN7", "saeb"), "db", "|"],
-     "gates": ["saeb"], "diffusions": [("d", "db"), "vss", ("xd", "xdb")]},
-    {"name": "source_twist", "straps": ["xd", "xdb"]},
-    {"name": "cross_n_a", "type": "n",
-     "tokens": ["|", "d", ("XMN2", "db"), "vss", ("XMN3", "d"), "db", "|"],
-     "gates": [("db", "d")], "diffusions": ["vss", ("d", "db")]},
-    {"name": "cross_n_b", "type": "n",
-     "tokens": ["|", "db", ("XMN3", "d"), "vss", ("XMN2", "db"), "d", "|"],
-     "gates": [("d", "db")], "diffusions": ["vss", ("db", "d")]},
-    {"name": "output_twist", "straps": ["d", "db"]},
 ]
 
 # The set side (d) is drawn on the left and the reset side (db) as its
@@ -113,17 +100,16 @@ KEEPER_STRIPS = [
 # Metal3 columns, offsets in nm from the cell's centre. A net of a mirror
 # pair has one column in each half, joined by a strap; the first column of a
 # port runs to the cell's edge. Columns of two nets share an x where they
-# lie in different parts of the cell (in and ref above the tail strip, sae
-# and saeb below it), and the columns of a half's d, xd and db, xdb keep a
-# free track between them.
+# lie in different parts of the cell (in and ref above the cross-coupled
+# block, VSS beside and below it).
 SENSE_COLUMNS = {"tail": [0],
-                 "d":    [-840, 2520],  "db":   [840, -2520],
-                 "xd":   [-1680, 3360], "xdb":  [1680, -3360],
-                 "in":   [-4200, 5040], "ref":  [4200, -5040],
-                 "vdd":  [-2520, 2520], "vss":  [-4200, 4200],
-                 "saeb": [-5460, 5460], "sae":  [-5880, 5880]}
+                 "xd":   [-840, 2520],  "xdb":  [840, -2520],
+                 "d":    [-1680],       "db":   [1680],
+                 "in":   [-3360, 4200], "ref":  [3360, -4200],
+                 "vss":  [-3360, 3360], "vdd":  [-5880, 5880],
+                 "saeb": [-5040, 5040], "sae":  [-5460, 5460]}
 
-KEEPER_COLUMNS = {"d": [-840], "db": [840], "qb": [-2100, 2940], "qhold": [2100, -2940], "q": [0],
+KEEPER_COLUMNS = {"d": [-1680], "db": [1680], "qb": [-2100, 2940], "qhold": [2100, -2940], "q": [0],
                   "vss": [-3780, 3780], "vdd": [-3780, 3780]}
 
 SENSE_PORTS  = ["in", "ref", "sae", "eqb", "d", "db", "vdd", "vss"]
@@ -149,6 +135,14 @@ RAIL_M1      = 300                                 # not wide under M1.e
 RAIL_M2      = 380                                 # not wide under M2.e
 TAP_PITCH    = 1000
 EDGE         = 300                                 # Activ of a tap back from the cell's sides, NW.e
+TAB_REACH    = 235                                 # gate edge to the contact on its tab
+GAP_FIRST    = 350                                 # Activ edge to the first wire beside it
+FIELD_CLEAR  = 200                                 # gate tab to the dummy lines of the next row
+BAND_STEP    = 350                                 # NMOS row to the first wire of the band
+BAND_CROSS   = 500                                 # between the wires of the band's crossing
+TAP_BELOW    = 610                                 # source track to the N-well tap under P2
+POLY_LEAST   = 90000                               # Gat.e, nm2
+PAD_HALF     = 180                                 # Metal1 pad under a via, for M1.d
 
 
 # ----------------------------------------------------------------------------
@@ -190,7 +184,10 @@ def group_pitch():
 def check_fingers(devices, strips):
     counted = {}
     for strip in strips:
-        for token in strip["tokens"]:
+        if "block" in strip:
+            for name in CrossBlock.FINGERS:
+                counted[name] = counted.get(name, 0) + 2
+        for token in strip.get("tokens", []):
             if isinstance(token, tuple) and token[0] != "dummy":
                 kind = devices[token[0]][0]
                 if kind != strip["type"]:
@@ -364,6 +361,172 @@ def draw_strip(canvas, strip, cx, top, columns):
     return vias, tracks
 
 
+
+# ----------------------------------------------------------------------------
+# Cross-coupled block
+# ----------------------------------------------------------------------------
+class CrossBlock:
+    """The two cross-coupled inverters as a cross-quad, y = 0 at the top of P1.
+
+    Each inverter finger is a PMOS above its NMOS on one poly gate. The upper
+    pair has the d inverter on the left (P1 over N1), the lower pair has it
+    on the right (N2 over P2), so each device's centroid is the centre and the
+    mirror swaps d and db. In each pair the output that crosses to the far
+    gate runs on Metal1 on one side and on Metal2 on the other, and the lower
+    pair swaps the layers, so d and db carry the same wire. The d and db
+    drains of the two pairs cross once between N1 and N2, where VSS joins
+    the NMOS sources.
+    """
+
+    FINGERS = {"XMP5": ("xd", "d", "db"), "XMP6": ("xdb", "db", "d"),
+               "XMN2": ("vss", "d", "db"), "XMN3": ("vss", "db", "d")}
+
+    def __init__(self, spec, devices):
+        self.spec = {"name": spec["name"], "type": "p"}
+        sizes = {name: (nm(devices[name][1] / devices[name][3]), nm(devices[name][2]), devices[name][3])
+                 for name in self.FINGERS}
+        if sizes["XMP5"] != sizes["XMP6"] or sizes["XMN2"] != sizes["XMN3"]:
+            raise ValueError("the cross-coupled pairs must be matched")
+        if sizes["XMP5"][2] != 2 or sizes["XMN2"][2] != 2 or sizes["XMP5"][1] != sizes["XMN2"][1]:
+            raise ValueError("the block draws two fingers a device, PMOS and NMOS of one length")
+        self.p_width, self.length, _ = sizes["XMP5"]
+        self.n_width = sizes["XMN2"][0]
+        self.p_region = max(MIN_REGION, self.p_width)
+        self.n_region = max(MIN_REGION, self.n_width)
+
+        # x from the centre: drain, gate, source, end dummy, gate contact
+        field = nm(0.13)
+        self.field = field
+        self.drain = field // 2 + POLY_ACT + REGION_HALF
+        self.gate = self.drain + CONT // 2 + NECK_GATE
+        self.source = self.gate + self.length + NECK_GATE + CONT // 2
+        self.end = self.source + REGION_HALF + POLY_ACT
+        self.tab = self.gate + self.length + TAB_REACH
+        self.half_width = self.end + field
+
+        # y of the rows and the wiring between them
+        y = {"p1": 0}
+        y["p1_low"] = -self.p_region
+        y["upper_m1"] = y["p1_low"] - GAP_FIRST
+        y["upper_m2"] = y["upper_m1"] - TRACK_PITCH
+        y["n1"] = y["upper_m2"] - HEAD_PAD // 2 - FIELD_CLEAR
+        y["tap_d"] = y["n1"] - self.n_region - BAND_STEP
+        y["cross_d"] = y["tap_d"] - BAND_CROSS
+        y["cross_db"] = y["cross_d"] - BAND_CROSS
+        y["n2"] = y["cross_db"] - BAND_STEP
+        y["lower_m2"] = y["n2"] - self.n_region - GAP_FIRST
+        y["lower_m1"] = y["lower_m2"] - TRACK_PITCH
+        y["p2"] = y["lower_m1"] - HEAD_PAD // 2 - FIELD_CLEAR
+        y["p2_low"] = y["p2"] - self.p_region
+        y["track_p2"] = y["p2_low"] - GAP_FIRST
+        y["vdd"] = y["track_p2"] - TAP_BELOW
+        self.y = y
+        self.above = GAP_FIRST + LANDING
+        self.below = -y["vdd"] + RAIL_M2 // 2
+
+    def activ_bottom(self):
+        return self.y["vdd"] - MIN_REGION // 2
+
+    def rows(self, top):
+        y = self.y
+        return [("p", top, top + y["p1_low"]), ("n", top + y["n1"], top + y["n1"] - self.n_region),
+                ("n", top + y["n2"], top + y["n2"] - self.n_region), ("p", top + y["p2"], top + y["p2_low"]),
+                ("ntap", top + y["vdd"] + MIN_REGION // 2, top + y["vdd"] - MIN_REGION // 2)]
+
+    def row(self, canvas, cx, top, width, region, kind):
+        """Activ, contacts and dummy lines of one row; returns the contact y of its regions."""
+        for side in (-1, 1):
+            low, high = sorted([cx + side * self.drain, cx + side * self.source])
+            canvas.box("activ", low, top - width, high, top)
+            for x in (low, high):
+                canvas.box("activ", x - REGION_HALF, top - region, x + REGION_HALF, top)
+        # dummy lines run on into the band between N1 and N2, for Gat.e
+        reach = max(0, -(-POLY_LEAST // self.field) - region + 9) // 10 * 10
+        low, high = top - region - (reach if kind == "n1" else 0), top + (reach if kind == "n2" else 0)
+        for x in (-self.end - self.field // 2, 0, self.end + self.field // 2):
+            canvas.box("poly", cx + x - self.field // 2, low, cx + x + self.field // 2, high)
+        ys = [top - region // 2 + offset for offset in contacts_across(region)]
+        for side in (-1, 1):
+            for x in (self.drain, self.source):
+                for y in ys:
+                    canvas.square("cont", cx + side * x, y, CONT)
+        if kind in ("p1", "p2"):
+            half = self.source + REGION_HALF + PSD_GATE
+            canvas.box("psd", cx - half, top - region - PSD_GATE, cx + half, top + PSD_GATE)
+        return ys
+
+    def crossing(self, canvas, cx, metal1_y, metal2_y):
+        """Gate contacts of one pair. The left drain runs on Metal1 to the right
+        gate's tab at metal1_y, the right drain on Metal2 to the left gate's tab
+        at metal2_y."""
+        edge = self.gate + self.length
+        canvas.box("poly", cx + edge, metal1_y - HEAD_PAD // 2, cx + self.tab + HEAD_PAD // 2, metal1_y + HEAD_PAD // 2)
+        canvas.box("poly", cx - self.tab - HEAD_PAD // 2, metal2_y - HEAD_PAD // 2, cx - edge, metal2_y + HEAD_PAD // 2)
+        canvas.square("cont", cx + self.tab, metal1_y, CONT)
+        canvas.square("cont", cx - self.tab, metal2_y, CONT)
+        canvas.box("metal1", cx - self.drain - M1_SIDE, metal1_y - M1_SIDE, cx + self.tab + M1_SIDE, metal1_y + M1_SIDE)
+        canvas.box("metal2", cx - self.tab - M2_END, metal2_y - M2_WIDTH // 2, cx + self.drain + M2_WIDTH // 2,
+                   metal2_y + M2_WIDTH // 2)
+        canvas.square("via1", cx - self.tab, metal2_y, VIA)
+        canvas.box("metal1", cx - self.tab - M1_SIDE, metal2_y - PAD_HALF, cx - self.tab + M1_SIDE, metal2_y + PAD_HALF)
+
+    def draw(self, canvas, cx, top, width):
+        y = {name: top + value for name, value in self.y.items()}
+        drain, source = self.drain, self.source
+        p1 = self.row(canvas, cx, y["p1"], self.p_width, self.p_region, "p1")
+        n1 = self.row(canvas, cx, y["n1"], self.n_width, self.n_region, "n1")
+        n2 = self.row(canvas, cx, y["n2"], self.n_width, self.n_region, "n2")
+        p2 = self.row(canvas, cx, y["p2"], self.p_width, self.p_region, "p2")
+
+        # gates, each through a PMOS and the NMOS below or above it
+        for side in (-1, 1):
+            low, high = sorted([cx + side * self.gate, cx + side * (self.gate + self.length)])
+            canvas.box("poly", low, y["n1"] - self.n_width - ENDCAP, high, y["p1"] + ENDCAP)
+            canvas.box("poly", low, y["p2_low"] - ENDCAP, high, y["n2"] + ENDCAP)
+
+        # upper pair: d on Metal1 from P1 and N1 to the band, db on Metal2
+        canvas.box("metal1", cx - drain - M1_SIDE, y["cross_d"] - M1_SIDE, cx - drain + M1_SIDE, max(p1) + CONT // 2)
+        canvas.box("metal1", cx + drain - M1_SIDE, min(p1) - LANDING, cx + drain + M1_SIDE, max(p1) + CONT // 2)
+        canvas.square("via1", cx + drain, min(p1), VIA)
+        canvas.square("via1", cx + drain, n1[0], VIA)
+        canvas.box("metal1", cx + drain - M1_SIDE, n1[0] - PAD_HALF, cx + drain + M1_SIDE, n1[0] + PAD_HALF)
+        canvas.box("metal2", cx + drain - M2_WIDTH // 2, y["cross_db"] - M2_WIDTH // 2, cx + drain + M2_WIDTH // 2, min(p1) + M2_END)
+        self.crossing(canvas, cx, y["upper_m1"], y["upper_m2"])
+
+        # band: d crosses right on Metal1, db left on Metal2
+        canvas.square("via1", cx - drain, y["tap_d"], VIA)
+        canvas.box("metal1", cx - drain - M1_SIDE, y["cross_d"] - M1_SIDE, cx + drain + M1_SIDE, y["cross_d"] + M1_SIDE)
+        canvas.box("metal1", cx + drain - M1_SIDE, n2[0] - PAD_HALF, cx + drain + M1_SIDE, y["cross_d"])
+        canvas.square("via1", cx + drain, n2[0], VIA)
+        canvas.box("metal2", cx - drain - M2_END, y["cross_db"] - M2_WIDTH // 2, cx + drain + M2_WIDTH // 2, y["cross_db"] + M2_WIDTH // 2)
+        canvas.square("via1", cx - drain, y["cross_db"], VIA)
+        for side in (-1, 1):
+            x = cx + side * source
+            canvas.box("metal1", x - M1_SIDE, min(n2) - CONT // 2, x + M1_SIDE, max(n1) + CONT // 2)
+            canvas.square("via1", x, y["cross_db"], VIA)
+
+        # lower pair: db on Metal1 from the band through N2 to P2, d on Metal2
+        canvas.box("metal1", cx - drain - M1_SIDE, min(p2) - CONT // 2, cx - drain + M1_SIDE, y["cross_db"] + LANDING)
+        canvas.box("metal1", cx + drain - M1_SIDE, min(p2) - CONT // 2, cx + drain + M1_SIDE, max(p2) + LANDING)
+        canvas.square("via1", cx + drain, max(p2), VIA)
+        canvas.box("metal2", cx + drain - M2_WIDTH // 2, max(p2) - M2_END, cx + drain + M2_WIDTH // 2, n2[0] + M2_END)
+        self.crossing(canvas, cx, y["lower_m1"], y["lower_m2"])
+
+        # sources to their tracks above P1 and below P2, and the N-well tap
+        tracks = []
+        for side, upper, lower in [(-1, "xd", "xdb"), (1, "xdb", "xd")]:
+            x = cx + side * source
+            canvas.box("metal1", x - M1_SIDE, min(p1) - CONT // 2, x + M1_SIDE, y["p1"] + GAP_FIRST + LANDING)
+            canvas.via1_on_track(x, y["p1"] + GAP_FIRST)
+            canvas.box("metal1", x - M1_SIDE, y["track_p2"] - LANDING, x + M1_SIDE, max(p2) + CONT // 2)
+            canvas.via1_on_track(x, y["track_p2"])
+            tracks += [(upper, y["p1"] + GAP_FIRST, side, [x], []), (lower, y["track_p2"], side, [x], []),
+                       ("vss", y["cross_db"], side, [x], [])]
+        tracks += [("d", y["tap_d"], -1, [cx - drain], []), ("db", y["tap_d"], 1, [cx + drain], [])]
+        tap(canvas, width, y["vdd"], "n")
+        tracks.append(("vdd", y["vdd"], 0, [], ["vdd"]))
+        return tracks
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
@@ -384,16 +547,17 @@ def tap(canvas, width, y, kind):
 
 
 def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_rail, top_ports, bottom_ports):
-    check_fingers(devices, [spec for spec in strips if "tokens" in spec])
+    check_fingers(devices, strips)
     width = group_pitch()
     cx = width // 2
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = Canvas(layout, name)
-    built = [Strip(spec, devices) if "tokens" in spec else spec for spec in strips]
+    built = [Strip(spec, devices) if "tokens" in spec else CrossBlock(spec, devices) if "block" in spec else spec
+             for spec in strips]
     widest = max(abs(x) for xs in columns.values() for x in xs) + M2_WIDTH
     for one in built:
-        if isinstance(one, Strip):
+        if isinstance(one, (Strip, CrossBlock)):
             widest = max(widest, one.half_width + NWELL_PACT + 100)
     if widest > cx:
         raise ValueError(f"the cell needs {2 * widest} nm, more than the group pitch of {width} nm")
@@ -408,7 +572,7 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
     tops, previous = [], None
     y_free = rail_y - RAIL_M2 // 2 - STRIP_SPACE
     for one in built:
-        if not isinstance(one, Strip):
+        if isinstance(one, dict):
             # a strap band keeps clear of its neighbours, so both straps see the same
             tops.append(y_free - TWIST_SPACE)
             y_free = tops[-1] - (len(one["straps"]) - 1) * TRACK_PITCH - TWIST_SPACE
@@ -432,22 +596,31 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
     canvas.label("metal1", top_rail, cx, rail_y)
     canvas.label("metal1", bottom_rail, cx, bottom_y)
 
-    tracks, straps = [], []
+    tracks, straps, rows = [], [], [("ntap" if top_rail == "vdd" else "ptap", rail_top, rail_y - MIN_REGION // 2)]
     for one, top in zip(built, tops):
         if isinstance(one, Strip):
             tracks += draw_strip(canvas, one, cx, top, columns)[1]
+            rows.append((one.spec["type"], top, top + one.activ_bottom()))
+        elif isinstance(one, CrossBlock):
+            tracks += one.draw(canvas, cx, top, width)
+            rows += one.rows(top)
         else:
             straps += [(net, top - index * TRACK_PITCH) for index, net in enumerate(one["straps"])]
+    rows.append(("ntap" if bottom_rail == "vdd" else "ptap", bottom_y + MIN_REGION // 2, bottom))
 
-    # N-well over the PMOS strips and the VDD tap
-    pmos = [(one, top) for one, top in zip(built, tops) if isinstance(one, Strip) and one.spec["type"] == "p"]
-    well_high = max(top + NWELL_PACT for one, top in pmos)
-    well_low = min(top + one.activ_bottom() - NWELL_PACT for one, top in pmos)
-    if top_rail == "vdd":
-        well_high = rail_top
-    if bottom_rail == "vdd":
-        well_low = bottom
-    canvas.box("nwell", 0, well_low, width, well_high)
+    # N-well over each run of PMOS rows and N taps; a tap row at the cell's
+    # edge takes the well to the edge
+    run = []
+    for kind, high, low in rows + [("end", 0, 0)]:
+        if kind in ("p", "ntap"):
+            run.append((kind, high, low))
+            continue
+        if run:
+            first, last = run[0], run[-1]
+            well_high = rail_top if first[1] == rail_top else first[1] + (NWELL_PACT if first[0] == "p" else NWELL_TIE)
+            well_low = bottom if last[2] == bottom else last[2] - (NWELL_PACT if last[0] == "p" else NWELL_TIE)
+            canvas.box("nwell", 0, well_low, width, well_high)
+        run = []
 
     # Metal2 tracks to the columns on their side, rails along the whole cell
     reach = {}
