@@ -99,6 +99,7 @@ RUN_NAME ?= the run in $(CI_RUN)
 
 plots: layout
 	$(PYTHON) -m scripts.plot_core
+	$(PYTHON) -m scripts.plot_sense
 	$(PYTHON) -m scripts.plot_first_read $(CI_RUN)/signoff/tiller_rom/spec/margin/ss_cold_sample_1/margin.dat \
 	    doc/plots/first_read_ss_cold.png \
 	    --title "First read after idle (stored 0): margin bench, ss_cold sample 1, $(RUN_NAME), extracted core"

@@ -21,12 +21,12 @@ SENSE_DEVICES = {
     "XMN1": ("n", 6.0,  0.13, 4, "fits the pitch at 1.5 um a finger"),
     "XMP2": ("p", 2.0,  0.13, 1, ""),
     "XMP9": ("p", 0.15, 3.0,  1, ""),
-    "XMP3": ("p", 8.0,  0.25, 4, "ng=4 of the schematic, in ABBA with XMP4"),
-    "XMP4": ("p", 8.0,  0.25, 4, "ng=4 of the schematic, in ABBA with XMP3"),
-    "XMP5": ("p", 1.6,  0.13, 2, "ABBA with XMP6"),
-    "XMP6": ("p", 1.6,  0.13, 2, "ABBA with XMP5"),
-    "XMN2": ("n", 0.3,  0.13, 2, "ABBA with XMN3, at the kit's least width a finger"),
-    "XMN3": ("n", 0.3,  0.13, 2, "ABBA with XMN2, at the kit's least width a finger"),
+    "XMP3": ("p", 8.0,  0.25, 4, "ng=4 of the schematic, two in each strip of the cross-quad"),
+    "XMP4": ("p", 8.0,  0.25, 4, "ng=4 of the schematic, two in each strip of the cross-quad"),
+    "XMP5": ("p", 1.6,  0.13, 2, "one in each pair of the cross-coupled block"),
+    "XMP6": ("p", 1.6,  0.13, 2, "one in each pair of the cross-coupled block"),
+    "XMN2": ("n", 0.3,  0.13, 2, "one in each pair of the block, at the kit's least width"),
+    "XMN3": ("n", 0.3,  0.13, 2, "one in each pair of the block, at the kit's least width"),
     "XMN4": ("n", 0.3,  0.13, 1, ""),
     "XMN6": ("n", 0.15, 0.13, 1, ""),
     "XMN7": ("n", 0.15, 0.13, 1, ""),
@@ -55,9 +55,10 @@ KEEPER_DEVICES = {
 # tracks over and below it, each list from the strip outwards. A pair
 # (left, right) shares one track, split at the centre.
 #
-# Every matched pair is a cross-quad of two strips, the second the mirror of
-# the first, so each device's centroid is the cell's centre and the mirror
-# swaps the two halves of the latch.
+# The input pair is a cross-quad of two strips, the second the mirror of the
+# first, so each device's centroid is the cell's centre and the mirror swaps
+# the two halves of the latch. The cross-coupled pairs are a block of their
+# own, drawn the same way.
 SENSE_STRIPS = [
     {"name": "tail", "type": "p",
      "tokens": ["saeb", ("XMP1", "sae"), "vdd", ("XMP2", "saeb"), "tail", "|", "vdd", ("XMP9", "eqb"), "tail"],
@@ -259,8 +260,6 @@ class Strip:
                 self.diffusions.append({"net": token, "x": x, "region": max(MIN_REGION, *neighbour_width(index)),
                                         "index": index})
                 previous = token
-        if tokens[-1] == "|" and self.fields[-1][0] < self.diffusions[-1]["x"]:
-            raise ValueError("a dummy line must follow a diffusion")
 
         # centre on x = 0
         left = min([one["x"] - REGION_HALF for one in self.diffusions] + [gate for gate, _ in self.fields])
@@ -293,7 +292,7 @@ class Strip:
 
 
 def draw_strip(canvas, strip, cx, top, columns):
-    """Draws the strip with its Activ top at y = top; returns {net: [(x, y) of via1 on a track]}."""
+    """Draws the strip with its Activ top at y = top; returns its vias by net and its tracks."""
     spec = strip.spec
     vias = {}
 
@@ -361,7 +360,6 @@ def draw_strip(canvas, strip, cx, top, columns):
     return vias, tracks
 
 
-
 # ----------------------------------------------------------------------------
 # Cross-coupled block
 # ----------------------------------------------------------------------------
@@ -373,15 +371,15 @@ class CrossBlock:
     on the right (N2 over P2), so each device's centroid is the centre and the
     mirror swaps d and db. In each pair the output that crosses to the far
     gate runs on Metal1 on one side and on Metal2 on the other, and the lower
-    pair swaps the layers, so d and db carry the same wire. The d and db
+    pair swaps the layers, so d and db carry the same metal. The d and db
     drains of the two pairs cross once between N1 and N2, where VSS joins
     the NMOS sources.
     """
 
-    FINGERS = {"XMP5": ("xd", "d", "db"), "XMP6": ("xdb", "db", "d"),
-               "XMN2": ("vss", "d", "db"), "XMN3": ("vss", "db", "d")}
+    FINGERS = ("XMP5", "XMP6", "XMN2", "XMN3")
 
     def __init__(self, spec, devices):
+        # stacked as a PMOS row, which its top row is
         self.spec = {"name": spec["name"], "type": "p"}
         sizes = {name: (nm(devices[name][1] / devices[name][3]), nm(devices[name][2]), devices[name][3])
                  for name in self.FINGERS}
