@@ -65,9 +65,10 @@ read: netlists decks layout
 check: netlists decks layout signoff test pending
 
 # The configurations run side by side, each into its own log, which is
-# printed when both have ended. Their cores add up to the machine's eight, so
-# no run waits for a core and the CPU time is not inflated by oversubscription.
-SIGNOFF_JOBS := tiller_rom=7 rom_core=1
+# printed when all have ended. tiller_rom and rom_core take the machine's
+# eight cores. sense_amp and keeper take one each and end within a minute or
+# so, and only for that time do ten runs share the eight cores.
+SIGNOFF_JOBS := tiller_rom=7 rom_core=1 sense_amp=1 keeper=1
 
 signoff:
 	@mkdir -p build; status=0; pids=""; \
