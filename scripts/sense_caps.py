@@ -115,8 +115,9 @@ def balances(path):
 # ----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Extracted capacitance of in, ref, d and db of each sense latch")
-    parser.add_argument("netlist", nargs="?", default="build/extracted/sense_amp.spice",
-                        help="C-only extraction, as signoff extract writes it (default %(default)s)")
+    parser.add_argument("netlist", nargs="?", default="build/signoff/sense_amp/netlists/sense_amp.spice",
+                        help="C-only extraction: signoff run leaves it in its netlists folder, signoff extract in "
+                             "build/extracted (default %(default)s)")
     arguments = parser.parse_args(argv)
 
     try:
