@@ -42,12 +42,16 @@ $(DECKS): benches/slice_decks.py benches/read_sequence.py benches/read_post.py s
 	$(PYTHON) -m benches.slice_decks $(basename $(notdir $@))
 
 # -----------------------------------------------------------------------------
-# Drawn core, into build/ only
+# Drawn core, sense latch and keeper, into build/ only
 # -----------------------------------------------------------------------------
-layout: build/layout/rom_core.gds
+layout: build/layout/rom_core.gds build/layout/sense_amp.gds
 
 build/layout/rom_core.gds: scripts/draw_core.py scripts/rom_image.py
 	$(PYTHON) -m scripts.draw_core build/layout
+
+# the latch takes its width from the core's group pitch; keeper.gds comes with it
+build/layout/sense_amp.gds: scripts/draw_sense.py scripts/draw_core.py scripts/rom_image.py
+	$(PYTHON) -m scripts.draw_sense build/layout
 
 # -----------------------------------------------------------------------------
 # Read bench at the typical corner
@@ -97,6 +101,7 @@ RUN_NAME ?= the run in $(CI_RUN)
 
 plots: layout
 	$(PYTHON) -m scripts.plot_core
+	$(PYTHON) -m scripts.plot_sense
 	$(PYTHON) -m scripts.plot_first_read $(CI_RUN)/signoff/tiller_rom/spec/margin/ss_cold_sample_1/margin.dat \
 	    doc/plots/first_read_ss_cold.png \
 	    --title "First read after idle (stored 0): margin bench, ss_cold sample 1, $(RUN_NAME), extracted core"
