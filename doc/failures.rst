@@ -389,3 +389,44 @@ pending list held the stored-0 margin aim of 75 mV, which that run met
 (85.5 mV), and a pending row under which nothing fails is itself a
 failure. The row was removed, so the aim's goal now holds the margin, and
 the two aims still unmet keep their rows with the figures of that run.
+
+28 First drawings of the sense latch
+====================================
+
+The first drawing of the latch put every pair in a single ABBA strip, with
+tracks and columns in net order. Its extraction decided a -10 mV input the
+wrong way at tt, because the wiring was unbalanced by 0.8 to 0.9 fF (in
+2.64 against ref 1.88 fF, d 6.57 against db 7.49 fF). Cross-quads with
+tracks split at the centre and mirrored columns balanced it. A keeper that
+was not mirrored put 2.30 fF on d and 2.79 fF on db (752 against 595 ps
+for the two input signs), and a strap beside the VSS rail added 0.6 fF to
+xdb (874 against 584 ps), so the keeper was mirrored and the straps kept
+1 um from their neighbours. With the three pairs as cross-quad strips
+joined by Metal3 columns at a 0.42 um pitch, d carried about 12 fF and the
+decision for 10 mV took 711 ps at tt against 391 ps on the schematic, so
+the cross-coupled inverters were drawn as a block of shared-gate fingers
+(4.05 fF on d, 498 ps). At ss_cold that latch did not resolve 10 mV within
+a 1.1 ns SAE pulse, so the decision deck holds SAE high for 2 ns. These
+runs were ``signoff sim signoff/sense_amp.toml sense_decision`` on working
+copies of ``scripts/draw_sense.py`` that were not committed.
+
+29 The drawn latch slowed every access by up to 0.48 ns
+=======================================================
+
+The drawing merged at 7b65c6f (12.80 by 28.80 um, DRC clean, LVS
+matched) was put in the slice with its C-only extraction. The read bench
+then gave 2.030 ns at tt against 1.757 ns with the schematic latch, 2.936
+against 2.48 ns at ss_cold and 3.204 against 2.724 ns at ss, 1.08 V and
+85 C, above the limit of 3.0 ns (``signoff sim`` of the read bench at each
+corner on main at 7b65c6f, extracted core, latch and keeper). The read
+power at tt rose from 0.461 to 0.551 mW, and the stored-1 split at tt fell
+from 125 to 110 mV (margin bench, two samples). Copies of the extracted
+netlist with groups of coupling capacitors deleted, run in the decision
+deck at ss_cold, put the cause on the wiring. All of it removed gave 614
+against 920 ps, only that on d and db 665 ps, only that on xd and xdb
+892 ps, and only that on SAE 900 ps. d and db carried about 4 fF each with
+1.11 fF between them and 0.6 fF to the opposite internal node. SAE carried
+27.5 fF in each latch (13.2 fF of it to saeb), which loads the timing
+block's SAE driver with 110 fF for the four latches, and in and ref
+carried 6.5 fF each with 2.56 fF between them, which divides the split.
+The latch was redrawn with short d, db, SAE and input wires (entry 30).
