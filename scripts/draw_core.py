@@ -31,6 +31,7 @@ POLY_ENCLOSE  = 70      # Cnt.d
 MIN_REGION    = CONT + 2 * ACT_ENCLOSE
 SHARED_STRIP  = 2 * (ACT_ENCLOSE + CONT) + ACT_SPACE
 PAD           = 310     # M1.d, and Via1 endcaps
+M1_SPACE      = 180     # M1.b
 STUB          = 220
 VIA           = 190
 M2_WIDTH      = 200
@@ -136,6 +137,30 @@ def region_of(*widths):
     return max(MIN_REGION, *widths)
 
 
+def reference_switches(half_x0, width):
+    """x of the reference switch's gate tab, the switch and its three dummies, from the half column's left edge."""
+    tab_x = half_x0 + ACT_ENCLOSE + CONT // 2 + STUB + 200
+    x_on = tab_x + width // 2 + POLY_CONT_ACT + CONT // 2
+    reach = width // 2 + ENDCAP
+    x_off = [x_on + 2 * reach + POLY_SPACE + index * (width + ACT_SPACE) for index in range(3)]
+    return tab_x, x_on, x_off
+
+
+def quarter_reach(half_x0, switch_width, equalize_length):
+    """Least right edge of the quarter column, from the reference switches beneath it.
+
+    The Via1 stubs on its VSS line keep M1.b from the equalizer's sense
+    input drop, and the next data column's switch gate keeps Gat.b from the
+    last dummy's gate tab."""
+    x_off = reference_switches(half_x0, switch_width)[2]
+    contact_x = equalize_length // 2 + EQ_OFFSET + CONT // 2
+    in_drop = x_off[1] + 2 * contact_x + STUB // 2
+    by_metal = in_drop + M1_SPACE + STUB // 2 + ACT_ENCLOSE + CONT // 2
+    tab_far = x_off[-1] + switch_width // 2 + POLY_CONT_ACT + CONT + POLY_ENCLOSE
+    by_poly = tab_far + POLY_SPACE + ENDCAP - SWITCH_INSET - ACT_SPACE
+    return max(by_metal, by_poly)
+
+
 def contact_row(canvas, x, y, region):
     """Contacts across a region along x, under Metal1 with its endcaps above and below."""
     offsets = contacts_across(region)
@@ -177,9 +202,19 @@ class Plan:
             for kind, column, left, right in order:
                 length = self.quarter[1] if kind == "quarter" else self.half[1] if kind == "half" else self.cell[1]
                 span = 2 * (ACT_ENCLOSE + CONT + NECK_GATE) + length
+
+                # A short quarter leg would pull its VSS line and the next
+                # data column onto the reference switches beneath, so its
+                # drain side grows to keep them clear.
+                drain = 0
+                if kind == "half":
+                    half_x0 = x
+                if kind == "quarter":
+                    drain = max(0, quarter_reach(half_x0, size("switch")[0], size("equalize")[1]) - (x + span))
                 self.columns.append({"group": group, "kind": kind, "column": column, "left": left, "right": right,
-                                     "x0": x, "x1": x + span, "gate": x + ACT_ENCLOSE + CONT + NECK_GATE, "length": length})
-                x += span + ACT_SPACE
+                                     "x0": x, "x1": x + span + drain, "gate": x + ACT_ENCLOSE + CONT + NECK_GATE + drain,
+                                     "length": length})
+                x += span + drain + ACT_SPACE
         self.width = x - ACT_SPACE
         self.top = rom_image.ROWS * self.pitch
 
@@ -411,10 +446,7 @@ def draw_mux(canvas, plan, vss_lines, vdd_rail):
         # reference switch, and its three dummies on one gate
         half = next(one for one in plan.columns if one["group"] == group and one["kind"] == "half")
         # its gate stub keeps 200 nm from the via on the half cells' VSS line
-        tab_x = half["x0"] + ACT_ENCLOSE + CONT // 2 + STUB + 200
-        x_on = tab_x + switch[0] // 2 + POLY_CONT_ACT + CONT // 2
-        reach = switch[0] // 2 + ENDCAP
-        x_off = [x_on + 2 * reach + POLY_SPACE + index * (switch[0] + ACT_SPACE) for index in range(3)]
+        tab_x, x_on, x_off = reference_switches(half["x0"], switch[0])
         drain, centre, tab_x, source = vertical_switch(canvas, x_on, top, switch[0], switch[1], -1)
         drop(x_on, source, f"ref{group}")
         drop(tab_x, centre, "vdd")

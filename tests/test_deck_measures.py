@@ -15,6 +15,7 @@ from scripts import rom_image
 
 ROOT     = Path(__file__).resolve().parents[1]
 MARGIN   = ROOT / "benches" / "margin.sp"
+MARGIN_WEAK = ROOT / "benches" / "margin_weak.sp"
 VDD      = 1.2
 NS       = 1e-9
 STEP_NS  = 0.005
@@ -185,6 +186,56 @@ def test_margin_fails_without_reference_net(tmp_path):
     waves = margin_waves()
     del waves["ref0"]
     run = simulate(tmp_path, waves, margin_control(), MARGIN_STOP)
+    assert run.problems
+
+
+# ----------------------------------------------------------------------------
+# Weak-cell margin bench
+# ----------------------------------------------------------------------------
+# SAE crosses half of VDD at 3.5, 7.85 and 13.5 ns, where in0 - ref0 is
+# +60, -45 and +25 mV: the 60% cell reads with TM low and fails with TM high.
+WEAK_MARGIN_FIGURES = {
+    "split_weak_mv":    45.0,
+    "split_weak_tm_mv": -25.0,
+}
+
+
+def weak_margin_waves():
+    stop = MARGIN_STOP
+    return {
+        "vdd":  steps(VDD, [], stop),
+        "sae":  steps(0, [(3.0, 4.0, VDD), (5.0, 5.2, 0), (7.35, 8.35, VDD), (10.0, 10.2, 0),
+                          (13.0, 14.0, VDD), (15.0, 15.2, 0)], stop),
+        "in0":  [(0, 0.8), (3.0, 0.8), (4.0, 0.92), (5.0, 0.8), (7.35, 0.8), (8.35, 0.71),
+                 (9.5, 0.8), (13.0, 0.8), (14.0, 0.85), (stop, 0.8)],
+        "ref0": steps(0.8, [], stop),
+    }
+
+
+def weak_margin_control():
+    return control_block(MARGIN_WEAK.read_text())
+
+
+def test_weak_margin_known_answers(tmp_path):
+    run = simulate(tmp_path, weak_margin_waves(), weak_margin_control(), MARGIN_STOP)
+    assert_clean(run, WEAK_MARGIN_FIGURES)
+    for name, value in WEAK_MARGIN_FIGURES.items():
+        assert run.figures[name] == pytest.approx(value, rel=5e-3), name
+
+
+def test_weak_margin_fails_without_third_sense_enable(tmp_path):
+    waves = weak_margin_waves()
+    waves["sae"] = steps(0, [(3.0, 4.0, VDD), (5.0, 5.2, 0), (7.35, 8.35, VDD), (10.0, 10.2, 0)],
+                         MARGIN_STOP)
+    run = simulate(tmp_path, waves, weak_margin_control(), MARGIN_STOP)
+    assert run.problems
+    assert "split_weak_tm_mv" not in run.figures
+
+
+def test_weak_margin_fails_without_reference_net(tmp_path):
+    waves = weak_margin_waves()
+    del waves["ref0"]
+    run = simulate(tmp_path, waves, weak_margin_control(), MARGIN_STOP)
     assert run.problems
 
 
