@@ -285,8 +285,8 @@ def load_words(path):
 # sizes in um, name: (width, length, reason)
 CORE_DEVICES = {
     "cell":       (0.30, 1.00, "bitline time constant near 0.35 ns at tt"),
-    "half":       (0.15, 1.20, "reference falls half a stored 1's fall by SAE, so the worst 0 and 1 splits match"),
-    "quarter":    (0.15, 1.10, "TM-high reference midway between a nominal and a 60% cell at tt"),
+    "half":       (0.15, 1.15, "reference falls half a stored 1's fall by SAE, so the worst 0 and 1 splits match"),
+    "quarter":    (0.15, 1.07, "TM-high reference midway between a nominal and a 60% cell at tt"),
     "precharge":  (0.50, 0.13, "minimum length keeps Vp low for the PMOS latch"),
     "bleed":      (0.15, 3.00, "diode that pins the idle precharge at its 3 ns level"),
     "bleed_gate": (0.15, 0.13, "minimum, so PRE carries almost no extra gate"),
