@@ -501,56 +501,85 @@ common modes (range over 30 samples).
 ===========================
 
 With TM high every reference column adds its quarter leg, so a stored 1 must
-pull its bitline down faster to read correctly. The quarter cell is 0.15/1.5
-um. Its DC current is 0.33 of a cell's at 0.3 V of drain bias (a DC deck of
-the cell sizes at tt, run once outside CI), which on the reference bitline,
-with twice the cells of a data bitline and the leg's own channel charge as
-WLT rises, gives the screen below. At tt on the extracted core a cell of
-60% width reads correctly with TM low and fails with TM high, and nominal
-cells read correctly with TM high (the weakcell bench, nominal slice, no
-mismatch). The project's rows hold the same three figures at every corner,
-and they are met at all five in the clean-clone CI run at c28e99f. The
-escape rate of the screen under latch mismatch is not measured.
+pull its bitline down faster to read correctly. The quarter cell is 0.15/1.07
+um, which places the TM-high reference midway between a nominal cell and a
+cell of 60% width at tt, where the screen is specified. At tt on the
+extracted core a cell of 60% width reads correctly with TM low and fails
+with TM high, and nominal cells read correctly with TM high (the weakcell
+bench, nominal slice, no mismatch). The project's rows hold the same three
+figures at every corner, and they are met at all five with these sizes
+(``signoff sim`` at commit 86e49c4).
 
-The table below gives, for each corner, the TM-high split of a nominal
-stored 1 (worst of the margin bench's 20 samples), the latch offset sigma
-there (30 samples), and their difference with three sigma, the TM-high
-margin of a nominal cell, from the same run.
+Both sides of the window are also measured under mismatch. The margin bench
+gives the TM-high split of a nominal stored 1, and the weak-cell margin bench
+(``benches/margin_weak.sp``, on rom_core_weak) reads word 4 after an idle
+time and then the 60% cell at word 0, once with TM low and once with TM
+high. Each
+split is the reference less the sense input at SAE, so the 60% cell gives a
+negative split when it fails as it should. The good side of the window is
+the worst nominal split less three sigma of latch offset, and the weak side
+is the worst 60% split, negated, less the same three sigma. Sigma cancels in
+their difference, so the window is centred when the worst nominal and the
+worst 60% split add to zero, which the goal tm_window_centre_tt_mv holds
+within 5 mV at tt.
+
+The table below gives both sides at each corner. The splits are the worst of
+20 samples each, from ``signoff sim`` runs of the margin and margin_weak
+benches at commit 86e49c4, and the offset sigma is that of the clean-clone
+CI run at c28e99f (30 samples).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - TM-high split (mV)
+     - Nominal TM-high split (mV)
+     - 60% cell TM-high split (mV)
      - Offset sigma (mV)
-     - TM-high margin (mV)
+     - Good side (mV)
+     - Weak side (mV)
    * - tt
-     - 51.5
+     - 27.4
+     - -24.9
      - 7.8
-     - 28.1
+     - 4.0
+     - 1.5
    * - ss_cold
-     - 42.4
+     - 28.9
+     - -19.2
      - 4.3
-     - 29.6
+     - 16.0
+     - 6.3
    * - ff_hot
-     - 50.3
+     - 20.8
+     - -32.7
      - 9.5
-     - 21.9
+     - -7.7
+     - 4.2
    * - sf_hot
-     - 40.5
+     - 23.8
+     - -17.3
      - 8.4
-     - 15.5
+     - -1.4
+     - -7.9
    * - fs_cold
-     - 39.9
+     - 21.3
+     - -28.4
      - 5.6
-     - 23.0
+     - 4.5
+     - 11.6
 
-The margin is positive at every corner, so a good slice passes self-test
-at any corner of the operating range, with 15.5 mV in hand at sf_hot, the
-least. The screen of a weak cell (a stored 1 at 60% width failing with TM
-high) is shown on the nominal slice at every corner, and is specified at
-tt. Self-test may therefore be run at any corner, and a production screen
-for weak cells should be run at tt, where it is specified.
+At tt the two worst splits add to 2.5 mV, and both sides hold three sigma of
+offset. The worst of 20 samples moves by up to 15 mV whenever the layout
+changes, because the extracted devices are numbered afresh and each fixed
+seed then draws its mismatch on other devices. The centring is therefore
+only as good as that sampling allows.
+
+The gap between a nominal and a 60% cell is set by the cells, and at ff_hot
+and sf_hot it is too narrow to hold three sigma of offset on the good side.
+A good slice passes self-test with three sigma of offset in hand at tt,
+ss_cold and fs_cold, so self-test should be run at one of those corners and
+not at ff_hot or sf_hot. The screen of a weak cell is specified at tt, and
+the production screen should be run there.
 
 Self-test is run as follows.
 
@@ -919,11 +948,14 @@ because they are judged on the filled chip.
 The core (array, reference columns, precharge followers, bleeders,
 discharge, 4:1 mux, reference and dummy switches, equalizers) is drawn by
 ``scripts/draw_core.py`` from the golden image and the generator's device
-table. It measures 52.7 by 35.1 um (1,851 um2 against the plan's 1,500 um2).
+table. It measures 52.5 by 35.1 um (1,846 um2 against the plan's 1,500 um2).
 The mux, reference and dummy switches are drawn 0.30 um long in the same
 footprint as the earlier 0.13 um switches.
 Each group is ordered data 0, data 1, half cells, quarter cells, data 2,
-data 3, so the reference column sits in its middle. The SA_IN and SA_REF
+data 3, so the reference column sits in its middle. The reference switch
+and its three dummies lie beneath the half and quarter cells, so the
+quarter column's drain is drawn longer than its rules need, which keeps its
+VSS line and the next data column clear of them. The SA_IN and SA_REF
 tracks of each group lie each between two VSS shields and carry the same
 length of wire, and a VSS line separates neighbouring groups. In an
 extraction of the layout with the 0.13 um switches (``signoff extract

@@ -176,10 +176,17 @@ The plan is followed with these changes.
   length. Vt falls with length in this process, so they conduct at the
   precharge level that the 0.13 um followers set, and the sense inputs
   follow the bitlines on the first read after idle.
-- The quarter leg is 0.15/1.5 um, whose DC current is 0.33 of a cell's (a
-  DC deck of the cell sizes at tt, run once outside CI, schematic devices). The
-  reference bitline carries twice the cells of a data bitline, and at the
-  plan's 0.15/2.0 um the 60% cell passed with TM high on the extracted core.
+- The half cell is 0.15/1.15 um, not 0.15/1.0 um. At 1.0 um it draws about
+  half a cell's current, but because the discharge is exponential its column
+  fell by 0.55 to 0.62 of a cell's fall by SAE, and the worst stored-0 split
+  stood 24 mV above the worst stored-1 split. At 1.15 um the two are balanced
+  (section 6 of the datasheet).
+- The quarter leg is 0.15/1.07 um, which centres the TM-high reference
+  between a nominal cell and the 60% cell at tt, where the screen is
+  specified (section 7 of the datasheet). At the plan's 0.15/2.0 um the 60%
+  cell passed with TM high on the extracted core. The quarter column is
+  drawn with a longer drain than its rules need, so that its VSS line and
+  the next data column clear the reference switches beneath it.
 - The read testbench starts from the operating point with CE low, which is
   an unbounded idle, and runs four clocked CE-low cycles before the first
   access. The precharge and weakcell testbenches also start from the
