@@ -64,6 +64,9 @@ XSA1  in1 ref1 sae eqb d1 db1 vdd vss sense_amp
 XSA2  in2 ref2 sae eqb d2 db2 vdd vss sense_amp
 XSA3  in3 ref3 sae eqb d3 db3 vdd vss sense_amp
 
+* wiring to the latches and Q as in the slice; only group 0 has a keeper here
+XRT   sae eqb q0 vss vss vss vss slice_routing
+
 .tran 10p 15.5n 0 50p
 
 * ----------------------------------------------------------------------------
