@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp benches/model_slice.sp \
            benches/standby.sp
 
-.PHONY: all netlists decks layout read check signoff test pending crossings plots selftest clean
+.PHONY: all netlists decks layout read check signoff test pending crossings inplace plots selftest clean
 
 all: netlists decks layout read
 
@@ -87,6 +87,13 @@ pending:
 # -----------------------------------------------------------------------------
 crossings: netlists decks layout
 	$(PYTHON) -m scripts.crossings
+
+# The latch offset bisected in the margin bench's own sample decks, with a DC
+# source in series with the group-0 latch's SA_IN gate, at one corner
+CORNER ?= ff_hot
+
+inplace: netlists layout
+	$(PYTHON) -m scripts.inplace $(CORNER) -j 3
 
 # The corner plot and the ss_cold read plot take a finished CI run's build/
 # folder; CI_RUN names it.

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from benches import ngspice_run
-from benches import offset as offset_bench
+from benches import latch_held
 from benches import read_post
 from benches import slice_decks
 from benches.ngspice_run import BenchError
@@ -20,7 +20,7 @@ from scripts import rom_image
 BENCHES     = Path(__file__).resolve().parent
 ROOT        = BENCHES.parent
 PATH_DECK   = BENCHES / "margin.sp"
-LATCH_DECK  = BENCHES / "offset.sp"
+LATCH_DECK  = BENCHES / "latch_held.sp"
 SLICE_DECK  = BENCHES / "model_slice.sp"
 MODEL_FILES = [ROOT / "model" / "rom_slice_model.sv", BENCHES / "model_tb.sv"]
 SLICE_DATA  = "model_slice.dat"
@@ -220,10 +220,10 @@ def latch_deck(header, netlist, path):
                                         {"vcm": path["cm_one_mv"] / 1000, "trise": rise, "thigh": high,
                                          "lead": path["eqb_lead_ns"] * 1e-9, "lag": path["eqb_lag_ns"] * 1e-9})
     lines += [".control"]
-    stop = offset_bench.JUDGED_SAE + rise + high + 0.5e-9
+    stop = latch_held.JUDGED_SAE + rise + high + 0.5e-9
     for name, common_mode, preset, vdiff, edge in latch_trials(path):
         lines += LATCH_TRIAL.format(vcm=common_mode, preset=preset, vdiff=vdiff, stop=stop, edge=edge,
-                                    judged=offset_bench.JUDGED_SAE, name=name).splitlines()
+                                    judged=latch_held.JUDGED_SAE, name=name).splitlines()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -308,9 +308,9 @@ def block_parameters(folder, header, netlist):
     names = [trial[0] for trial in latch_trials(path)]
     found = ngspice_run.figures(ngspice_run.simulate(folder, "model_latch", latch_deck(header, netlist, path)))
     delays = dict(zip(names, ngspice_run.need(found, names, "latch")))
-    offset_deck = offset_bench.latch_deck(header, netlist, path["cm_one_mv"] / 1000,
-                                          path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9,
-                                          path["eqb_lead_ns"] * 1e-9, path["eqb_lag_ns"] * 1e-9)
+    offset_deck = latch_held.latch_deck(header, netlist, path["cm_one_mv"] / 1000,
+                                        path["sae_rise_ps"] * 1e-12, path["sae_high_ns"] * 1e-9,
+                                        path["eqb_lead_ns"] * 1e-9, path["eqb_lag_ns"] * 1e-9)
     offset_mv, = ngspice_run.need(ngspice_run.figures(ngspice_run.simulate(folder, "model_offset", offset_deck)),
                                   ["offset_mv"], "offset")
     return model_parameters(path, delays, offset_mv), path

@@ -1,118 +1,161 @@
-sense latch input offset
+sense latch offset on replayed sense inputs
 * ============================================================================
-* offset.sp  Sense latch input offset by bisection
+* offset.sp  Sense latch offset on the slice's replayed sense inputs
 * ============================================================================
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-* benches/offset.py sets vcm, trise and thigh from the short slice path at
-* the same corner and sample: the sense inputs' common mode at SAE and the
-* SAE edge and high time, and EQB's lead before SAE rises and lag after SAE
-* falls. vos is planted in series with in, so the result moves by +vos.
-* preset is the first read's split, storing a 1.
-.param vcm    = 0.45
-.param trise  = 60p
-.param thigh  = 1.1n
-.param lead   = 0.9n
-.param lag    = 50p
-.param vdiff  = 0
+* vos is planted in series with the gate that SA_IN drives. swap = 1 sends
+* SA_IN to the latch's ref gate and SA_REF to its in gate, which turns the
+* sign of the latch's own offset and keeps everything else. pdir is the sign
+* of SA_IN - SA_REF that the read expects, and the preset stores the other
+* value in the keeper first, as a read that must flip Q.
 .param vos    = 0
-.param preset = -0.2
-.param rbl    = 3k
-.param cbl    = 12f
+.param swap   = 0
+.param pdir   = 1
+.param preset = 0.2
 
 * ----------------------------------------------------------------------------
-* Supply and inputs
+* Supply and replayed sense inputs
 * ----------------------------------------------------------------------------
 Vdd  vdd  0    {vdd}
 
-* bitline and mux model: 3 kohm of mux and 12 fF on each input
-Vpre spre 0    pwl(0 {preset} 1.8n {preset} 1.9n 0)
-Vin  sin  spre {vcm+vdiff/2}
-Vref sref 0    {vcm-vdiff/2}
-Rin  sin  in   {rbl}
-Rref sref ref  {rbl}
-Cin  in   0    {cbl}
-Cref ref  0    {cbl}
-Vos  in   ins  {vos}
+* benches/offset.py writes the group-0 sense nodes here as the core holds
+* them (switches, equalizer, wire capacitance), with every other node of
+* theirs replayed from the path run, and the replayed SAE and EQB. The
+* bitlines are replayed rather than SA_IN and SA_REF, which already carry
+* the path latch's kickback, so that this latch's own kickback acts on the
+* sense nodes once. The bitlines keep a trace of it through the switches.
+* On sample 1 at ff_hot with mismatch off, the split at the sense inputs
+* followed the path run's within 2 mV and the common mode within 6 mV,
+* except on SAE's rising edge itself.
+* REPLAY
 
-* first read at 0.5 ns sets the keeper, the judged read starts at 3.5 ns
-Vsae ssae 0    pulse(0 {vdd} 0.5n {trise} {trise} {thigh} 3n)
-Rsae ssae sae  50
+* ----------------------------------------------------------------------------
+* Gate routing
+* ----------------------------------------------------------------------------
+* The exchange is made by resistors of 1 ohm and 1 Tohm, so that both
+* orientations are one circuit and keep one mismatch draw across reset.
+Vos  sa_inv sa_in  {vos}
+Raa  gate_a sa_inv {1 + swap*1e12}
+Rab  gate_a sa_ref {1 + (1-swap)*1e12}
+Rbb  gate_b sa_ref {1 + swap*1e12}
+Rba  gate_b sa_inv {1 + (1-swap)*1e12}
 
-* EQB high from before the judged SAE until after it falls, as in the slice;
-* it is high from the start through the first read, which only sets the keeper
-Veqb seqb 0    pwl(0 {vdd} {0.5n+trise+thigh+lag} {vdd} {0.5n+2*trise+thigh+lag} 0
-+                  {3.5n-lead} 0 {3.5n-lead+trise} {vdd}
-+                  {3.5n+trise+thigh+lag} {vdd} {3.5n+2*trise+thigh+lag} 0)
-Reqb seqb eqb  50
+* a low in gate sets d, so the preset is opposite the expected decision
+Vpre gate_p gate_a pwl(0 {-preset*pdir*(1-2*swap)} 1.3n {-preset*pdir*(1-2*swap)} 1.4n 0)
 
 * ----------------------------------------------------------------------------
 * Latch and keeper
 * ----------------------------------------------------------------------------
-Xsa  ins ref sae eqb d db vdd 0 sense_amp
-Xkp  d   db  q   vdd 0  keeper
-Cq   q   0   20f
+Xsa  gate_p gate_b sae eqb d db vdd 0 sense_amp
+Xkp  d      db     q   vdd 0  keeper
+Cq   q      0      20f
 
 .option reltol=1e-4
 
 * ----------------------------------------------------------------------------
 * Bisection
 * ----------------------------------------------------------------------------
-* Both end points must decide fully, or nothing is printed. Inside the range
-* the sign of d - db is taken, because a trial that lands on the offset can
-* still be resolving when it is read. Each trial is read at tread, 20 ps
-* before the judged SAE pulse starts to fall (3.5 ns + trise + thigh - 20 ps),
-* which benches/offset.py writes beside the parameters.
+* benches/offset.py writes tread (20 ps before the judged SAE starts to
+* fall), tcheck (50 ps before its 50% rise, where the sense inputs are
+* compared with the path run's) and centre (the slice's SA_IN - SA_REF at
+* SAE, negated). The normal orientation is searched around the centre, the
+* exchanged one around the normal result, nine halvings each. Nothing is
+* printed when a result lies at the edge of its range, or when a trial more
+* than 10 mV from the result did not decide fully by tread; end-point trials
+* would cost two more runs each. Inside the range the sign of d - db is
+* taken. ratio is positive for a decision that reads SA_IN below SA_REF. The
+* largest time step is 50 ps, which gave the flip points of 10 ps on
+* sample 1 at ff_hot.
 .control
-let lo    = -0.1
-let hi    = 0.1
-let mid   = lo
-let step  = -2
-let fails = 0
-let tread = 4.64e-9
+save v(vdd) v(d) v(db) v(sa_in) v(sa_ref)
+let tread  = 4.6e-9
+let tcheck = 3.6e-9
+let centre = 0
+let spans  = vector(2)
+let spans[0] = 0.12
+let spans[1] = 0.08
+let steps  = 9
+let fails  = 0
+let found  = vector(2)
+let splits = vector(2)
+let mids   = vector(9)
+let ratios = vector(9)
+let orient = 0
 
-while step < 12
-  alterparam vdiff = $&mid
-  reset
-  set ratio = 0
-  tran 10p $&tread
-  let last  = length(time) - 1
-  let split = (v(d)[last] - v(db)[last])/v(vdd)[last]
-  set ratio = "$&split"
-  setplot const
-  let ratio = $ratio
-  if ratio = 0
+while orient < 2
+  alterparam swap = $&orient
+  let base = centre
+  if orient = 1
+    let base = found[0]
+  end
+  let lo = base - spans[orient]
+  let hi = base + spans[orient]
+
+  * trials
+  let step = 0
+  while step < steps
+    let mid = (lo + hi)/2
+    alterparam vos = $&mid
+    reset
+    set ratio = 0
+    set split = 1
+    tran 10p $&tread 0 50p
+    let last  = length(time) - 1
+    let sign  = 1 - 2*orient
+    let ratio = sign*(v(d)[last] - v(db)[last])/v(vdd)[last]
+    let sense = v(sa_in) - v(sa_ref)
+    meas tran split_at find sense at=$&tcheck
+    set ratio = "$&ratio"
+    set split = "$&split_at"
+    setplot const
+    let ratio = $ratio
+    let split = $split
+    let mids[step]   = mid
+    let ratios[step] = ratio
+    if ratio > 0
+      let lo = mid
+    else
+      let hi = mid
+    end
+    let step = step + 1
+  end
+  let result = (lo + hi)/2
+
+  * checks
+  if result - base + spans[orient] < 2e-3 or base + spans[orient] - result < 2e-3
+    let fails = fails + 1
+  end
+  let far  = 0
+  let step = 0
+  while step < steps
+    if abs(mids[step] - result) > 0.01
+      let far = far + 1
+      if abs(ratios[step]) < 0.5
+        let fails = fails + 1
+      end
+    end
+    let step = step + 1
+  end
+  if far = 0 or abs(split) > 0.9
     let fails = fails + 1
   end
 
-  if step = -2
-    if ratio < 0.5
-      let fails = fails + 1
-    end
-    let mid = hi
-  else
-    if step = -1
-      if ratio > -0.5
-        let fails = fails + 1
-      end
-    else
-      if ratio > 0
-        let lo = mid
-      else
-        let hi = mid
-      end
-    end
-    let mid = (lo + hi)/2
-  end
-  let step = step + 1
+  let found[orient]  = result
+  let splits[orient] = split
+  let orient = orient + 1
 end
 
-if fails = 0 and hi - lo < 1e-4
-  let offset_mv = 1000*(lo + hi)/2
-  echo "offset_mv = $&offset_mv"
+if fails = 0
+  let vos_normal_mv  = 1000*found[0]
+  let vos_swapped_mv = 1000*found[1]
+  let split_mv       = 1000*splits[0]
+  echo "vos_normal_mv = $&vos_normal_mv"
+  echo "vos_swapped_mv = $&vos_swapped_mv"
+  echo "split_mv = $&split_mv"
 else
   echo "offset search failed"
 end
