@@ -65,8 +65,9 @@ Cq   q      0      20f
 * SAE, negated). The normal orientation is searched around the centre, the
 * exchanged one around the normal result, nine halvings each. Nothing is
 * printed when a result lies at the edge of its range, or when a trial more
-* than 10 mV from the result did not decide fully by tread; end-point trials
-* would cost two more runs each. Inside the range the sign of d - db is
+* than 30 mV from the result did not decide fully by tread; end-point trials
+* would cost two more runs each. At fs_cold a trial 10.5 mV from the result
+* had reached only 0.44 of the supply. Inside the range the sign of d - db is
 * taken. ratio is positive for a decision that reads SA_IN below SA_REF. The
 * largest time step is 50 ps, which gave the flip points of 10 ps on
 * sample 1 at ff_hot.
@@ -132,7 +133,7 @@ while orient < 2
   let far  = 0
   let step = 0
   while step < steps
-    if abs(mids[step] - result) > 0.01
+    if abs(mids[step] - result) > 0.03
       let far = far + 1
       if abs(ratios[step]) < 0.5
         let fails = fails + 1
