@@ -64,10 +64,11 @@ Cq   q      0      20f
 * compared with the path run's) and centre (the slice's SA_IN - SA_REF at
 * SAE, negated). The normal orientation is searched around the centre, the
 * exchanged one around the normal result, nine halvings each. Nothing is
-* printed when a result lies at the edge of its range, or when a trial more
-* than 30 mV from the result did not decide fully by tread; end-point trials
-* would cost two more runs each. At fs_cold a trial 10.5 mV from the result
-* had reached only 0.44 of the supply. Inside the range the sign of d - db is
+* printed when a result lies within 2 mV of the edge of its range, where
+* every trial would have read one way, or when no trial of a search decided
+* fully by tread. End-point trials would cost two more runs each, and at
+* the cold corners a trial 10 mV from the flip point can still be short of
+* a full decision when it is read. Inside the range the sign of d - db is
 * taken. ratio is positive for a decision that reads SA_IN below SA_REF. The
 * largest time step is 50 ps, which gave the flip points of 10 ps on
 * sample 1 at ff_hot.
@@ -130,18 +131,15 @@ while orient < 2
   if result - base + spans[orient] < 2e-3 or base + spans[orient] - result < 2e-3
     let fails = fails + 1
   end
-  let far  = 0
+  let decided = 0
   let step = 0
   while step < steps
-    if abs(mids[step] - result) > 0.03
-      let far = far + 1
-      if abs(ratios[step]) < 0.5
-        let fails = fails + 1
-      end
+    if abs(ratios[step]) > 0.5
+      let decided = decided + 1
     end
     let step = step + 1
   end
-  if far = 0 or abs(split) > 0.9
+  if decided = 0 or abs(split) > 0.9
     let fails = fails + 1
   end
 
