@@ -288,11 +288,11 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 1.06 to 1.23
      - 0.8 to 2.0 (plan)
    * - Latch offset sigma (mV)
-     - 7.8
-     - 4.3
-     - 9.5
+     - 6.7
+     - 4.2
      - 8.4
-     - 5.6
+     - 7.3
+     - 5.7
      - 10 max (stretch)
    * - Sense input to reference at the wordline's 10% (mV)
      - 5.7
@@ -322,6 +322,10 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 2.6
      - 2.3
      - 15 max
+
+The latch offset row is from the offset bench that replays the slice's
+inputs (section 6.1, ``signoff sim`` at 698ce97), and the other rows are
+from the CI run.
 
 The slowest access is not at a locked corner. Slow process at 1.08 V and
 85 C reads all 64 words with an access time of 2.724 ns, which is the
@@ -433,7 +437,9 @@ taken at its worst corner. Both goals of the specification are met on the
 extracted core. The project holds its own aim of 75 mV as a goal on both
 margins and 7 mV on the offset sigma, so that the latch's layout has margin
 to spend. The stored-0 margin meets it, and the other two aims stand open
-in the pending list (design failures, entry 23).
+in the pending list (design failures, entries 23 and 28). The table below
+takes the splits from the clean-clone CI run at c28e99f and the offset
+sigma from the offset bench as described below, at 698ce97.
 
 .. list-table::
    :header-rows: 1
@@ -445,57 +451,186 @@ in the pending list (design failures, entry 23).
      - Limit
    * - sense_margin_0_mv
      - 113.9 mV (ss_cold)
-     - 9.5 mV (ff_hot)
-     - 85.5 mV
+     - 8.4 mV (ff_hot)
+     - 88.6 mV
      - 50 mV min (project aim 75)
    * - sense_margin_1_mv
      - 89.7 mV (sf_hot)
-     - 9.5 mV (ff_hot)
-     - 61.3 mV
+     - 8.4 mV (ff_hot)
+     - 64.4 mV
      - 50 mV min (project aim 75, open)
 
-The offset bench measures the latch at the common modes that the slice
-presents at SAE. It first runs the margin bench's short slice path at the
-same corner and sample, and takes the mean of SA_IN and SA_REF at SAE for
-the first read after idle (a stored 0) and for the read after it (a stored
-1), with the slice's own SAE edge and high time and EQB's lead before SAE
-and lag after it. It then searches the latch's offset at each common mode
-and reports the larger of the two. The table below gives both, with the
-common modes (range over 30 samples).
+6.1 Offset bench
+----------------
+
+The offset bench measures the latch as the slice drives it. It first runs
+the margin bench's short slice path at the same corner and sample, and
+records the group-0 bitlines, the reference bitline, the column selects,
+EQ, EQB and SAE. For the first read after idle (a stored 0) and for the read
+after it (a stored 1), a latch deck replays these waveforms from 0.3 ns
+before EQB rises until 0.1 ns after SAE starts to fall, into a copy of the
+core's group-0 sense nodes: the four mux switches, the four reference
+switches, the equalizer and the extracted wiring capacitance. The copied
+devices take no mismatch, because the path run holds the core's own. The
+bitlines are replayed rather than SA_IN and SA_REF, which already carry the
+kickback of the path run's latch, so the latch under test kicks its sense
+inputs once and sees them still falling at SAE, as in the slice. A preset
+read first stores the other value in the keeper, so every judged read must
+flip Q.
+
+A DC source in series with the latch gate that SA_IN drives is searched for
+the value at which the decision turns, once with the latch connected as in
+the slice (v_n) and once with its two gates exchanged (v_x), each to 0.5 mV
+or finer.
+The bench prints the figures below for each read, in mV, with SA_IN - SA_REF
+at SAE (the split, signed) taken from the path run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - offset_first_mv, offset_steady_mv
+     - (v_n - v_x) / 2, the latch's own offset under the slice's inputs
+   * - offset_mv
+     - The one of the two with the larger magnitude. Its sigma over 30
+       samples is the latch_offset row.
+   * - flip_first_mv, flip_steady_mv
+     - v_n plus the split: the planted value at which the read turns, less
+       its split at SAE. This is the in-place figure of section 6.2.
+   * - drift_first_mv, drift_steady_mv
+     - -(v_n + v_x) / 2 less the split: how far the split grows after SAE
+       while the latch integrates it
+   * - replay_first_mv, replay_steady_mv
+     - The latch deck's SA_IN - SA_REF 50 ps before SAE less the path
+       run's, a check of the replay
+
+The flip figure of a read is its offset less its drift. The drift has a
+mean of -24 to +42 mV that differs between the two reads and between
+corners, and a spread of 2.3 to 4.5 mV of its own from the path, so the
+larger of a sample's two flip figures would mix two distributions. The
+exchanged search removes the drift from each sample, and what is left is
+the latch's. The replay check has a sigma of 2.1 to 3.4 mV, the share of the
+split at SAE that the core's switch and equalizer mismatch makes in the
+path run and the copied devices do not.
+
+The table below gives the figures at each corner over 30 samples, from
+``signoff sim signoff/tiller_rom.toml offset`` at 698ce97. Three samples
+(ss_cold 19 and 23, fs_cold 19) ended there on a search check that was
+too strict for the cold corners, and were run again at c0bd3f3, whose
+search is the same. The last column is the bench as it was before, with
+the inputs held still at the common mode at SAE behind 3 kohm and 12 fF
+(clean-clone CI run at c28e99f). Both benches draw the same latch mismatch
+in a given sample, so the columns compare sample by sample: at ff_hot the
+two offsets of a read correlate at 0.99.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Common mode, first read (mV)
-     - Offset sigma there (mV)
-     - Common mode, read after it (mV)
-     - Offset sigma there (mV)
+     - Common mode at SAE, first read (mV)
+     - Offset sigma, first read (mV)
+     - Common mode at SAE, steady read (mV)
+     - Offset sigma, steady read (mV)
+     - offset_mv sigma (mV)
+     - Held inputs, before (mV)
    * - tt
      - 521 to 554
-     - 4.9
+     - 6.63
      - 341 to 371
-     - 7.8
+     - 6.44
+     - 6.72
+     - 7.77
    * - ss_cold
      - 397 to 433
-     - 2.8
+     - 3.62
      - 224 to 258
+     - 4.21
+     - 4.24
      - 4.2
    * - ff_hot
      - 671 to 707
-     - 6.4
+     - 8.27
      - 482 to 519
-     - 9.5
+     - 8.11
+     - 8.43
+     - 9.48
    * - sf_hot
      - 476 to 512
-     - 5.4
+     - 6.64
      - 321 to 351
-     - 8.3
+     - 7.23
+     - 7.26
+     - 8.36
    * - fs_cold
      - 408 to 443
-     - 3.5
+     - 5.32
      - 228 to 266
+     - 5.18
+     - 5.65
      - 5.6
+
+Against the held inputs, the replay lowers the steady read's offset sigma
+by 13 to 17% at tt, ff_hot and sf_hot and raises the first read's by 24 to
+35% there. The cause of the first read's rise was not isolated. The judged
+figure falls by 11 to 14% at those corners and is unchanged at the cold
+corners. The aim of 7 mV is missed at ff_hot and sf_hot on these 30
+samples.
+
+The 30 fixed samples at ff_hot lie on the high side of the latch's spread.
+Sixty more seeds (31 to 90, the bench run by hand on the same netlist at
+c0bd3f3) give an offset_mv sigma of 7.19 mV, and all 90 give 7.58 mV. An
+earlier version of the bench, whose copied switches drew mismatch of their
+own ahead of the latch and so gave the latch other draws, gave 5.43 mV on
+seeds 1 to 30 (design failures, entry 30).
+
+6.2 Offset in place
+-------------------
+
+``make inplace CORNER=ff_hot`` checks the bench against the slice itself.
+For each of the margin bench's 20 samples at the corner it puts a DC source
+in series with the group-0 latch's SA_IN gate in the sample's own deck, and
+searches, for the first read after idle and for the steady read, the
+planted value at which Q turns, to 0.47 mV. That value less the sample's
+split at SAE is the in-place figure, the bench's flip figure. The script of
+698ce97, run at ff_hot on the margin bench's sample decks (86 CPU minutes),
+gave the figures below, with the bench's flip figures beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_hot
+     - In place, 20 samples
+     - Offset bench, samples 1 to 30
+     - Offset bench, 90 samples
+   * - Flip figure sigma, first read (mV)
+     - 6.19
+     - 8.41
+     - 7.69
+   * - Flip figure sigma, steady read (mV)
+     - 6.04
+     - 9.08
+     - 7.81
+   * - Flip figure mean, first read (mV)
+     - -42.5
+     - -42.3
+     -
+   * - Flip figure mean, steady read (mV)
+     - 30.1
+     - 24.1
+     -
+
+The in-place run and the bench draw different latch mismatch, so each
+sigma is a sample of the same spread. Two sample sigmas of 30 and 20 drawn
+from one spread have a ratio within 0.67 to 1.55 with 95% probability (F
+distribution with 29 and 19 degrees of freedom), and of 90 and 20 within
+0.73 to 1.49. The ratios are 1.36 and 1.50 against samples 1 to 30 and 1.24
+and 1.29 against all 90, so the bench and the slice agree within sampling
+error, and the first read's mean agrees within 0.2 mV. In place, the first
+read tolerates an adverse input of 252 mV on average and 222 mV at the mean
+less three sigma, and the steady read 164 and 136 mV, against the splits of
+203 and 130 mV at SAE, because the split keeps growing while the latch
+integrates it.
 
 7 Margin read and self-test
 ===========================
@@ -513,9 +648,9 @@ and they are met at all five in the clean-clone CI run at c28e99f. The
 escape rate of the screen under latch mismatch is not measured.
 
 The table below gives, for each corner, the TM-high split of a nominal
-stored 1 (worst of the margin bench's 20 samples), the latch offset sigma
-there (30 samples), and their difference with three sigma, the TM-high
-margin of a nominal cell, from the same run.
+stored 1 (worst of the margin bench's 20 samples, from the same CI run),
+the latch offset sigma there (30 samples, section 6.1, at 698ce97), and
+their difference with three sigma, the TM-high margin of a nominal cell.
 
 .. list-table::
    :header-rows: 1
@@ -526,27 +661,27 @@ margin of a nominal cell, from the same run.
      - TM-high margin (mV)
    * - tt
      - 51.5
-     - 7.8
-     - 28.1
+     - 6.7
+     - 31.3
    * - ss_cold
      - 42.4
-     - 4.3
-     - 29.6
+     - 4.2
+     - 29.7
    * - ff_hot
      - 50.3
-     - 9.5
-     - 21.9
+     - 8.4
+     - 25.0
    * - sf_hot
      - 40.5
-     - 8.4
-     - 15.5
+     - 7.3
+     - 18.7
    * - fs_cold
      - 39.9
-     - 5.6
-     - 23.0
+     - 5.7
+     - 22.9
 
 The margin is positive at every corner, so a good slice passes self-test
-at any corner of the operating range, with 15.5 mV in hand at sf_hot, the
+at any corner of the operating range, with 18.7 mV in hand at sf_hot, the
 least. The screen of a weak cell (a stored 1 at 60% width failing with TM
 high) is shown on the nominal slice at every corner, and is specified at
 tt. Self-test may therefore be run at any corner, and a production screen
@@ -724,8 +859,9 @@ corner it runs at, from block runs through the configuration's own netlists
        run's SAE edge and high time. SAE to Q at splits of 30 and 120 mV for
        each direction.
    * - offset
-     - The offset bench's bisection on the same latch at the stored-1 common
-       mode, nominal devices, so only the systematic part.
+     - A bisection on the same latch with its inputs held at the stored-1
+       common mode behind 3 kohm and 12 fF (``benches/latch_held.sp``),
+       nominal devices, so only the systematic part.
 
 Some numbers come from no block run and are named here as hand numbers:
 split_fit is the bench's chosen point of the latch fit (120 mV), the
@@ -989,10 +1125,11 @@ Figures 2 to 4 are from the clean-clone CI run at c28e99f of section 5.
 Every row of the specification is met. The stretch rows (reads at 250 MHz,
 the two splits, the latch offset and the self-test logic's idle power) are
 met as well, and they gate nothing. Two of the project's own aims stand
-open in ``signoff/pending``: the stored-1 sense margin of 75 mV (61.3 mV in
-the clean-clone CI run at c28e99f) and the offset sigma of 7 mV (9.5 mV at
-ff_hot, 8.4 mV at sf_hot and 7.8 mV at tt), after three recorded attempts.
-The stored-0 margin meets its aim (85.5 mV), and the aim now holds it.
+open in ``signoff/pending``: the stored-1 sense margin of 75 mV (64.4 mV,
+the split of the clean-clone CI run at c28e99f less three offset sigmas)
+and the offset sigma of 7 mV (8.4 mV at ff_hot and 7.3 mV at sf_hot on the
+offset bench that replays the slice's inputs, section 6.1). The stored-0
+margin meets its aim (88.6 mV), and the aim now holds it.
 
 The core is about 23% over its area budget. The equalization figure at
 ss_cold is 12.8 mV against 20, more than before the switches were

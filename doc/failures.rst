@@ -389,3 +389,65 @@ pending list held the stored-0 margin aim of 75 mV, which that run met
 (85.5 mV), and a pending row under which nothing fails is itself a
 failure. The row was removed, so the aim's goal now holds the margin, and
 the two aims still unmet keep their rows with the figures of that run.
+
+28 Offset judged on inputs held still
+=====================================
+
+The offset bench held the latch's inputs at the sense inputs' common mode
+at SAE, behind 3 kohm and 12 fF, while in the slice SA_IN and SA_REF are
+still falling when SAE rises. A DC source bisected in series with the
+group-0 latch's SA_IN gate in the margin bench's own decks (design review
+finding 6.8) agreed with the bench on the first read after idle but gave a
+steady-read sigma about 40% below the bench's (5.71 against 9.45 mV at
+ff_hot). The latch deck now replays the path run's bitlines, column
+selects, EQ, EQB and SAE into the core's own group-0 sense nodes, so the
+latch sees its inputs fall as in the slice and kicks them back once. Each
+read is searched with the latch as connected and with its gates
+exchanged, and half the difference of the two flip points is the offset,
+which leaves out how far the split grows after SAE. On the same 30 latch
+draws the judged sigma fell from 9.48 to 8.43 mV at ff_hot, from 8.36 to
+7.26 mV at sf_hot and from 7.77 to 6.72 mV at tt, and stayed at 4.2 and
+5.6 mV at the cold corners (``signoff sim`` of the offset bench at
+698ce97). The in-place run of ``make inplace`` at ff_hot agrees with the
+bench within sampling error, and most of the 40% gap of finding 6.8 was
+the difference between two sets of latch draws: 60 other seeds give 7.19
+mV at ff_hot (datasheet, section 6).
+
+29 Replay deck of a test that never decided
+===========================================
+
+The first known-answer test of the replay deck held the bitlines at 0.70 V
+at tt. With the PMOS pair's gates there the latch reached only 0.65 and
+-0.24 of the supply at 120 mV either side of balance by the time SAE
+fell, so the search's end-point checks failed and no figure was printed.
+The slice's sense inputs at SAE are at 0.34 to 0.55 V at tt, and the test
+now holds the bitlines at 0.45 V, where the latch decides fully.
+
+30 A second mismatch draw on the core's switches
+================================================
+
+The first replay deck kept the mismatch of the mux switches, reference
+switches and equalizer that it copies from the core. Those devices then
+drew their own mismatch in the latch deck, unlike the path run's, and the
+split at the sense inputs 50 ps before SAE differed from the path run's
+by a sigma of 3.4 mV (first read) and 5.5 mV (steady read) over 30
+samples at ff_hot (``signoff sim`` of the offset bench on a working copy
+before 698ce97). The latch offset does not depend on it, because it is the
+same in both orientations, but the flip and drift figures took it in. The
+copied devices now take mm_ok=0, so the only mismatch in the latch deck is
+the latch's and the keeper's.
+
+31 Search checks that refused good samples at the cold corners
+==============================================================
+
+To save runs, the replay deck's search dropped the end-point trials of the
+held-input deck, and asked instead that every trial more than 10 mV from
+the result had decided fully by the time it was read. At ss_cold and
+fs_cold a trial 10.5 mV from the flip point had reached only 0.44 of the
+supply by then, so three samples of the five-corner run at 698ce97 printed
+nothing. A bound of 30 mV then failed eight ss_cold samples, whose
+exchanged search, over 80 mV, had no trial that far out. The search now
+asks for one full decision in each orientation and a result more than 2
+mV inside its range, which a dead latch or a flip point outside the range
+cannot give (``tests/test_offset_bench.py``), and the three samples were
+run again at c0bd3f3.

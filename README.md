@@ -83,9 +83,9 @@ clean-clone run at a52afe4, in brackets.
 | read_250mhz (stretch) | at least 64 | 64 words | every corner | met |
 | bitline_split_0 (stretch), 20 samples | at least 50 mV | 113.9 mV [85.4] | ss_cold | met |
 | bitline_split_1 (stretch), 20 samples | at least 50 mV | 89.7 mV [84.5] | sf_hot | met |
-| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 9.48 mV [9.18] | ff_hot | met |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 85.5 mV [57.9] | ss_cold, ff_hot | met |
-| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 61.3 mV [57.0] | sf_hot, ff_hot | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 8.43 mV (held inputs 9.48) | ff_hot | met, offset bench at 698ce97 |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 88.6 mV [57.9] | ss_cold, ff_hot | met, offset at 698ce97 |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 64.4 mV [57.0] | sf_hot, ff_hot | met, offset at 698ce97 |
 | equalization | at most 20 mV | 12.8 mV [5.1] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
 | read_power | at most 0.6 mW | 0.460 mW [0.458] | tt | met |
@@ -99,15 +99,20 @@ clean-clone run at a52afe4, in brackets.
 | rom_core: DRC, LVS (both cores), bitline_tau 0.2 to 0.6 ns | | clean, matched, 0.36 to 0.40 ns | tt, ss_cold, ff_hot | met |
 | rom_core: lu_b_distance, wide_spacing (own kit-rule script) | 20 um, 0 | 14.5 um, 0 | drawn GDS | met |
 
+The offset bench now replays the slice's bitlines into the latch instead
+of holding its inputs still (datasheet, section 6), so the offset figures
+and the margins built on them are from `signoff sim` of that bench at
+698ce97 on the same extracted core, with the splits of the CI run.
+
 The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
 
 | Project row or goal | Bound | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | the three weak-cell rows at every corner | 1 each | 1 each | every corner | met |
-| tm_high_margin_CORNER_mv, TM-high split less 3 sigma, each corner | none | 15.5 mV (tt 28.1) | sf_hot | printed |
-| sense_margin_0_aim_mv | at least 75 mV | 85.5 mV | ss_cold, ff_hot | met, held |
-| sense_margin_1_aim_mv | at least 75 mV | 61.3 mV | sf_hot, ff_hot | open |
-| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 9.48 mV | ff_hot (also tt, sf_hot) | open |
+| tm_high_margin_CORNER_mv, TM-high split less 3 sigma, each corner | none | 18.7 mV (tt 31.3) | sf_hot | printed, offset at 698ce97 |
+| sense_margin_0_aim_mv | at least 75 mV | 88.6 mV | ss_cold, ff_hot | met, held |
+| sense_margin_1_aim_mv | at least 75 mV | 64.4 mV | sf_hot, ff_hot | open |
+| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 8.43 mV | ff_hot (also sf_hot) | open |
 | standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.6 uA | ff_hot | met (CI run at 41adb2e) |
 
 The worst-case access time is 2.724 ns, at ss with 1.08 V and 85 C, which no
@@ -221,7 +226,9 @@ tt, and `make check` runs what CI runs. `.ci/run` needs apt's make, patch and
 rsync (it installs them when missing) and pip's numpy, scipy, pytest and
 klayout, and it fails at once when ngspice, signoff, Icarus, Yosys, OpenROAD
 or KLayout is not on PATH. `make crossings` runs the shortest benches at the
-crossings of the ranges (recorded in `doc/crossings.rst`), `make plots`
+crossings of the ranges (recorded in `doc/crossings.rst`), `make inplace
+CORNER=ff_hot` searches the latch offset in the margin bench's own sample
+decks at one corner (datasheet, section 6.2), `make plots`
 redraws the datasheet plots (it needs pip's matplotlib, which CI does not install) from a finished sign-off run (`CI_RUN=` its
 build folder, `RUN_NAME=` its name) and a sweep of the model bench, and
 `make selftest` runs self-test on the transistor slice with rom_bist in
