@@ -437,7 +437,7 @@ taken at its worst corner. Both goals of the specification are met on the
 extracted core. The project holds its own aim of 75 mV as a goal on both
 margins and 7 mV on the offset sigma, so that the latch's layout has margin
 to spend. The stored-0 margin meets it, and the other two aims stand open
-in the pending list (design failures, entries 23 and 28). The table below
+in the pending list (design failures, entries 23, 28 and 32). The table below
 takes the splits from the clean-clone CI run at c28e99f and the offset
 sigma from the offset bench as described below, at 698ce97.
 
@@ -1128,7 +1128,9 @@ met as well, and they gate nothing. Two of the project's own aims stand
 open in ``signoff/pending``: the stored-1 sense margin of 75 mV (64.4 mV,
 the split of the clean-clone CI run at c28e99f less three offset sigmas)
 and the offset sigma of 7 mV (8.4 mV at ff_hot and 7.3 mV at sf_hot on the
-offset bench that replays the slice's inputs, section 6.1). The stored-0
+offset bench that replays the slice's inputs, section 6.1). Three sizings
+of the latch on that bench came no closer than 7.4 mV at ff_hot within the
+access time allowed for sizing (design failures, entry 32). The stored-0
 margin meets its aim (88.6 mV), and the aim now holds it.
 
 The core is about 23% over its area budget. The equalization figure at

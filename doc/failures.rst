@@ -451,3 +451,51 @@ asks for one full decision in each orientation and a result more than 2
 mV inside its range, which a dead latch or a flip point outside the range
 cannot give (``tests/test_offset_bench.py``), and the three samples were
 run again at c0bd3f3.
+
+32 Latch sizing short of the 7 mV aim
+=====================================
+
+On the replay bench the aim of 7 mV was still missed at ff_hot (8.43 mV)
+and sf_hot (7.26 mV), so three sizings of the latch were run, each with the
+offset bench at ff_hot and sf_hot (30 samples) and the read bench at the
+slowest case, ss at 1.08 V and 85 C with a first read after idle, where
+the access time was to stay within 2.80 ns. Each device kept its W/L and
+took four times its area, which halves its threshold mismatch. The runs
+were ``signoff sim`` on uncommitted working copies of c0bd3f3, the read
+bench on the configuration that ``scripts/crossings.py`` writes for
+ss_hot. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Offset sigma, ff_hot (mV)
+     - Offset sigma, sf_hot (mV)
+     - Access, ss 1.08 V 85 C (ns)
+   * - As is
+     - 8.43
+     - 7.26
+     - 2.724
+   * - 1. Cross-coupled PMOS 3.2/0.26 um, cross-coupled NMOS 0.6/0.26 um
+     - 9.89 (23 samples; tt 7.13, ss_cold 4.41)
+     - not run
+     - 2.887
+   * - 2. Cross-coupled NMOS 0.6/0.26 um
+     - 7.60
+     - 6.92
+     - 2.737
+   * - 3. As 2, reset NMOS 0.3/0.26 um
+     - 7.42
+     - 6.71
+     - 2.739
+
+Every run draws the same mismatch for a given sample, so the variants
+compare sample by sample. The larger NMOS pair takes 0.83 mV off at ff_hot
+for 13 ps, and the two runs put about 4.2 mV of the 8.43 mV on that pair,
+so even a perfectly matched NMOS pair would leave about 7.3 mV there. The
+larger PMOS pair made every corner worse and cost 163 ps. Variant 3 is the
+best, 0.42 mV short at ff_hot for 15 ps, and was not run at tt, ss_cold or
+fs_cold, nor on the margin, weak-cell or model benches, so the latch is
+left as it was and the aim stays open. The levers left are those of entry
+23 (a narrower tail, a larger input pair, wider cross pairs), each of
+which cost access time or split there.

@@ -280,6 +280,13 @@ tiller_rom with only the two aims open, 339 tests passed and exit 0. The
 faults rerun their rows after the benches and take about 2 minutes of wall
 time.
 
+The offset bench that replays the slice's inputs (after 41adb2e) costs more
+a sample than the one in the table: 18.8 against 16.1 CPU seconds for
+ff_hot sample 1, the two run one after the other on this machine at
+c0bd3f3 (path run 9.0 and 9.1 s, the two latch searches 9.6 against 6.8
+s). Scaled from the table's 27.8 minutes, that is about 32 minutes for the
+150 runs, which no clean-clone run has timed yet.
+
 ## 7 Documents
 
 `doc/datasheet.rst` is the datasheet, `doc/design_review.rst` the review
