@@ -390,7 +390,117 @@ pending list held the stored-0 margin aim of 75 mV, which that run met
 failure. The row was removed, so the aim's goal now holds the margin, and
 the two aims still unmet keep their rows with the figures of that run.
 
-28 First drawings of the sense latch
+28 Offset judged on inputs held still
+=====================================
+
+The offset bench held the latch's inputs at the sense inputs' common mode
+at SAE, behind 3 kohm and 12 fF, while in the slice SA_IN and SA_REF are
+still falling when SAE rises. A DC source bisected in series with the
+group-0 latch's SA_IN gate in the margin bench's own decks (design review
+finding 6.8) agreed with the bench on the first read after idle but gave a
+steady-read sigma about 40% below the bench's (5.71 against 9.45 mV at
+ff_hot). The latch deck now replays the path run's bitlines, column
+selects, EQ, EQB and SAE into the core's own group-0 sense nodes, so the
+latch sees its inputs fall as in the slice and kicks them back once. Each
+read is searched with the latch as connected and with its gates
+exchanged, and half the difference of the two flip points is the offset,
+which leaves out how far the split grows after SAE. On the same 30 latch
+draws the judged sigma fell from 9.48 to 8.43 mV at ff_hot, from 8.36 to
+7.26 mV at sf_hot and from 7.77 to 6.72 mV at tt, and stayed at 4.2 and
+5.6 mV at the cold corners (``signoff sim`` of the offset bench at
+698ce97). The in-place run of ``make inplace`` at ff_hot agrees with the
+bench within sampling error, and most of the 40% gap of finding 6.8 was
+the difference between two sets of latch draws: 60 other seeds give 7.19
+mV at ff_hot (datasheet, section 6).
+
+29 Replay deck of a test that never decided
+===========================================
+
+The first known-answer test of the replay deck held the bitlines at 0.70 V
+at tt. With the PMOS pair's gates there the latch reached only 0.65 and
+-0.24 of the supply at 120 mV either side of balance by the time SAE
+fell, so the search's end-point checks failed and no figure was printed.
+The slice's sense inputs at SAE are at 0.34 to 0.55 V at tt, and the test
+now holds the bitlines at 0.45 V, where the latch decides fully.
+
+30 A second mismatch draw on the core's switches
+================================================
+
+The first replay deck kept the mismatch of the mux switches, reference
+switches and equalizer that it copies from the core. Those devices then
+drew their own mismatch in the latch deck, unlike the path run's, and the
+split at the sense inputs 50 ps before SAE differed from the path run's
+by a sigma of 3.4 mV (first read) and 5.5 mV (steady read) over 30
+samples at ff_hot (``signoff sim`` of the offset bench on a working copy
+before 698ce97). The latch offset does not depend on it, because it is the
+same in both orientations, but the flip and drift figures took it in. The
+copied devices now take mm_ok=0, so the only mismatch in the latch deck is
+the latch's and the keeper's.
+
+31 Search checks that refused good samples at the cold corners
+==============================================================
+
+To save runs, the replay deck's search dropped the end-point trials of the
+held-input deck, and asked instead that every trial more than 10 mV from
+the result had decided fully by the time it was read. At ss_cold and
+fs_cold a trial 10.5 mV from the flip point had reached only 0.44 of the
+supply by then, so three samples of the five-corner run at 698ce97 printed
+nothing. A bound of 30 mV then failed eight ss_cold samples, whose
+exchanged search, over 80 mV, had no trial that far out. The search now
+asks for one full decision in each orientation and a result more than 2
+mV inside its range, which a dead latch or a flip point outside the range
+cannot give (``tests/test_offset_bench.py``), and the three samples were
+run again at c0bd3f3.
+
+32 Latch sizing short of the 7 mV aim
+=====================================
+
+On the replay bench the aim of 7 mV was still missed at ff_hot (8.43 mV)
+and sf_hot (7.26 mV), so three sizings of the latch were run, each with the
+offset bench at ff_hot and sf_hot (30 samples) and the read bench at the
+slowest case, ss at 1.08 V and 85 C with a first read after idle, where
+the access time was to stay within 2.80 ns. Each device kept its W/L and
+took four times its area, which halves its threshold mismatch. The runs
+were ``signoff sim`` on uncommitted working copies of c0bd3f3, the read
+bench on the configuration that ``scripts/crossings.py`` writes for
+ss_hot. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Offset sigma, ff_hot (mV)
+     - Offset sigma, sf_hot (mV)
+     - Access, ss 1.08 V 85 C (ns)
+   * - As is
+     - 8.43
+     - 7.26
+     - 2.724
+   * - 1. Cross-coupled PMOS 3.2/0.26 um, cross-coupled NMOS 0.6/0.26 um
+     - 9.89 (23 samples; tt 7.13, ss_cold 4.41)
+     - not run
+     - 2.887
+   * - 2. Cross-coupled NMOS 0.6/0.26 um
+     - 7.60
+     - 6.92
+     - 2.737
+   * - 3. As 2, reset NMOS 0.3/0.26 um
+     - 7.42
+     - 6.71
+     - 2.739
+
+Every run draws the same mismatch for a given sample, so the variants
+compare sample by sample. The larger NMOS pair takes 0.83 mV off at ff_hot
+for 13 ps, and the two runs put about 4.2 mV of the 8.43 mV on that pair,
+so even a perfectly matched NMOS pair would leave about 7.3 mV there. The
+larger PMOS pair made every corner worse and cost 163 ps. Variant 3 is the
+best, 0.42 mV short at ff_hot for 15 ps, and was not run at tt, ss_cold or
+fs_cold, nor on the margin, weak-cell or model benches, so the latch is
+left as it was and the aim stays open. The levers left are those of entry
+23 (a narrower tail, a larger input pair, wider cross pairs), each of
+which cost access time or split there.
+
+33 First drawings of the sense latch
 ====================================
 
 The first drawing of the latch put every pair in a single ABBA strip, with
@@ -410,7 +520,7 @@ a 1.1 ns SAE pulse, so the decision deck holds SAE high for 2 ns. These
 runs were ``signoff sim signoff/sense_amp.toml sense_decision`` on working
 copies of ``scripts/draw_sense.py`` that were not committed.
 
-29 The drawn latch slowed every access by up to 0.48 ns
+34 The drawn latch slowed every access by up to 0.48 ns
 =======================================================
 
 The drawing merged at 7b65c6f (12.80 by 28.80 um, DRC clean, LVS
@@ -429,4 +539,30 @@ against 920 ps, only that on d and db 665 ps, only that on xd and xdb
 27.5 fF in each latch (13.2 fF of it to saeb), which loads the timing
 block's SAE driver with 110 fF for the four latches, and in and ref
 carried 6.5 fF each with 2.56 fF between them, which divides the split.
-The latch was redrawn with short d, db, SAE and input wires (entry 30).
+The latch was redrawn with short d, db, SAE and input wires (entry 36).
+
+35 Reference resizing: a hung extraction and the sampling of the splits
+=======================================================================
+
+With the half cell at 0.15/1.20 um and the quarter leg at 0.15/1.10 um,
+the first drawing put data column 2's switch gate onto the last reference
+dummy's gate tab and the quarter's VSS line near the equalizer's input
+drop, because the span of the half and quarter columns sets the room for
+the reference switch and its three dummies. Magic's ext2spice then ran for
+15 minutes without ending and was stopped. ``quarter_reach`` in
+``scripts/draw_core.py`` now keeps the quarter column clear of the switches
+beneath it, and a short quarter is drawn with a longer drain. Its first
+version counted the 160 nm VSS line and not its 220 nm Via1 stubs, which
+gave four M1.b errors a core, and the stub is now counted
+(``signoff run signoff/rom_core.toml`` passes, drawing unchanged at the old
+sizes).
+
+At the same sizes, a later drawing gave a worst stored-0 split of 87.1 mV
+at ss_cold against 102.3 mV before (20 samples each). A change of the
+drawing renumbers the extracted devices, so a fixed seed draws its
+mismatch on other devices, and the two sets of samples are not paired. The
+sizes were therefore chosen from the pooled samples' mean less 1.87
+standard deviations (the expected worst of 20), which gave the half cell
+0.15/1.15 um and the quarter 0.15/1.07 um (``signoff sim`` of the margin and
+weak-cell margin benches at every corner, 20 samples, at 86e49c4). The
+figures that CI judges are those of the committed drawing's own draw.
