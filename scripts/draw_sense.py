@@ -10,7 +10,7 @@ import klayout.db as db
 from scripts import draw_core
 from scripts.draw_core import (ACT_ENCLOSE, CONT, CONT_GATE, ENDCAP, M2_WIDTH, MIN_REGION, NECK_GATE,
                                NWELL_NACT, NWELL_PACT, NWELL_TIE, POLY_ACT, POLY_CONT_ACT, POLY_ENCLOSE,
-                               PSD_ENCLOSE, PSD_GATE, PSD_NACT, STUB, TRACK_PITCH, VIA, contacts_across, nm)
+                               POLY_SPACE, PSD_ENCLOSE, PSD_GATE, PSD_NACT, STUB, TRACK_PITCH, VIA, contacts_across, nm)
 
 # ----------------------------------------------------------------------------
 # Devices: W and L in um, fingers as drawn
@@ -52,17 +52,25 @@ KEEPER_DEVICES = {
 # (device, gate net); ("dummy", net) is a finger whose gate and both sides are
 # on that net, and "|" a dummy poly line on field, between segments or at the
 # ends. Gate nets run on Metal2 tracks above the strip, diffusion nets on
-# tracks over and below it, each list from the strip outwards. A pair
-# (left, right) shares one track, split at the centre.
+# tracks below it, each list from the strip outwards. A pair (left, right)
+# shares one track, split at the centre. A tie is a row of N taps with its
+# VDD rail, for the well of the rows below it.
 #
 # The input pair is a cross-quad of two strips, the second the mirror of the
 # first, so each device's centroid is the cell's centre and the mirror swaps
 # the two halves of the latch. The cross-coupled pairs are a block of their
-# own, drawn the same way.
+# own, drawn the same way, at the bottom edge where the keeper abuts. The
+# enable inverter sits just under the tail switch, so SAE stays inside a
+# few um and SAEB reaches the reset devices by one column down the side.
 SENSE_STRIPS = [
+    {"name": "enable", "type": "n",
+     "tokens": ["|", "vss", ("XMN1", "sae"), "saeb", ("XMN1", "sae"), "vss", ("XMN1", "sae"), "saeb",
+                ("XMN1", "sae"), "vss", "|"],
+     "gates": ["sae"], "diffusions": ["saeb", "vss"], "rails": ["sae"], "balance": ["saeb"]},
+    {"name": "tail_tie", "tie": "vdd"},
     {"name": "tail", "type": "p",
      "tokens": ["saeb", ("XMP1", "sae"), "vdd", ("XMP2", "saeb"), "tail", "|", "vdd", ("XMP9", "eqb"), "tail"],
-     "gates": ["saeb", "sae", "eqb"], "diffusions": ["vdd", "tail", "saeb"], "rails": ["sae", "eqb"]},
+     "gates": [("sae", "eqb"), "saeb"], "diffusions": ["tail", "saeb", "vdd"], "rails": ["vdd"], "balance": ["saeb"]},
     {"name": "input_a", "type": "p",
      "tokens": ["tail", ("dummy", "tail"), "tail", ("XMP3", "in"), "xd", ("XMP3", "in"), "tail",
                 ("XMP4", "ref"), "xdb", ("XMP4", "ref"), "tail", ("dummy", "tail"), "tail"],
@@ -71,16 +79,12 @@ SENSE_STRIPS = [
      "tokens": ["tail", ("dummy", "tail"), "tail", ("XMP4", "ref"), "xdb", ("XMP4", "ref"), "tail",
                 ("XMP3", "in"), "xd", ("XMP3", "in"), "tail", ("dummy", "tail"), "tail"],
      "gates": [("ref", "in")], "diffusions": ["tail", ("xdb", "xd")]},
-    {"name": "input_twist", "straps": ["xd", "in", "ref", "xdb"]},
+    {"name": "input_twist", "straps": ["xd", "vdd", "in", "vdd", "ref", "vdd", "xdb"], "past": {"in": "xdb", "ref": "xdb"}},
     {"name": "cross", "block": "cross"},
     {"name": "reset", "type": "n",
-     "tokens": ["|", "d", ("XMN6", "saeb"), "vss", "|", "xdb", ("XMN4", "saeb"), "xd", "|",
-                "vss", ("XMN7", "saeb"), "db", "|"],
-     "gates": ["saeb"], "diffusions": [("d", "db"), "vss", ("xdb", "xd")]},
-    {"name": "enable", "type": "n",
-     "tokens": ["|", "vss", ("XMN1", "sae"), "saeb", ("XMN1", "sae"), "vss", ("XMN1", "sae"), "saeb",
-                ("XMN1", "sae"), "vss", "|"],
-     "gates": ["sae"], "diffusions": ["saeb", "vss"]},
+     "tokens": ["|", "vss", ("XMN6", "saeb"), "d", "|", "xd", ("XMN4", "saeb"), "xdb", "|",
+                "db", ("XMN7", "saeb"), "vss", "|"],
+     "gates": ["saeb"], "diffusions": [("d", "db"), "vss", ("xd", "xdb")], "balance": ["saeb"]},
 ]
 
 # The set side (d) is drawn on the left and the reset side (db) as its
@@ -90,28 +94,31 @@ KEEPER_STRIPS = [
      "tokens": ["|", "qb", ("XMN2", "qhold"), "vss", ("XMN1", "d"), "qb", "|",
                 "vss", ("XMN5", "qb"), "q", ("XMN5", "qb"), "vss", "|",
                 "qhold", ("XMN3", "db"), "vss", ("XMN4", "qb"), "qhold", "|"],
-     "gates": [("d", "db"), "qb", "qhold"], "diffusions": ["vss", ("qb", "qhold"), "q"]},
+     "gates": [("d", "db"), None, "qb", "qhold"], "diffusions": ["vss", ("qb", "qhold"), "q"]},
     {"name": "pull_up", "type": "p",
-     "tokens": ["|", "vdd", ("XMP1", "d"), "set", ("XMP2", "qhold"), "qb", "|",
+     "tokens": ["|", "qb", ("XMP2", "qhold"), "set", ("XMP1", "d"), "vdd", "|",
                 "vdd", ("XMP5", "qb"), "q", ("XMP5", "qb"), "vdd", "|",
-                "qhold", ("XMP4", "qb"), "reset", ("XMP3", "db"), "vdd", "|"],
-     "gates": [("d", "db"), "qb", "qhold"], "diffusions": ["vdd", ("qb", "qhold"), "q"]},
+                "vdd", ("XMP3", "db"), "reset", ("XMP4", "qb"), "qhold", "|"],
+     "gates": [("d", "db"), None, "qb", "qhold"], "diffusions": ["vdd", ("qb", "qhold"), "q"]},
 ]
 
 # Metal3 columns, offsets in nm from the cell's centre. A net of a mirror
 # pair has one column in each half, joined by a strap; the first column of a
 # port runs to the cell's edge. Columns of two nets share an x where they
-# lie in different parts of the cell (in and ref above the cross-coupled
-# block, VSS beside and below it).
+# lie in different parts of the cell (the inputs above the twist, SAE and
+# SAEB below it). The columns that pass the cross-coupled block keep outside
+# it, and d and db leave it by their own columns 1 um apart.
 SENSE_COLUMNS = {"tail": [0],
-                 "xd":   [-840, 2520],  "xdb":  [840, -2520],
-                 "d":    [-1680],       "db":   [1680],
-                 "in":   [-3360, 4200], "ref":  [3360, -4200],
-                 "vss":  [-3360, 3360], "vdd":  [-5880, 5880],
-                 "saeb": [-5040, 5040], "sae":  [-5460, 5460]}
+                 "in":   [-840, 1680],   "ref":  [840, -1680],
+                 "d":    [-1000],        "db":   [1000],
+                 "xd":   [-2520, 3780],  "xdb":  [2520, -3780],
+                 "sae":  [-4200],        "eqb":  [4200],
+                 "saeb": [-5880],
+                 "vss":  [-4620, 4620, (-2520, "top", "enable"), (2520, "top", "enable")],
+                 "vdd":  [-5040, 5040, (-2520, "tail_tie", "tail"), (2520, "tail_tie", "tail")]}
 
-KEEPER_COLUMNS = {"d": [-1680], "db": [1680], "qb": [-2100, 2940], "qhold": [2100, -2940], "q": [0],
-                  "vss": [-3780, 3780], "vdd": [-3780, 3780]}
+KEEPER_COLUMNS = {"d": [-1000], "db": [1000], "qb": [-2520, 3360], "qhold": [2520, -3360], "q": [5040],
+                  "vss": [-4200, 4200], "vdd": [-4200, 4200]}
 
 SENSE_PORTS  = ["in", "ref", "sae", "eqb", "d", "db", "vdd", "vss"]
 KEEPER_PORTS = ["d", "db", "q", "vdd", "vss"]
@@ -136,12 +143,14 @@ RAIL_M1      = 300                                 # not wide under M1.e
 RAIL_M2      = 380                                 # not wide under M2.e
 TAP_PITCH    = 1000
 EDGE         = 300                                 # Activ of a tap back from the cell's sides, NW.e
-TAB_REACH    = 235                                 # gate edge to the contact on its tab
-GAP_FIRST    = 350                                 # Activ edge to the first wire beside it
-FIELD_CLEAR  = 200                                 # gate tab to the dummy lines of the next row
-BAND_STEP    = 350                                 # NMOS row to the first wire of the band
-BAND_CROSS   = 500                                 # between the wires of the band's crossing
-TAP_BELOW    = 610                                 # source track to the N-well tap under P2
+TAP_BELOW    = 1200                                # source track to the N-well tap under P2
+TIE_CLEAR    = PSD_GATE + PSD_NACT                 # tie row's Activ to the PMOS Activ below it
+CROSS_DRAIN  = 1000                                # centre to a cross-coupled drain, keeps d and db 2 um apart
+CROSS_INNER  = 500                                 # centre to the Metal1 of a band jog and its port
+CROSS_OVER   = 300                                 # P1 to the wires over it, P2 to those under it
+TAB_DROP     = 300                                 # lower gates' tab to N2, M1.b to the N2 drains
+PORT_PAD     = 400                                 # Metal2 under a port's via, M2.d
+POLY_WIDTH   = 130                                 # Gat.a, for tabs and jogs on field
 POLY_LEAST   = 90000                               # Gat.e, nm2
 PAD_HALF     = 180                                 # Metal1 pad under a via, for M1.d
 
@@ -200,10 +209,12 @@ def check_fingers(devices, strips):
 
 
 def tracks_of(entries, first, step):
-    """{net: (y, side)}: side -1 or 1 for the halves of a shared track, 0 for a whole one."""
+    """{net: (y, side)}: side -1 or 1 for the halves of a shared track, 0 for a whole one; None leaves a track empty."""
     found = {}
     for index, entry in enumerate(entries):
         y = first + index * step
+        if entry is None:
+            continue
         if isinstance(entry, tuple):
             found[entry[0]], found[entry[1]] = (y, -1), (y, 1)
         else:
@@ -356,7 +367,7 @@ def draw_strip(canvas, strip, cx, top, columns):
         xs = [x for x, via_y in vias.get(net, []) if via_y == top + y]
         if side and any((x - cx) * side <= 0 for x in xs):
             raise ValueError(f"strip {spec['name']}: {net} has vias on both halves of a shared track")
-        tracks.append((net, top + y, side, xs, spec.get("rails", [])))
+        tracks.append((net, top + y, side, xs, spec.get("rails", [])) + (("balance",) if net in spec.get("balance", []) else ()))
     return vias, tracks
 
 
@@ -366,14 +377,15 @@ def draw_strip(canvas, strip, cx, top, columns):
 class CrossBlock:
     """The two cross-coupled inverters as a cross-quad, y = 0 at the top of P1.
 
-    Each inverter finger is a PMOS above its NMOS on one poly gate. The upper
-    pair has the d inverter on the left (P1 over N1), the lower pair has it
-    on the right (N2 over P2), so each device's centroid is the centre and the
-    mirror swaps d and db. In each pair the output that crosses to the far
-    gate runs on Metal1 on one side and on Metal2 on the other, and the lower
-    pair swaps the layers, so d and db carry the same metal. The d and db
-    drains of the two pairs cross once between N1 and N2, where VSS joins
-    the NMOS sources.
+    Each inverter finger is a PMOS and an NMOS on one poly gate, drains
+    inwards and sources outwards. The upper pair (P1 over N1) has db on the
+    left and d on the right, the lower pair (N2 over P2) the reverse, so each
+    device's centroid is the centre. Each side joins its upper drain to the
+    lower gate and its upper gate to the lower drain between N1 and N2, the
+    first through a Metal1 spine onto a poly tab, the second through a poly
+    jog under that spine. The two halves of db meet over P1 and those of d
+    under P2, the only places where d and db wiring crosses the centre, so
+    d and db stay about 1 um apart everywhere else.
     """
 
     FINGERS = ("XMP5", "XMP6", "XMN2", "XMN3")
@@ -392,34 +404,32 @@ class CrossBlock:
         self.p_region = max(MIN_REGION, self.p_width)
         self.n_region = max(MIN_REGION, self.n_width)
 
-        # x from the centre: drain, gate, source, end dummy, gate contact
-        field = nm(0.13)
-        self.field = field
-        self.drain = field // 2 + POLY_ACT + REGION_HALF
+        # x from the centre: drain, gate, source, end dummy
+        self.drain = CROSS_DRAIN
+        self.inner = CROSS_INNER
         self.gate = self.drain + CONT // 2 + NECK_GATE
         self.source = self.gate + self.length + NECK_GATE + CONT // 2
         self.end = self.source + REGION_HALF + POLY_ACT
-        self.tab = self.gate + self.length + TAB_REACH
-        self.half_width = self.end + field
+        self.field = nm(0.13)
+        self.half_width = self.end + self.field
 
-        # y of the rows and the wiring between them
+        # y of the rows and of the wiring between them
         y = {"p1": 0}
         y["p1_low"] = -self.p_region
-        y["upper_m1"] = y["p1_low"] - GAP_FIRST
-        y["upper_m2"] = y["upper_m1"] - TRACK_PITCH
-        y["n1"] = y["upper_m2"] - HEAD_PAD // 2 - FIELD_CLEAR
-        y["tap_d"] = y["n1"] - self.n_region - BAND_STEP
-        y["cross_d"] = y["tap_d"] - BAND_CROSS
-        y["cross_db"] = y["cross_d"] - BAND_CROSS
-        y["n2"] = y["cross_db"] - BAND_STEP
-        y["lower_m2"] = y["n2"] - self.n_region - GAP_FIRST
-        y["lower_m1"] = y["lower_m2"] - TRACK_PITCH
-        y["p2"] = y["lower_m1"] - HEAD_PAD // 2 - FIELD_CLEAR
+        y["over"] = CROSS_OVER
+        y["n1"] = y["p1_low"] - NWELL_PACT - NWELL_NACT
+        y["n1_low"] = y["n1"] - self.n_region
+        y["jog"] = y["n1_low"] - POLY_ACT - HEAD_PAD // 2
+        y["tab"] = y["jog"] - POLY_WIDTH // 2 - POLY_SPACE - HEAD_PAD // 2
+        y["vss"] = (y["jog"] + y["tab"]) // 20 * 10
+        y["n2"] = y["tab"] - TAB_DROP
+        y["n2_low"] = y["n2"] - self.n_region
+        y["p2"] = y["n2_low"] - NWELL_PACT - NWELL_NACT
         y["p2_low"] = y["p2"] - self.p_region
-        y["track_p2"] = y["p2_low"] - GAP_FIRST
-        y["vdd"] = y["track_p2"] - TAP_BELOW
+        y["under"] = y["p2_low"] - CROSS_OVER
+        y["vdd"] = y["under"] - TAP_BELOW
         self.y = y
-        self.above = GAP_FIRST + LANDING
+        self.above = CROSS_OVER + HEAD_PAD // 2
         self.below = -y["vdd"] + RAIL_M2 // 2
 
     def activ_bottom(self):
@@ -427,100 +437,96 @@ class CrossBlock:
 
     def rows(self, top):
         y = self.y
-        return [("p", top, top + y["p1_low"]), ("n", top + y["n1"], top + y["n1"] - self.n_region),
-                ("n", top + y["n2"], top + y["n2"] - self.n_region), ("p", top + y["p2"], top + y["p2_low"]),
+        return [("p", top, top + y["p1_low"]), ("n", top + y["n1"], top + y["n1_low"]),
+                ("n", top + y["n2"], top + y["n2_low"]), ("p", top + y["p2"], top + y["p2_low"]),
                 ("ntap", top + y["vdd"] + MIN_REGION // 2, top + y["vdd"] - MIN_REGION // 2)]
 
     def row(self, canvas, cx, top, width, region, kind):
-        """Activ, contacts and dummy lines of one row; returns the contact y of its regions."""
+        """Activ, contacts and end dummies of one row; returns the contact y of its regions."""
         for side in (-1, 1):
             low, high = sorted([cx + side * self.drain, cx + side * self.source])
             canvas.box("activ", low, top - width, high, top)
             for x in (low, high):
                 canvas.box("activ", x - REGION_HALF, top - region, x + REGION_HALF, top)
-        # dummy lines run on into the band between N1 and N2, for Gat.e
-        reach = max(0, -(-POLY_LEAST // self.field) - region + 9) // 10 * 10
-        low, high = top - region - (reach if kind == "n1" else 0), top + (reach if kind == "n2" else 0)
-        for x in (-self.end - self.field // 2, 0, self.end + self.field // 2):
-            canvas.box("poly", cx + x - self.field // 2, low, cx + x + self.field // 2, high)
+            # an end dummy of an NMOS row is too short for Gat.e, so it grows downwards
+            x = cx + side * (self.end + self.field // 2)
+            low = min(top - region - ENDCAP, top + ENDCAP - (-(-POLY_LEAST // self.field) + 9) // 10 * 10)
+            canvas.box("poly", x - self.field // 2, low, x + self.field // 2, top + ENDCAP)
         ys = [top - region // 2 + offset for offset in contacts_across(region)]
         for side in (-1, 1):
             for x in (self.drain, self.source):
                 for y in ys:
                     canvas.square("cont", cx + side * x, y, CONT)
-        if kind in ("p1", "p2"):
-            half = self.source + REGION_HALF + PSD_GATE
+        if kind == "p":
+            half = self.end + self.field + PSD_GATE
             canvas.box("psd", cx - half, top - region - PSD_GATE, cx + half, top + PSD_GATE)
         return ys
 
-    def crossing(self, canvas, cx, metal1_y, metal2_y):
-        """Gate contacts of one pair. The left drain runs on Metal1 to the right
-        gate's tab at metal1_y, the right drain on Metal2 to the left gate's tab
-        at metal2_y."""
-        edge = self.gate + self.length
-        canvas.box("poly", cx + edge, metal1_y - HEAD_PAD // 2, cx + self.tab + HEAD_PAD // 2, metal1_y + HEAD_PAD // 2)
-        canvas.box("poly", cx - self.tab - HEAD_PAD // 2, metal2_y - HEAD_PAD // 2, cx - edge, metal2_y + HEAD_PAD // 2)
-        canvas.square("cont", cx + self.tab, metal1_y, CONT)
-        canvas.square("cont", cx - self.tab, metal2_y, CONT)
-        canvas.box("metal1", cx - self.drain - M1_SIDE, metal1_y - M1_SIDE, cx + self.tab + M1_SIDE, metal1_y + M1_SIDE)
-        canvas.box("metal2", cx - self.tab - M2_END, metal2_y - M2_WIDTH // 2, cx + self.drain + M2_WIDTH // 2,
-                   metal2_y + M2_WIDTH // 2)
-        canvas.square("via1", cx - self.tab, metal2_y, VIA)
-        canvas.box("metal1", cx - self.tab - M1_SIDE, metal2_y - PAD_HALF, cx - self.tab + M1_SIDE, metal2_y + PAD_HALF)
+    def tab(self, canvas, x_gate, x_contact, y):
+        """Poly tab from a gate to a contact at (x_contact, y), with its Metal1 pad."""
+        low, high = sorted([x_gate, x_gate + self.length, x_contact])[::2]
+        # a pad closer to its gate than Gat.b would leave a notch, so the tab is filled
+        gap = min(abs(x_contact - x_gate), abs(x_contact - x_gate - self.length)) - HEAD_PAD // 2
+        half = HEAD_PAD // 2 if gap < POLY_SPACE else POLY_WIDTH // 2
+        canvas.box("poly", low, y - half, high, y + half)
+        canvas.square("poly", x_contact, y, HEAD_PAD)
+        canvas.square("cont", x_contact, y, CONT)
+        canvas.box("metal1", x_contact - M1_SIDE, y - M1_SIDE, x_contact + M1_SIDE, y + M1_SIDE)
 
     def draw(self, canvas, cx, top, width):
         y = {name: top + value for name, value in self.y.items()}
-        drain, source = self.drain, self.source
-        p1 = self.row(canvas, cx, y["p1"], self.p_width, self.p_region, "p1")
-        n1 = self.row(canvas, cx, y["n1"], self.n_width, self.n_region, "n1")
-        n2 = self.row(canvas, cx, y["n2"], self.n_width, self.n_region, "n2")
-        p2 = self.row(canvas, cx, y["p2"], self.p_width, self.p_region, "p2")
+        drain, inner, source = self.drain, self.inner, self.source
+        p1 = self.row(canvas, cx, y["p1"], self.p_width, self.p_region, "p")
+        n1 = self.row(canvas, cx, y["n1"], self.n_width, self.n_region, "n")
+        n2 = self.row(canvas, cx, y["n2"], self.n_width, self.n_region, "n")
+        p2 = self.row(canvas, cx, y["p2"], self.p_width, self.p_region, "p")
 
-        # gates, each through a PMOS and the NMOS below or above it
+        # gates: upper ones from P1 to their jog, lower ones from their tab through P2
         for side in (-1, 1):
             low, high = sorted([cx + side * self.gate, cx + side * (self.gate + self.length)])
-            canvas.box("poly", low, y["n1"] - self.n_width - ENDCAP, high, y["p1"] + ENDCAP)
-            canvas.box("poly", low, y["p2_low"] - ENDCAP, high, y["n2"] + ENDCAP)
+            upper_top = y["over"] if side > 0 else y["p1"] + ENDCAP
+            canvas.box("poly", low, y["jog"] - POLY_WIDTH // 2, high, upper_top)
+            lower_low = y["under"] if side > 0 else y["p2_low"] - ENDCAP
+            canvas.box("poly", low, lower_low, high, y["tab"] + POLY_WIDTH // 2)
 
-        # upper pair: d on Metal1 from P1 and N1 to the band, db on Metal2
-        canvas.box("metal1", cx - drain - M1_SIDE, y["cross_d"] - M1_SIDE, cx - drain + M1_SIDE, max(p1) + CONT // 2)
-        canvas.box("metal1", cx + drain - M1_SIDE, min(p1) - LANDING, cx + drain + M1_SIDE, max(p1) + CONT // 2)
-        canvas.square("via1", cx + drain, min(p1), VIA)
-        canvas.square("via1", cx + drain, n1[0], VIA)
-        canvas.box("metal1", cx + drain - M1_SIDE, n1[0] - PAD_HALF, cx + drain + M1_SIDE, n1[0] + PAD_HALF)
-        canvas.box("metal2", cx + drain - M2_WIDTH // 2, y["cross_db"] - M2_WIDTH // 2, cx + drain + M2_WIDTH // 2, min(p1) + M2_END)
-        self.crossing(canvas, cx, y["upper_m1"], y["upper_m2"])
-
-        # band: d crosses right on Metal1, db left on Metal2
-        canvas.square("via1", cx - drain, y["tap_d"], VIA)
-        canvas.box("metal1", cx - drain - M1_SIDE, y["cross_d"] - M1_SIDE, cx + drain + M1_SIDE, y["cross_d"] + M1_SIDE)
-        canvas.box("metal1", cx + drain - M1_SIDE, n2[0] - PAD_HALF, cx + drain + M1_SIDE, y["cross_d"])
-        canvas.square("via1", cx + drain, n2[0], VIA)
-        canvas.box("metal2", cx - drain - M2_END, y["cross_db"] - M2_WIDTH // 2, cx + drain + M2_WIDTH // 2, y["cross_db"] + M2_WIDTH // 2)
-        canvas.square("via1", cx - drain, y["cross_db"], VIA)
+        # each side: the upper drain spine onto the lower gate's tab, and
+        # the upper gate's jog under it to the lower drain
         for side in (-1, 1):
-            x = cx + side * source
-            canvas.box("metal1", x - M1_SIDE, min(n2) - CONT // 2, x + M1_SIDE, max(n1) + CONT // 2)
-            canvas.square("via1", x, y["cross_db"], VIA)
+            gate_x = cx + side * self.gate if side > 0 else cx - self.gate - self.length
+            x_drain, x_inner = cx + side * drain, cx + side * inner
+            canvas.box("metal1", x_drain - M1_SIDE, y["tab"], x_drain + M1_SIDE, max(p1) + CONT // 2 + 50)
+            self.tab(canvas, gate_x, x_drain, y["tab"])
+            self.tab(canvas, gate_x, x_inner, y["jog"])
+            canvas.box("metal1", x_inner - M1_SIDE, min(n2) - M1_SIDE, x_inner + M1_SIDE, y["jog"])
+            low, high = sorted([x_inner, x_drain])
+            canvas.box("metal1", low - M1_SIDE, min(n2) - M1_SIDE, high + M1_SIDE, max(n2) + M1_SIDE)
+            canvas.box("metal1", x_drain - M1_SIDE, min(p2) - LANDING, x_drain + M1_SIDE, max(n2))
+            # port: the PMOS drain of the lower pair, to a Metal2 pad under the Metal3 column
+            canvas.square("via1", x_drain, min(p2), VIA)
+            canvas.square("metal2", x_drain, min(p2), PORT_PAD)
 
-        # lower pair: db on Metal1 from the band through N2 to P2, d on Metal2
-        canvas.box("metal1", cx - drain - M1_SIDE, min(p2) - CONT // 2, cx - drain + M1_SIDE, y["cross_db"] + LANDING)
-        canvas.box("metal1", cx + drain - M1_SIDE, min(p2) - CONT // 2, cx + drain + M1_SIDE, max(p2) + LANDING)
-        canvas.square("via1", cx + drain, max(p2), VIA)
-        canvas.box("metal2", cx + drain - M2_WIDTH // 2, max(p2) - M2_END, cx + drain + M2_WIDTH // 2, n2[0] + M2_END)
-        self.crossing(canvas, cx, y["lower_m1"], y["lower_m2"])
+        # db over P1: left drain to the right upper gate's tab
+        canvas.box("metal1", cx - drain - M1_SIDE, max(p1), cx - drain + M1_SIDE, y["over"])
+        canvas.box("metal1", cx - drain - M1_SIDE, y["over"] - M1_SIDE, cx + drain, y["over"] + M1_SIDE)
+        self.tab(canvas, cx + self.gate, cx + drain, y["over"])
+        # d under P2: left drain to the right lower gate's tab
+        canvas.box("metal1", cx - drain - M1_SIDE, y["under"], cx - drain + M1_SIDE, min(p2))
+        canvas.box("metal1", cx - drain - M1_SIDE, y["under"] - M1_SIDE, cx + drain, y["under"] + M1_SIDE)
+        self.tab(canvas, cx + self.gate, cx + drain, y["under"])
 
-        # sources to their tracks above P1 and below P2, and the N-well tap
+        # sources: PMOS to their tracks over P1 and under P2, NMOS to VSS between N1 and N2
         tracks = []
-        for side, upper, lower in [(-1, "xd", "xdb"), (1, "xdb", "xd")]:
+        for side, upper, lower in [(-1, "xdb", "xd"), (1, "xd", "xdb")]:
             x = cx + side * source
-            canvas.box("metal1", x - M1_SIDE, min(p1) - CONT // 2, x + M1_SIDE, y["p1"] + GAP_FIRST + LANDING)
-            canvas.via1_on_track(x, y["p1"] + GAP_FIRST)
-            canvas.box("metal1", x - M1_SIDE, y["track_p2"] - LANDING, x + M1_SIDE, max(p2) + CONT // 2)
-            canvas.via1_on_track(x, y["track_p2"])
-            tracks += [(upper, y["p1"] + GAP_FIRST, side, [x], []), (lower, y["track_p2"], side, [x], []),
-                       ("vss", y["cross_db"], side, [x], [])]
-        tracks += [("d", y["tap_d"], -1, [cx - drain], []), ("db", y["tap_d"], 1, [cx + drain], [])]
+            canvas.box("metal1", x - M1_SIDE, min(p1) - CONT // 2 - 50, x + M1_SIDE, y["over"] + LANDING)
+            canvas.via1_on_track(x, y["over"])
+            canvas.box("metal1", x - M1_SIDE, y["under"] - LANDING, x + M1_SIDE, max(p2) + CONT // 2 + 50)
+            canvas.via1_on_track(x, y["under"])
+            canvas.box("metal1", x - M1_SIDE, min(n2) - CONT // 2 - 50, x + M1_SIDE, max(n1) + CONT // 2 + 50)
+            canvas.via1_on_track(x, y["vss"])
+            tracks += [(upper, y["over"], side, [x], []), (lower, y["under"], side, [x], []),
+                       ("vss", y["vss"], side, [x], [])]
+        tracks += [("d", min(p2), -1, [cx - drain], [], "pad"), ("db", min(p2), 1, [cx + drain], [], "pad")]
         tap(canvas, width, y["vdd"], "n")
         tracks.append(("vdd", y["vdd"], 0, [], ["vdd"]))
         return tracks
@@ -546,6 +552,16 @@ def tap(canvas, width, y, kind):
 
 def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_rail, top_ports, bottom_ports):
     check_fingers(devices, strips)
+    # a column given as (offset, first, last) takes vias only from those strips, so
+    # that another net can use its x above or below
+    limits, plain = {}, {}
+    for net, entries in columns.items():
+        for entry in entries:
+            offset = entry[0] if isinstance(entry, tuple) else entry
+            plain.setdefault(net, []).append(offset)
+            if isinstance(entry, tuple):
+                limits[(net, offset)] = entry[1:]
+    columns = plain
     width = group_pitch()
     cx = width // 2
     layout = db.Layout()
@@ -569,13 +585,25 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
     rail_y = -inset(top_rail)
     tops, previous = [], None
     y_free = rail_y - RAIL_M2 // 2 - STRIP_SPACE
+    tie = None
     for one in built:
+        if isinstance(one, dict) and "tie" in one:
+            # N Activ above it keeps NW.d from the well, which encloses the tie by NW.e
+            tie = y_free - RAIL_M2 // 2
+            if previous is not None:
+                tie = min(tie, previous[1] + previous[0].activ_bottom() - NWELL_NACT - NWELL_TIE - MIN_REGION // 2 - 100)
+            tops.append(tie)
+            y_free = tie - RAIL_M2 // 2 - STRIP_SPACE
+            continue
         if isinstance(one, dict):
             # a strap band keeps clear of its neighbours, so both straps see the same
             tops.append(y_free - TWIST_SPACE)
             y_free = tops[-1] - (len(one["straps"]) - 1) * TRACK_PITCH - TWIST_SPACE
             continue
         top = y_free - one.above
+        if tie is not None:
+            top = min(top, tie - MIN_REGION // 2 - TIE_CLEAR)
+            tie = None
         if previous is not None and previous[0].spec["type"] != one.spec["type"]:
             # Activ on either side of the well's edge
             top = min(top, previous[1] + previous[0].activ_bottom() - NWELL_PACT - NWELL_NACT - 100)
@@ -594,17 +622,33 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
     canvas.label("metal1", top_rail, cx, rail_y)
     canvas.label("metal1", bottom_rail, cx, bottom_y)
 
-    tracks, straps, rows = [], [], [("ntap" if top_rail == "vdd" else "ptap", rail_top, rail_y - MIN_REGION // 2)]
+    extent = {"top": (rail_top, rail_y - RAIL_M2 // 2)}
+    tracks, straps, past, rows = [], [], {}, [("ntap" if top_rail == "vdd" else "ptap", rail_top, rail_y - MIN_REGION // 2)]
     for one, top in zip(built, tops):
         if isinstance(one, Strip):
             tracks += draw_strip(canvas, one, cx, top, columns)[1]
             rows.append((one.spec["type"], top, top + one.activ_bottom()))
+            extent[one.spec["name"]] = (top + one.above, top - one.below)
         elif isinstance(one, CrossBlock):
             tracks += one.draw(canvas, cx, top, width)
             rows += one.rows(top)
+            extent[one.spec["name"]] = (top + one.above, top - one.below)
+        elif "tie" in one:
+            extent[one["name"]] = (top + RAIL_M2 // 2, top - RAIL_M2 // 2)
+            tap(canvas, width, top, "n")
+            rows.append(("ntap", top + MIN_REGION // 2, top - MIN_REGION // 2))
+            tracks.append((one["tie"], top, 0, [], [one["tie"]]))
         else:
-            straps += [(net, top - index * TRACK_PITCH) for index, net in enumerate(one["straps"])]
+            at = [(net, top - index * TRACK_PITCH) for index, net in enumerate(one["straps"])]
+            extent[one["name"]] = (top + LANDING, at[-1][1] - LANDING)
+            straps += at
+            at = dict(at)
+            # the input columns run on past the last strap, so each crosses every other strap alike
+            for net, other in one.get("past", {}).items():
+                for x in columns[net]:
+                    past.setdefault((net, cx + x), []).append(at[other])
     rows.append(("ntap" if bottom_rail == "vdd" else "ptap", bottom_y + MIN_REGION // 2, bottom))
+    extent["bottom"] = (bottom_y + RAIL_M2 // 2, bottom)
 
     # N-well over each run of PMOS rows and N taps; a tap row at the cell's
     # edge takes the well to the edge
@@ -622,8 +666,14 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
 
     # Metal2 tracks to the columns on their side, rails along the whole cell
     reach = {}
-    for net, y, side, xs, rails in tracks:
+    for net, y, side, xs, rails, *kind in tracks:
         joined = [cx + x for x in columns.get(net, []) if x * side >= 0]
+        if kind == ["pad"]:
+            # a block's own Metal2 pad under the column
+            for x in joined:
+                if x in xs:
+                    reach.setdefault((net, x), []).append(y)
+            continue
         if net in rails:
             low, high = 0, width
         else:
@@ -639,6 +689,10 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
                 else:
                     middle = (low + high) // 20 * 10
                     low, high = middle - M2_LEAST // 2, middle + M2_LEAST // 2
+            # a balanced track runs as far each way, so mirror columns cross it alike
+            if kind == ["balance"]:
+                half = max(cx - low, high - cx)
+                low, high = cx - half, cx + half
         canvas.box("metal2", low, y - M2_WIDTH // 2, high, y + M2_WIDTH // 2)
         for x in joined:
             reach.setdefault((net, x), []).append(y)
@@ -655,12 +709,14 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
         for number, offset in enumerate(offsets):
             x = cx + offset
             ys = list(reach.get((net, x), []))
-            for y in ys:
-                canvas.via2_on_track(x, y)
             for rail, y in [(top_rail, rail_y), (bottom_rail, bottom_y)]:
                 if net == rail:
                     ys.append(y)
-                    canvas.via2_on_track(x, y)
+            if (net, offset) in limits:
+                first, last = limits[(net, offset)]
+                ys = [y for y in ys if extent[last][1] <= y <= extent[first][0]]
+            for y in ys:
+                canvas.via2_on_track(x, y)
             edge = None
             if number == 0 and net in top_ports:
                 edge = rail_top
@@ -670,11 +726,12 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
                 ys.append(bottom + LANDING)
             if len(ys) < 2:
                 raise ValueError(f"column {net} at {offset} joins nothing")
-            low, high = max(min(ys) - LANDING, bottom), min(max(ys) + LANDING, rail_top)
+            ends = ys + past.get((net, x), [])
+            low, high = max(min(ends) - LANDING, bottom), min(max(ends) + LANDING, rail_top)
             canvas.box("metal3", x - M2_WIDTH // 2, low, x + M2_WIDTH // 2, high)
             if number == 0 and (net in ports or net in labels):
                 canvas.label("metal3", net, x, high - 300 if edge == rail_top else low + 300)
-    rails = {net for *_, on_rails in tracks for net in on_rails}
+    rails = {net for _, _, _, _, on_rails, *_ in tracks for net in on_rails}
     for net in ports:
         if net not in columns and net not in (top_rail, bottom_rail) and net not in rails:
             raise ValueError(f"port {net} has no label")
@@ -683,7 +740,7 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
 
 def draw_sense_amp():
     return draw_cell("sense_amp", SENSE_DEVICES, SENSE_STRIPS, SENSE_COLUMNS, SENSE_PORTS,
-                     ["tail", "xd", "xdb", "saeb"], "vdd", "vss", ["in", "ref"], ["d", "db"])
+                     ["tail", "xd", "xdb", "saeb"], "vss", "vss", ["in", "ref", "eqb"], ["d", "db"])
 
 
 def draw_keeper():
