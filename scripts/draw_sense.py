@@ -70,7 +70,7 @@ SENSE_STRIPS = [
     {"name": "tail_tie", "tie": "vdd"},
     {"name": "tail", "type": "p",
      "tokens": ["saeb", ("XMP1", "sae"), "vdd", ("XMP2", "saeb"), "tail", "|", "vdd", ("XMP9", "eqb"), "tail"],
-     "gates": [("sae", "eqb"), "saeb"], "diffusions": ["tail", "saeb", "vdd"], "rails": ["vdd"], "balance": ["saeb"]},
+     "gates": [("sae", "eqb"), "saeb"], "diffusions": ["tail", "saeb", "vdd"], "rails": ["vdd"]},
     {"name": "input_a", "type": "p",
      "tokens": ["tail", ("dummy", "tail"), "tail", ("XMP3", "in"), "xd", ("XMP3", "in"), "tail",
                 ("XMP4", "ref"), "xdb", ("XMP4", "ref"), "tail", ("dummy", "tail"), "tail"],
@@ -91,33 +91,34 @@ SENSE_STRIPS = [
 # mirror on the right, with the Q driver between them in two fingers.
 KEEPER_STRIPS = [
     {"name": "pull_down", "type": "n",
-     "tokens": ["|", "qb", ("XMN2", "qhold"), "vss", ("XMN1", "d"), "qb", "|",
+     "tokens": ["|", "qb", ("XMN1", "d"), "vss", ("XMN2", "qhold"), "qb", "|",
                 "vss", ("XMN5", "qb"), "q", ("XMN5", "qb"), "vss", "|",
-                "qhold", ("XMN3", "db"), "vss", ("XMN4", "qb"), "qhold", "|"],
-     "gates": [("d", "db"), None, "qb", "qhold"], "diffusions": ["vss", ("qb", "qhold"), "q"]},
+                "qhold", ("XMN4", "qb"), "vss", ("XMN3", "db"), "qhold", "|"],
+     "gates": [("d", "db"), None, "qb", None, "qhold"], "diffusions": ["vss", ("qb", "qhold"), "q"]},
     {"name": "pull_up", "type": "p",
      "tokens": ["|", "qb", ("XMP2", "qhold"), "set", ("XMP1", "d"), "vdd", "|",
                 "vdd", ("XMP5", "qb"), "q", ("XMP5", "qb"), "vdd", "|",
                 "vdd", ("XMP3", "db"), "reset", ("XMP4", "qb"), "qhold", "|"],
-     "gates": [("d", "db"), None, "qb", "qhold"], "diffusions": ["vdd", ("qb", "qhold"), "q"]},
+     "gates": [("d", "db"), None, "qb", None, "qhold"], "diffusions": ["vdd", ("qb", "qhold"), "q"]},
 ]
 
 # Metal3 columns, offsets in nm from the cell's centre. A net of a mirror
 # pair has one column in each half, joined by a strap; the first column of a
 # port runs to the cell's edge. Columns of two nets share an x where they
 # lie in different parts of the cell (the inputs above the twist, SAE and
-# SAEB below it). The columns that pass the cross-coupled block keep outside
-# it, and d and db leave it by their own columns 1 um apart.
+# SAEB below it; a VSS or VDD shield above the inputs). The columns that
+# pass the cross-coupled block keep outside it, and d and db leave it by
+# their own columns 2.4 um apart, at the x of the keeper's.
 SENSE_COLUMNS = {"tail": [0],
                  "in":   [-840, 1680],   "ref":  [840, -1680],
-                 "d":    [-1000],        "db":   [1000],
+                 "d":    [-1200],        "db":   [1200],
                  "xd":   [-2520, 3780],  "xdb":  [2520, -3780],
                  "sae":  [-4200],        "eqb":  [4200],
                  "saeb": [-5880],
                  "vss":  [-4620, 4620, (-2520, "top", "enable"), (2520, "top", "enable")],
                  "vdd":  [-5040, 5040, (-2520, "tail_tie", "tail"), (2520, "tail_tie", "tail")]}
 
-KEEPER_COLUMNS = {"d": [-1000], "db": [1000], "qb": [-2520, 3360], "qhold": [2520, -3360], "q": [5040],
+KEEPER_COLUMNS = {"d": [-1200], "db": [1200], "qb": [-2520], "qhold": [2520], "q": [5040],
                   "vss": [-4200, 4200], "vdd": [-4200, 4200]}
 
 SENSE_PORTS  = ["in", "ref", "sae", "eqb", "d", "db", "vdd", "vss"]
@@ -145,14 +146,16 @@ TAP_PITCH    = 1000
 EDGE         = 300                                 # Activ of a tap back from the cell's sides, NW.e
 TAP_BELOW    = 1200                                # source track to the N-well tap under P2
 TIE_CLEAR    = PSD_GATE + PSD_NACT                 # tie row's Activ to the PMOS Activ below it
-CROSS_DRAIN  = 1000                                # centre to a cross-coupled drain, keeps d and db 2 um apart
-CROSS_INNER  = 500                                 # centre to the Metal1 of a band jog and its port
-CROSS_OVER   = 300                                 # P1 to the wires over it, P2 to those under it
-TAB_DROP     = 300                                 # lower gates' tab to N2, M1.b to the N2 drains
+CROSS_DRAIN  = 1200                                # centre to a cross-coupled drain, keeps d and db 2.4 um apart
+CROSS_INNER  = 600                                 # centre to the poly drop of a band jog
+CROSS_OVER   = 450                                 # P1 to the wires over it, P2 to those under it
+TAB_DROP     = 450                                 # lower gates' tab to N2, clear of the N2 drains' Metal1
 PORT_PAD     = 400                                 # Metal2 under a port's via, M2.d
 POLY_WIDTH   = 130                                 # Gat.a, for tabs and jogs on field
+JOG_CLEAR    = 300                                 # jog to the tab under it, more than Gat.b, as they are d and db
+SHIELD       = 160                                 # VSS Metal1 between the halves of the block, M1.a
+M1_SPACE     = 180                                 # M1.b
 POLY_LEAST   = 90000                               # Gat.e, nm2
-PAD_HALF     = 180                                 # Metal1 pad under a via, for M1.d
 
 
 # ----------------------------------------------------------------------------
@@ -383,9 +386,9 @@ class CrossBlock:
     device's centroid is the centre. Each side joins its upper drain to the
     lower gate and its upper gate to the lower drain between N1 and N2, the
     first through a Metal1 spine onto a poly tab, the second through a poly
-    jog under that spine. The two halves of db meet over P1 and those of d
-    under P2, the only places where d and db wiring crosses the centre, so
-    d and db stay about 1 um apart everywhere else.
+    jog and drop beside that spine. The two halves of db meet over P1 and
+    those of d under P2, the only places where d and db wiring crosses the
+    centre, and a VSS line down the centre keeps the halves from facing.
     """
 
     FINGERS = ("XMP5", "XMP6", "XMN2", "XMN3")
@@ -419,10 +422,11 @@ class CrossBlock:
         y["over"] = CROSS_OVER
         y["n1"] = y["p1_low"] - NWELL_PACT - NWELL_NACT
         y["n1_low"] = y["n1"] - self.n_region
-        y["jog"] = y["n1_low"] - POLY_ACT - HEAD_PAD // 2
-        y["tab"] = y["jog"] - POLY_WIDTH // 2 - POLY_SPACE - HEAD_PAD // 2
+        y["jog"] = y["n1_low"] - POLY_ACT - POLY_WIDTH // 2
+        y["tab"] = y["jog"] - POLY_WIDTH // 2 - JOG_CLEAR - HEAD_PAD // 2
         y["vss"] = (y["jog"] + y["tab"]) // 20 * 10
         y["n2"] = y["tab"] - TAB_DROP
+        y["drop"] = y["n2"] + HEAD
         y["n2_low"] = y["n2"] - self.n_region
         y["p2"] = y["n2_low"] - NWELL_PACT - NWELL_NACT
         y["p2_low"] = y["p2"] - self.p_region
@@ -489,15 +493,20 @@ class CrossBlock:
             lower_low = y["under"] if side > 0 else y["p2_low"] - ENDCAP
             canvas.box("poly", low, lower_low, high, y["tab"] + POLY_WIDTH // 2)
 
-        # each side: the upper drain spine onto the lower gate's tab, and
-        # the upper gate's jog under it to the lower drain
+        # each side: the upper drain spine onto the lower gate's tab, and the
+        # upper gate's jog under it down to the lower drain. The jog stays on
+        # poly beside the spine, because Metal1 there would couple d to db.
         for side in (-1, 1):
             gate_x = cx + side * self.gate if side > 0 else cx - self.gate - self.length
             x_drain, x_inner = cx + side * drain, cx + side * inner
             canvas.box("metal1", x_drain - M1_SIDE, y["tab"], x_drain + M1_SIDE, max(p1) + CONT // 2 + 50)
             self.tab(canvas, gate_x, x_drain, y["tab"])
-            self.tab(canvas, gate_x, x_inner, y["jog"])
-            canvas.box("metal1", x_inner - M1_SIDE, min(n2) - M1_SIDE, x_inner + M1_SIDE, y["jog"])
+            low, high = sorted([gate_x, gate_x + self.length, x_inner - POLY_WIDTH // 2, x_inner + POLY_WIDTH // 2])[::3]
+            canvas.box("poly", low, y["jog"] - POLY_WIDTH // 2, high, y["jog"] + POLY_WIDTH // 2)
+            canvas.box("poly", x_inner - POLY_WIDTH // 2, y["drop"], x_inner + POLY_WIDTH // 2, y["jog"])
+            canvas.square("poly", x_inner, y["drop"], HEAD_PAD)
+            canvas.square("cont", x_inner, y["drop"], CONT)
+            canvas.box("metal1", x_inner - M1_SIDE, min(n2) - M1_SIDE, x_inner + M1_SIDE, y["drop"] + M1_SIDE)
             low, high = sorted([x_inner, x_drain])
             canvas.box("metal1", low - M1_SIDE, min(n2) - M1_SIDE, high + M1_SIDE, max(n2) + M1_SIDE)
             canvas.box("metal1", x_drain - M1_SIDE, min(p2) - LANDING, x_drain + M1_SIDE, max(n2))
@@ -523,9 +532,14 @@ class CrossBlock:
             canvas.box("metal1", x - M1_SIDE, y["under"] - LANDING, x + M1_SIDE, max(p2) + CONT // 2 + 50)
             canvas.via1_on_track(x, y["under"])
             canvas.box("metal1", x - M1_SIDE, min(n2) - CONT // 2 - 50, x + M1_SIDE, max(n1) + CONT // 2 + 50)
+            tracks += [(upper, y["over"], side, [x], []), (lower, y["under"], side, [x], [])]
+
+        # VSS between the halves, so the two sides' d and db wiring do not face each other
+        canvas.box("metal1", cx - SHIELD // 2, y["under"] + M1_SIDE + M1_SPACE, cx + SHIELD // 2,
+                   y["over"] - M1_SIDE - M1_SPACE)
+        for x in (cx - source, cx, cx + source):
             canvas.via1_on_track(x, y["vss"])
-            tracks += [(upper, y["over"], side, [x], []), (lower, y["under"], side, [x], []),
-                       ("vss", y["vss"], side, [x], [])]
+        tracks.append(("vss", y["vss"], 0, [cx - source, cx, cx + source], []))
         tracks += [("d", min(p2), -1, [cx - drain], [], "pad"), ("db", min(p2), 1, [cx + drain], [], "pad")]
         tap(canvas, width, y["vdd"], "n")
         tracks.append(("vdd", y["vdd"], 0, [], ["vdd"]))
