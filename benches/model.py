@@ -34,7 +34,8 @@ IVERILOG_SECONDS = 120
 # Model parameters in the order the model reads them, in ns and V
 PARAMETERS = ["t_clk_wl", "t_clk_sae", "vp", "vp_ref", "vp_idle", "droop", "tau_cell", "delay_cell",
               "tau_ref", "delay_ref", "tau_ref_idle", "delay_ref_idle", "tau_ref_tm", "delay_ref_tm",
-              "offset", "split_fit", "t_rise_fit", "tau_rise", "t_fall_fit", "tau_fall", "t_sae_high"]
+              "offset", "split_fit", "t_rise_fit", "tau_rise", "t_fall_fit", "tau_fall", "t_sae_high",
+              "t_keep_rise", "t_keep_fall"]
 
 EVENT = re.compile(r"^(edge|q|end)\s+(.*)$")
 
@@ -201,6 +202,10 @@ meas tran t_sae when v(sae)=$&half rise=2
 meas tran t_q when v(q)=$&half {edge}=1 td={judged:.6g}
 let {name} = 1e9*(t_q - t_sae)
 echo "{name} = $&{name}"
+let split = abs(v(d) - v(db))
+meas tran t_decide when split=$&half rise=1 td={judged:.6g}
+let {name}_decide = 1e9*(t_decide - t_sae)
+echo "{name}_decide = $&{name}_decide"
 """
 
 
@@ -236,6 +241,13 @@ def regeneration(small_ns, large_ns):
     return (small_ns - large_ns) / math.log(SPLIT_LARGE / SPLIT_SMALL)
 
 
+def keeper_delay(q_ns, decide_ns):
+    """Latch decision (d and db half a supply apart) to Q; the keeper holds past SAE's fall."""
+    if not 0 < decide_ns < q_ns:
+        raise BenchError(f"latch: Q at {q_ns:.4g} ns does not follow the decision at {decide_ns:.4g} ns")
+    return q_ns - decide_ns
+
+
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -262,6 +274,8 @@ def model_parameters(path, delays, offset_mv):
         "t_fall_fit":     delays["fall_large_ns"],
         "tau_fall":       regeneration(delays["fall_small_ns"], delays["fall_large_ns"]),
         "t_sae_high":     path["sae_high_ns"],
+        "t_keep_rise":    keeper_delay(delays["rise_large_ns"], delays["rise_large_ns_decide"]),
+        "t_keep_fall":    keeper_delay(delays["fall_large_ns"], delays["fall_large_ns_decide"]),
     }
 
 
@@ -306,6 +320,7 @@ def block_parameters(folder, header, netlist):
     path = check_path(ngspice_run.figures(ngspice_run.simulate(folder, "model_path",
                                                                path_deck(header, netlist))))
     names = [trial[0] for trial in latch_trials(path)]
+    names += [f"{name}_decide" for name in names]
     found = ngspice_run.figures(ngspice_run.simulate(folder, "model_latch", latch_deck(header, netlist, path)))
     delays = dict(zip(names, ngspice_run.need(found, names, "latch")))
     offset_deck = latch_held.latch_deck(header, netlist, path["cm_one_mv"] / 1000,

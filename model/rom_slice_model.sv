@@ -46,6 +46,8 @@ module rom_slice_model (
     real t_fall_fit     = 0.457;   // SAE to Q falling at split_fit
     real tau_fall       = 0.052;   // regeneration time constant, Q falling
     real t_sae_high     = 0.700;   // SAE high time, the latest decision
+    real t_keep_rise    = 0.150;   // latch decision to Q rising, the keeper
+    real t_keep_fall    = 0.200;   // latch decision to Q falling
 
     // ------------------------------------------------------------------------
     // Parameter file
@@ -89,6 +91,8 @@ module rom_slice_model (
                     "t_fall_fit":     t_fall_fit     = value;
                     "tau_fall":       tau_fall       = value;
                     "t_sae_high":     t_sae_high     = value;
+                    "t_keep_rise":    t_keep_rise    = value;
+                    "t_keep_fall":    t_keep_fall    = value;
                     default: $fatal(1, "rom_slice_model: unknown parameter %0s in %s", name, path);
                 endcase
             end
@@ -169,10 +173,11 @@ module rom_slice_model (
                     value      = (difference < offset);
                     overdrive  = (difference > offset) ? difference - offset : offset - difference;
 
-                    // a latch that has not decided when SAE falls leaves Q held
+                    // A latch that has not decided when SAE falls leaves Q held.
+                    // The keeper latches the decision, so Q itself may move later.
                     if (overdrive > 0.0) begin
                         delay = resolve_time(value, overdrive);
-                        if (delay < t_sae_high && value !== Q[bit_index])
+                        if (delay - (value ? t_keep_rise : t_keep_fall) < t_sae_high && value !== Q[bit_index])
                             Q[bit_index] <= #(t_clk_sae + delay) value;
                     end
                 end

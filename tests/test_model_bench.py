@@ -20,7 +20,7 @@ PARAMETERS = {"t_clk_wl": 0.8, "t_clk_sae": 1.3, "vp": 0.6, "vp_ref": 0.6, "vp_i
               "tau_cell": 0.5, "delay_cell": 0.0, "tau_ref": 1.0, "delay_ref": 0.0, "tau_ref_idle": 1.4,
               "delay_ref_idle": 0.0, "tau_ref_tm": 0.7, "delay_ref_tm": 0.0,
               "offset": 0.0, "split_fit": 0.12, "t_rise_fit": 0.3, "tau_rise": 0.04, "t_fall_fit": 0.45,
-              "tau_fall": 0.05, "t_sae_high": 0.7}
+              "tau_fall": 0.05, "t_sae_high": 0.7, "t_keep_rise": 0.1, "t_keep_fall": 0.15}
 
 # ----------------------------------------------------------------------------
 # Latch fit and path checks
@@ -62,12 +62,23 @@ def test_path_sae_before_wordline_fails():
 
 
 def test_parameters_from_block_runs():
-    delays = {"fall_small_ns": 0.53, "fall_large_ns": 0.46, "rise_small_ns": 0.34, "rise_large_ns": 0.29}
+    delays = {"fall_small_ns": 0.53, "fall_large_ns": 0.46, "rise_small_ns": 0.34, "rise_large_ns": 0.29,
+              "fall_small_ns_decide": 0.30, "fall_large_ns_decide": 0.26, "rise_small_ns_decide": 0.22,
+              "rise_large_ns_decide": 0.19}
     parameters = model.model_parameters(PATH_VALUES, delays, -1.5)
     assert parameters["vp"] == pytest.approx(0.612)
     assert parameters["offset"] == pytest.approx(-0.0015)
     assert parameters["t_fall_fit"] == 0.46 and parameters["t_rise_fit"] == 0.29
     assert parameters["tau_fall"] > parameters["tau_rise"] > 0
+    assert parameters["t_keep_fall"] == pytest.approx(0.20) and parameters["t_keep_rise"] == pytest.approx(0.10)
+
+
+def test_keeper_delay_refuses_a_q_before_the_decision():
+    assert model.keeper_delay(0.46, 0.26) == pytest.approx(0.20)
+    with pytest.raises(ngspice_run.BenchError):
+        model.keeper_delay(0.26, 0.46)
+    with pytest.raises(ngspice_run.BenchError):
+        model.keeper_delay(0.46, 0.0)
 
 
 def test_split_known_answer():
@@ -99,7 +110,9 @@ def test_split_margin_read_uses_only_the_reference():
 
 def test_split_check_against_the_path_run():
     parameters = model.model_parameters(PATH_VALUES, {"fall_small_ns": 0.53, "fall_large_ns": 0.46,
-                                                      "rise_small_ns": 0.34, "rise_large_ns": 0.29}, 0.0)
+                                                      "rise_small_ns": 0.34, "rise_large_ns": 0.29,
+                                                      "fall_large_ns_decide": 0.26,
+                                                      "rise_large_ns_decide": 0.19}, 0.0)
     figures = model.split_check(parameters, PATH_VALUES)
     assert figures["split_zero_path_mv"] == 150.0 and figures["split_one_path_mv"] == 110.0
     assert figures["split_zero_model_mv"] == pytest.approx(1000 * model.model_split(parameters, False, False, True))
@@ -231,6 +244,17 @@ def test_model_holds_q_when_the_latch_cannot_decide(tmp_path):
     # an SAE pulse shorter than any decision leaves the keeper holding
     edges, events, _ = run_model(tmp_path, dict(PARAMETERS, t_sae_high=0.05), [(4, 0), (9, 0)])
     assert events == []
+
+
+def test_model_moves_q_after_sae_falls_when_the_latch_decided_before(tmp_path):
+    # Q falls about 0.45 ns after SAE, past a 0.40 ns pulse, but the latch
+    # decides 0.15 ns before that and the keeper holds the decision
+    (tmp_path / "held").mkdir()
+    (tmp_path / "moved").mkdir()
+    _, held, _ = run_model(tmp_path / "held", dict(PARAMETERS, t_sae_high=0.40, t_keep_fall=0.0,
+                                                   t_keep_rise=0.0), [(4, 0), (9, 0)])
+    _, moved, _ = run_model(tmp_path / "moved", dict(PARAMETERS, t_sae_high=0.40), [(4, 0), (9, 0)])
+    assert len(moved) > len(held)
 
 
 def test_model_rejects_an_unknown_parameter(tmp_path):
