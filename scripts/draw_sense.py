@@ -58,10 +58,14 @@ KEEPER_DEVICES = {
 #
 # The input pair is a cross-quad of two strips, the second the mirror of the
 # first, so each device's centroid is the cell's centre and the mirror swaps
-# the two halves of the latch. The cross-coupled pairs are a block of their
-# own, drawn the same way, at the bottom edge where the keeper abuts. The
-# enable inverter sits just under the tail switch, so SAE stays inside a
-# few um and SAEB reaches the reset devices by one column down the side.
+# the two halves of the latch. IN and REF cross over the second strip only,
+# where each takes a whole gate track from its fingers to its column, one
+# empty track apart. IN's column passes REF's track to reach its own, so
+# REF's column runs on ("past") to the empty track to load both alike. The
+# cross-coupled pairs are a block of their own, drawn the same way, at the
+# bottom edge where the keeper abuts. The enable inverter sits just under the
+# tail switch, so SAE stays inside a few um and SAEB reaches the reset
+# devices by one column down the side.
 SENSE_STRIPS = [
     {"name": "enable", "type": "n",
      "tokens": ["|", "vss", ("XMN1", "sae"), "saeb", ("XMN1", "sae"), "vss", ("XMN1", "sae"), "saeb",
@@ -78,8 +82,8 @@ SENSE_STRIPS = [
     {"name": "input_b", "type": "p",
      "tokens": ["tail", ("dummy", "tail"), "tail", ("XMP4", "ref"), "xdb", ("XMP4", "ref"), "tail",
                 ("XMP3", "in"), "xd", ("XMP3", "in"), "tail", ("dummy", "tail"), "tail"],
-     "gates": [("ref", "in")], "diffusions": ["tail", ("xdb", "xd")]},
-    {"name": "input_twist", "straps": ["xd", "vdd", "in", "vdd", "ref", "vdd", "xdb"], "past": {"in": "xdb", "ref": "xdb"}},
+     "gates": ["in", None, "ref"], "diffusions": ["tail", ("xdb", "xd")], "past": {"ref": 1}},
+    {"name": "input_twist", "straps": ["xd", "vdd", "xdb"]},
     {"name": "cross", "block": "cross"},
     {"name": "reset", "type": "n",
      "tokens": ["|", "vss", ("XMN6", "saeb"), "d", "|", "xd", ("XMN4", "saeb"), "xdb", "|",
@@ -104,13 +108,15 @@ KEEPER_STRIPS = [
 
 # Metal3 columns, offsets in nm from the cell's centre. A net of a mirror
 # pair has one column in each half, joined by a strap; the first column of a
-# port runs to the cell's edge. Columns of two nets share an x where they
-# lie in different parts of the cell (the inputs above the twist, SAE and
-# SAEB below it; a VSS or VDD shield above the inputs). The columns that
+# port runs to the cell's edge. IN and REF have one column each, from the
+# top edge to the input pair and no further, over the outer gates of their
+# first strip, so their wiring stays short and the tail column runs between
+# them. Columns of two nets share an x where they lie in different parts of
+# the cell (a VSS or VDD shield above the inputs). The columns that
 # pass the cross-coupled block keep outside it, and d and db leave it by
 # their own columns 2.4 um apart, at the x of the keeper's.
 SENSE_COLUMNS = {"tail": [0],
-                 "in":   [-840, 1680],   "ref":  [840, -1680],
+                 "in":   [-1050],        "ref":  [1050],
                  "d":    [-1200],        "db":   [1200],
                  "xd":   [-2520, 3780],  "xdb":  [2520, -3780],
                  "sae":  [-4200],        "eqb":  [4200],
@@ -641,6 +647,10 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
     for one, top in zip(built, tops):
         if isinstance(one, Strip):
             tracks += draw_strip(canvas, one, cx, top, columns)[1]
+            # a column running on to one of the strip's gate tracks
+            for net, index in one.spec.get("past", {}).items():
+                for x in columns[net]:
+                    past.setdefault((net, cx + x), []).append(top + HEAD + FIRST_GATE + index * TRACK_PITCH)
             rows.append((one.spec["type"], top, top + one.activ_bottom()))
             extent[one.spec["name"]] = (top + one.above, top - one.below)
         elif isinstance(one, CrossBlock):
@@ -656,11 +666,6 @@ def draw_cell(name, devices, strips, columns, ports, labels, top_rail, bottom_ra
             at = [(net, top - index * TRACK_PITCH) for index, net in enumerate(one["straps"])]
             extent[one["name"]] = (top + LANDING, at[-1][1] - LANDING)
             straps += at
-            at = dict(at)
-            # the input columns run on past the last strap, so each crosses every other strap alike
-            for net, other in one.get("past", {}).items():
-                for x in columns[net]:
-                    past.setdefault((net, cx + x), []).append(at[other])
     rows.append(("ntap" if bottom_rail == "vdd" else "ptap", bottom_y + MIN_REGION // 2, bottom))
     extent["bottom"] = (bottom_y + RAIL_M2 // 2, bottom)
 
