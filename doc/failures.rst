@@ -566,3 +566,63 @@ standard deviations (the expected worst of 20), which gave the half cell
 0.15/1.15 um and the quarter 0.15/1.07 um (``signoff sim`` of the margin and
 weak-cell margin benches at every corner, 20 samples, at 86e49c4). The
 figures that CI judges are those of the committed drawing's own draw.
+
+36 Redrawing the latch for short wires
+======================================
+
+The redrawn latch (enable inverter at the top, the cross-coupled quad at
+the keeper's edge) went through these failures, each found with
+``signoff run signoff/sense_amp.toml`` and ``scripts/sense_caps.py`` on
+working copies. With the input pair at the top and the tail below it, xd
+and xdb ran the whole height and reached 10.2 and 10.5 fF, and the decision
+for 10 mV at ss_cold grew to 977 ps, so the enable inverter went to the top
+and the input pair below the tail. A dictionary keyed by net collapsed the
+three VDD twist straps into one, so only xdb's strap was shielded (xd 7.33
+against xdb 8.31 fF), and the straps are now a list. The inputs coupled
+unequally to SAE and saeb (in to sae 0.094 fF against ref to sae 0.037 fF),
+which gave the two input signs 772 and 827 ps at ss_cold, so the saeb
+tracks were drawn symmetric in the enable and reset strips and VSS and VDD
+shield columns were put between the input and the enable columns. VDD
+shields between xd and xdb added 7 fF to each and were removed. Moving the
+cross-coupled gates 200 nm away from the drains left d to db at 1.1 fF,
+because the coupling was between Metal1 sidewalls (0.15 fF/um at 0.24 um,
+against 0.011 fF/um from Metal1 to poly in test cells), so the Metal1 drops
+beside the spines became poly. In the keeper, qb and qhold side by side in
+two columns each coupled by 3.1 fF, and the fall from db to Q at ss, 1.08 V
+and 85 C took 488 ps against 340 ps on the schematic; one column each,
+spacer tracks and a reordered pull-down brought it to 390 ps. The redrawn
+latch gave d and db 2.98 fF, d to db 0.46 fF and SAE 5.45 fF, but its
+inputs still carried 5.86 fF each with 1.56 fF between them (entry 37).
+
+37 Sense inputs shortened
+=========================
+
+The in and ref columns of the redrawn latch ran about 18 um past the
+enable, tie and tail rows, and in the slice the stored-0 and stored-1
+splits at tt were 122 and 122 mV against 172 and 125 mV with the schematic
+latch (margin bench, two samples, at 25b598b). In and ref now each take a
+gate track across the second input strip to a single Metal3 column, which
+brought them to 2.81 fF each and in to ref to 0.56 fF, and the splits to
+136 and 133 mV (the same run at f0eccef). A full-width VDD shield between
+the two tracks cut the coupling to 0.44 fF but raised each input to over
+3.1 fF, and was not kept. About 0.3 fF of the remaining coupling is between
+the two input strips' fingers, so the aim of 0.3 fF would need another
+finger arrangement. The lighter inputs take more kickback, and the decision
+at ff_hot is 1.6 ps slower (292.4 against 290.8 ps) while ss_cold is 11 ps
+faster (768.7 against 780.0 ps).
+
+38 Model held Q when the keeper was slower than SAE's pulse
+===========================================================
+
+With the drawn latch and keeper the model bench failed at ss_cold (access
+error 114%, ``signoff sim signoff/tiller_rom.toml model`` at 25b598b): the latch runs put Q's fall 0.918 ns after
+SAE at a 120 mV split, and SAE is high for 0.881 ns there, so the model's
+rule that a latch which has not decided when SAE falls leaves Q held kept
+Q for two of the six reads. The transistor latch had decided well before
+SAE fell, and the keeper, a NOR latch, held the decision and moved Q later.
+The latch runs now also measure the decision (d and db half a supply
+apart), the model takes the keeper's delay from Q's edge less the decision
+for each edge (t_keep_rise, t_keep_fall), and the rule compares the
+decision with SAE's high time. A test runs the model both ways on a pulse
+shorter than Q's delay but longer than the decision. The model bench then
+met its row at every corner (0.89 to 2.41%, the same run at 703b13f).
