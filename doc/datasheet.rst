@@ -1116,39 +1116,125 @@ the flow bench and is not placed beside the core in any layout.
    Figure 1. The drawn core (``scripts/plot_core.py`` from the GDS that
    ``make layout`` builds).
 
+The sense latch and the keeper are drawn by ``scripts/draw_sense.py``
+from one device table, one latch and its keeper under each group at the
+core's group pitch (12.76 um, taken from the core's floor plan). The keeper
+abuts the latch on a shared VSS rail, and their d and db Metal3 columns
+meet there 2.4 um apart. The table below gives the size of each drawn
+block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - rom_core
+     - 52.53
+     - 35.13
+     - 1,846
+   * - sense_amp
+     - 12.76
+     - 28.24
+     - 360
+   * - keeper
+     - 12.76
+     - 10.14
+     - 129
+
+From the top the latch holds the VSS tap rail with the SAE rail beneath it,
+the enable inverter, an N-tap row, the tail strip (enable PMOS, tail switch
+and tail keeper), the input pair, a twist band in which the xd and xdb
+straps are separated by a VDD strap, the cross-coupled block and the reset
+strip. The input pair is a cross-quad of two strips with a dummy gate at
+each end, so each device's centroid is the cell's centre. SA_IN and SA_REF
+enter at the top edge on one Metal3 column each, 1.05 um either side of
+the centre, and cross over the second input strip on gate tracks one empty
+track apart. The cross-coupled pairs form a cross-quad at the keeper's
+edge, each finger a PMOS above an NMOS on one gate with the d and db drains
+2.4 um apart and a VSS line between them. The NMOS pair is drawn as two
+0.15 um fingers a device. SAE stays within the top 3 um, and the enable
+inverter drives saeb down one column at the cell's edge. The keeper is
+mirrored the same way, with the Q driver in its middle fingers.
+
+The table below gives the wiring capacitance of the latch's nets in its
+C-only extraction (each net to all others, ``signoff run
+signoff/sense_amp.toml`` at f0eccef, read by ``scripts/sense_caps.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest coupling (fF)
+   * - in, ref
+     - 2.81, 2.81
+     - in to ref 0.56
+   * - d, db
+     - 2.98, 2.99
+     - d to db 0.46
+   * - xd, xdb
+     - 7.77, 7.76
+     -
+   * - tail
+     - 7.14
+     -
+   * - sae
+     - 5.44
+     - sae to saeb 1.49
+
+The in to ref and d to db differences are -0.001 and -0.004 fF. The
+decision time of the extracted latch into its keeper for a 10 mV input
+(row decision_time of ``signoff/sense_amp.toml``, bound 800 ps) is 437 ps
+at tt, 769 ps at ss_cold and 292 ps at ff_hot, against 391, 684 and
+271 ps on the schematic. The keeper's Q edge into 20 fF (row q_edge of
+``signoff/keeper.toml``, bound 150 ps) is 98, 142 and 76 ps at the same
+corners. Both cells are DRC-clean and LVS-matched, the worst LU.b distance
+is 7.7 um and no wide-line spacing is violated. A planted slip, the gate
+of the xd to xdb reset device drawn on sae instead of saeb, is caught by
+LVS. The wiring between the blocks (SAE and EQB to the four latches, Q to
+the slice's edge) is held by the routing estimate ``circuits/routing.spice``
+until the slice is assembled and extracted.
+
+.. figure:: plots/sense_keeper.png
+
+   Figure 2. The drawn latch and keeper under the core
+   (``scripts/plot_sense.py`` from the GDS that ``make layout`` builds).
+
 11 Plots
 ========
 
 Each plot is drawn by a committed script (``make plots``) and names its run
-in its title. Figure 2 shows the first accesses of the read bench at
+in its title. Figure 3 shows the first accesses of the read bench at
 ss_cold: address 4 (0000) from the operating point, address 0 (1111), a
-CE-low cycle in which Q holds, address 4 again and address 1. Figure 3 shows
+CE-low cycle in which Q holds, address 4 again and address 1. Figure 4 shows
 the first read after idle at ss_cold, a stored 0 on column 0 of group 0,
 from the margin bench with mismatch sample 1, the worst stored-0 split. The
 sense inputs follow their bitlines, and SA_REF is 114 mV below SA_IN at
-SAE. Figure 4 gives the split and the latch offset against corner, and
-Figure 5 the worst clock-to-Q of the model bench's six transistor reads and
+SAE. Figure 5 gives the split and the latch offset against corner, and
+Figure 6 the worst clock-to-Q of the model bench's six transistor reads and
 of the model on the same reads, against supply at three temperatures (tt
 process, nine runs of ``signoff sim`` of the model bench at 081736b).
 Figures 2 to 4 are from the clean-clone CI run at c28e99f of section 5.
 
 .. figure:: plots/read_ss_cold.png
 
-   Figure 2. Clock, latch 0 outputs and Q at ss_cold (extracted core).
+   Figure 3. Clock, latch 0 outputs and Q at ss_cold (extracted core).
 
 .. figure:: plots/first_read_ss_cold.png
 
-   Figure 3. Wordline, SAE, sense inputs and bitlines, first read after idle
+   Figure 4. Wordline, SAE, sense inputs and bitlines, first read after idle
    at ss_cold (extracted core).
 
 .. figure:: plots/corners.png
 
-   Figure 4. Split at SAE (mean and range of 20 samples) and latch offset
+   Figure 5. Split at SAE (mean and range of 20 samples) and latch offset
    sigma (30 samples) at each corner (extracted core).
 
 .. figure:: plots/supply.png
 
-   Figure 5. Access time of transistors and model against supply at -40, 27
+   Figure 6. Access time of transistors and model against supply at -40, 27
    and 85 C (extracted core).
 
 12 Not yet met
