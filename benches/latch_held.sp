@@ -54,7 +54,8 @@ Reqb seqb eqb  50
 * ----------------------------------------------------------------------------
 Xsa  ins ref sae eqb d db vdd 0 sense_amp
 Xkp  d   db  q   vdd 0  keeper
-Cq   q   0   20f
+* the 20 fF pin load and the Q wire of the routing estimate
+Cq   q   0   23f
 
 .option reltol=1e-4
 
