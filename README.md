@@ -12,8 +12,8 @@ level through any idle time. A transmission gate equalizes each sense input
 with its reference during precharge, and PMOS-input StrongARM latches compare
 the selected bitline with a reference column of half-strength cells. TM adds
 a quarter leg to every reference column for a margin read. Q is held in
-keeper latches between accesses. The core is drawn by a script and every
-bench simulates its extraction.
+keeper latches between accesses. The core, the sense latch and the keeper
+are drawn by scripts, and every bench simulates their extraction.
 
 A self-test controller (`rtl/rom_bist.sv`, the only synthesised logic)
 walks the 64 addresses with TM high and compacts Q into a 16-bit MISR
@@ -47,6 +47,7 @@ rom_bist (SystemVerilog) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; dri
 | `circuits/rom_core.spice`       | Array, reference columns, precharge, bleeders, discharge, mux, equalizers (generated) |
 | `circuits/sense_amp.spice`      | PMOS-input StrongARM latch with a tail keeper                 |
 | `circuits/keeper.spice`         | NOR latch holding Q and the Q driver                          |
+| `circuits/routing.spice`        | Estimated wiring between the blocks (SAE, EQB, Q)             |
 | `circuits/rom_slice.spice`      | The slice joined from the blocks                              |
 | `rtl/rom_bist.sv`               | Self-test controller: synchroniser, clock gate, counter, MISR |
 | `model/rom_slice_model.sv`      | Real-number model of the slice, with the slice's ports        |
@@ -55,8 +56,9 @@ rom_bist (SystemVerilog) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; dri
 60% width) are written by `scripts/rom_image.py` from the golden image, with
 estimated wire loads, and `circuits/rom_core_lvs.spice` and
 `circuits/rom_core_weak_lvs.spice` without them, for LVS. `scripts/draw_core.py`
-draws both cores from the same image and device table into `build/layout`
-(`make layout`; the GDS is never committed). The slice-level decks
+draws both cores from the same image and device table into `build/layout`,
+and `scripts/draw_sense.py` draws the sense latch and the keeper at the
+core's group pitch (`make layout`; the GDS is never committed). The slice-level decks
 `benches/read.sp`, `benches/precharge.sp`, `benches/weakcell.sp`,
 `benches/model_slice.sp` and `benches/standby.sp` are written by
 `benches/slice_decks.py`. The generated netlists and decks are
