@@ -582,3 +582,184 @@ between decisions at 250 MHz, EQB's fall after SAE, and the split law of
 the plan recomputed. It measured the 0.30 um switch's Vt 78 mV below the
 0.13 um device's at ss_cold. It also noted that the pair keeps conducting
 while the keeper is off, only less, and the latch's comment now says so.
+
+9 Review of the balanced reference, the replay offset bench and the drawn latch
+===============================================================================
+
+The landing at f253590 was reviewed from a clean-clone CI run and single
+benches on its extracted core, together with the plan for the balanced
+reference, the latch's offset and the drawn latch and keeper. The first
+table gives those findings (6.1 to 6.8 of that landing, P.1 to P.4 of the
+plan) with the fix now in the design and the run that covers it. Figures
+after the fix are from the sign-off run at 585889b (extracted core, latch
+and keeper, schematic periphery with the routing estimate) unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - 6.1
+     - The reference column fell by 0.55 to 0.62 of a cell by SAE, so the
+       worst stored-0 split (113.9 mV, ss_cold) stood 24 mV above the worst
+       stored-1 split (89.7 mV, sf_hot), and the stored-1 margin was 61.3 mV.
+     - serious
+     - The half cell is 0.15/1.15 um and the quarter leg 0.15/1.07 um. The
+       worst splits are 94.7 (stored 0, sf_hot) and 97.0 (stored 1, sf_hot) mV.
+     - ``margin`` and ``weakcell`` at every corner.
+   * - 6.2
+     - The latch's smallest devices set its offset, and an access cap of
+       2.51 ns had kept them small.
+     - serious
+     - The cap is lifted to 2.80 ns at ss, 1.08 V and 85 C for sizing. Three
+       sizings on the replay bench with the schematic latch (design failures,
+       entry 32) came no lower than 7.42 mV at ff_hot, and the latch was left
+       as it was. With the drawn latch the offset sigma is 4.87 (ff_hot) mV at worst.
+     - ``offset`` at every corner.
+   * - 6.3
+     - The TM-high margin of a good cell was 15.5 mV at sf_hot, and the weak
+       side of the screen was not measured under mismatch.
+     - serious for test
+     - The weak-cell margin bench measures the 60% cell's TM-high split, the
+       window is centred at tt (goal tm_window_centre_tt_mv, 3.1 mV) and
+       both sides are printed at every corner (datasheet, section 7).
+     - ``margin`` and ``margin_weak`` at every corner.
+   * - 6.4
+     - The CPU budget was nearly spent with one block drawn, and the job
+       counts were fixed at 7 and 1.
+     - serious
+     - The 250 MHz row runs at ss_cold alone, the slice takes the machine's
+       cores less one and the other configurations follow one another on the
+       last core. The sign-off took 194 CPU minutes (``make signoff`` at 585889b), over the budget, which stands open.
+     - ``.ci/run`` on a clean clone.
+   * - 6.5
+     - The standby current is that of the bleeders and tail keepers.
+     - minor
+     - None in this change. A sleep state is planned with the store.
+     - ``standby`` at every corner.
+   * - 6.6
+     - The timing block takes 36% of the read power.
+     - minor
+     - None in this change. The DIS study comes next.
+     - ``read`` at tt.
+   * - 6.7
+     - A third of the access is spent before precharge ends.
+     - minor
+     - None in this change.
+     - ``read`` at every corner.
+   * - 6.8
+     - The offset bench held the latch's inputs still and judged the steady
+       read about 40% higher than an in-place bisection.
+     - serious
+     - The bench replays the path's bitlines through a copy of the core's
+       sense nodes and searches the latch in both orientations (datasheet,
+       section 6.1). On the schematic latch at ff_hot it gave 8.43 mV against
+       9.48 mV held, and the in-place search (``make inplace CORNER=ff_hot``,
+       20 samples) 6.19 and 6.04 mV for the two reads against 8.41 and
+       9.08 mV on the bench's 30 seeds and 7.69 and 7.81 mV on 90 seeds,
+       ratios inside the 95% band of two sample sigmas.
+     - ``offset`` at every corner; ``make inplace``, recorded.
+   * - P.1
+     - No reference gives both sides of the TM window three sigma at every
+       corner.
+     - serious
+     - The window is centred at tt and both sides are printed at every
+       corner, and the datasheet says where self-test may run.
+     - ``margin`` and ``margin_weak``.
+   * - P.2
+     - No recorded lever met both the offset aim and the access cap.
+     - serious
+     - The reserve at ss, 1.08 V and 85 C was split (2.80 ns for sizing,
+       2.85 ns with the latch drawn). The drawn latch and keeper give
+       2.970 ns there, above 2.85 ns, and the aim stands in the pending
+       list.
+     - ``read`` at the ss_hot crossing.
+   * - P.3
+     - Dropping a drawn block's wire loads also drops the wiring between
+       blocks.
+     - serious
+     - SAE and EQB to the latches and Q to the edge are in
+       ``circuits/routing.spice``, placed by the slice and by every short
+       path deck beside the timing block.
+     - every slice bench.
+   * - P.4
+     - The CPU budget did not close.
+     - serious
+     - As 6.4. One read, margin and offset run at tt were timed before and
+       after the drawn latch (README, section 6).
+     - ``.ci/run`` on a clean clone.
+
+A fresh reviewer was given the specification, the plan and the change (the
+balanced reference, the replay offset bench and the routing estimate) at
+ca173b9, with the first redrawn latch merged. It ran the margin bench at
+ss_cold and sf_hot (20 samples), the offset bench at ff_hot, sf_hot and tt
+(30 samples), the weak-cell and weak-cell margin benches at tt, a planted
+offset of plus and minus 10 mV and a 5 fF asymmetry in copies of the latch
+deck, DC runs of the reference devices and the keeper's edge with 23 fF. It
+did not run the read bench, the offset at ss_cold and fs_cold, or the
+clean-clone sign-off. Its findings and the resolutions are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - T.1
+     - With the drawn latch every split fell by 7.5 to 16.8 mV and SAE came
+       about 60 ps later, so both margin aims fell below 75 mV while neither
+       stood in the pending list.
+     - serious
+     - The latch's inputs were shortened (design failures, entry 37). The
+       margins are 80.0 and 82.4 mV, and both aims are met and held by their goals.
+     - ``margin`` and ``offset`` at every corner.
+   * - T.2
+     - The offset figures on record were of the schematic latch. On the drawn
+       latch the sigma was 5.67 mV at ff_hot, 4.80 at sf_hot and 4.64 at tt.
+     - serious
+     - The datasheet's offset tables and the pending list are from the
+       sign-off run at 585889b.
+     - ``offset`` at every corner.
+   * - T.3
+     - One replay offset sample took 27 to 30 CPU seconds on the loaded
+       machine, which projected the sign-off to about 193 CPU minutes.
+     - serious
+     - None that held its figures. The sign-off takes 194 CPU minutes and stands open in the pending list (design failures, entry 39).
+     - ``.ci/run`` on a clean clone.
+   * - T.4
+     - The 0.15/1.07 um quarter leg draws 0.48 of a cell's current at tt,
+       more than the 0.15/1.15 um half cell (0.45), so it is no quarter.
+     - minor
+     - The datasheet gives the leg's strength. Its size is set by the window
+       at tt, which the specification's screen asks for.
+     - reviewer's DC runs.
+   * - T.5
+     - The 3 fF Q wire of the routing estimate was missing from the
+       block-alone decks. With 23 fF the keeper's edge at ss_cold is 160.5
+       against 151.2 ps.
+     - minor
+     - The model's latch runs load Q with 23 fF. The keeper's own row is
+       defined into the 20 fF pin load and is left so.
+     - ``model``; ``keeper_edge``.
+   * - T.6
+     - A failure note referred to an entry that did not exist.
+     - minor
+     - Entries 36 and 37 were written.
+     - read only.
+
+The reviewer found these sound: a planted offset of 10 mV moved the figure
+by 9.7 to 10.3 mV with a consistent sign, and a 5 fF asymmetry on SA_IN moved
+it by one search step or less, so path and common-mode asymmetry cancel in
+the two orientations; the kickback trace in the replayed bitlines is the
+same in both orientations; the weak-cell rows at tt with the new sizes; the
+first read after idle at ss_cold (97.6 to 137.6 mV over 20 samples); and
+the routing move, in which every deck that places the timing block also
+places the routing estimate once and nothing is counted twice.

@@ -626,3 +626,26 @@ for each edge (t_keep_rise, t_keep_fall), and the rule compares the
 decision with SAE's high time. A test runs the model both ways on a pulse
 shorter than Q's delay but longer than the decision. The model bench then
 met its row at every corner (0.89 to 2.41%, the same run at 703b13f).
+
+39 Sign-off over its CPU budget
+===============================
+
+A whole ``make signoff`` at 585889b in the work tree, with nothing else
+running on the machine's eight cores, took 194 CPU minutes against the
+budget of 150 (29 minutes of wall time). The run folders put 64.1 minutes
+on the replay offset bench (150 runs, about 26 CPU seconds a sample: the
+path run 9.3 s and the two latch searches 7.6 and 9.5 s at tt sample 1),
+47.4 on the six read runs, 29.4 on the margin bench, 11.1 on the weak-cell
+margin bench, and 8.7, 8.0, 7.4 and 7.2 on the weak-cell, model, precharge
+and standby benches. Against the clean-clone run at 41adb2e (139.1 minutes)
+the offset bench more than doubled (27.8 minutes with its inputs held
+still) and every slice bench grew with the extracted latch and keeper. A
+search of seven halvings instead of nine cut the offset bench by about a
+fifth (sigma within 0.03 mV and no sample moved by more than 0.55 mV at tt
+and ff_hot, 60 samples), but the known-answer test that shifts both
+bitlines by 30 mV then found the offset moved by 0.62 mV against its
+0.5 mV bound, so the cut was not kept. The budget stands open in the
+pending list. The cuts still to try are an offset path run that stops when
+EQB falls after the second SAE rather than at a fixed 12 ns, a latch search
+that starts each trial after the keeper's preset instead of from time 0,
+and fewer weak-cell margin samples away from tt.
