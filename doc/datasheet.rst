@@ -213,10 +213,12 @@ ns and hold of 0.15 ns at ck are design numbers that no bench measures.
 5 Electrical characteristics
 ============================
 
-The figures below come from one clean-clone CI run (``bash .ci/run``, which
-runs ``signoff run`` on both configurations) at commit c28e99f. Every bench
-simulates the C-only extraction of the drawn core with the schematics of the
-other blocks, which carry estimated wire loads. The corners are tt (1.2 V,
+The figures below come from one whole sign-off (``make signoff``, which
+runs ``signoff run`` on every configuration) at commit 585889b, whose
+figures the clean-clone CI run of the README repeats. Every bench simulates
+the C-only extraction of the drawn core, sense latch and keeper with the
+schematics of the other blocks, which carry estimated wire loads, and the
+routing estimate between the blocks. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_hot (1.08 V,
 85 C) and fs_cold (1.08 V, -40 C). Split figures are the worst of 20
 fixed-seed mismatch samples, and offsets are the sigma of 30.
@@ -239,11 +241,11 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 64
      - 64
    * - Clock-to-Q access time (ns)
-     - 1.75
-     - 2.48
-     - 1.39
-     - 2.22
-     - 2.05
+     - 1.89
+     - 2.67
+     - 1.50
+     - 2.40
+     - 2.20
      - 3.0 max
    * - Words read at 250 MHz
      - 64
@@ -253,84 +255,82 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 64
      - 64 (stretch)
    * - Supply power reading at 200 MHz (mW)
-     - 0.460
-     - 0.330
-     - 0.635
-     - 0.359
-     - 0.356
+     - 0.488
+     - 0.353
+     - 0.668
+     - 0.383
+     - 0.378
      - 0.6 max at tt
    * - Stored-0 split at SAE (mV)
-     - 171.8
-     - 113.9
-     - 196.5
-     - 122.1
-     - 173.8
+     - 132.2
+     - 97.5
+     - 146.7
+     - 94.7
+     - 143.6
      - 50 min (stretch)
    * - Stored-1 split at SAE (mV)
-     - 120.1
-     - 94.8
-     - 123.9
-     - 89.7
-     - 105.2
+     - 128.4
+     - 100.0
+     - 135.2
+     - 97.0
+     - 113.5
      - 50 min (stretch)
    * - Stored-1 split with TM high (mV)
-     - 51.5
-     - 42.4
-     - 50.3
-     - 40.5
-     - 39.9
+     - 26.0
+     - 27.3
+     - 20.8
+     - 22.9
+     - 19.8
      -
    * - SAE after the wordline, bitline time constants
-     - 0.87 to 1.00
-     - 1.03 to 1.22
-     - 0.74 to 0.84
-     - 0.78 to 0.91
-     - 1.06 to 1.23
+     - 0.86 to 0.99
+     - 1.04 to 1.23
+     - 0.72 to 0.81
+     - 0.77 to 0.90
+     - 1.07 to 1.24
      - 0.8 to 2.0 (plan)
    * - Latch offset sigma (mV)
-     - 6.7
+     - 4.1
+     - 2.5
+     - 4.9
      - 4.2
-     - 8.4
-     - 7.3
-     - 5.7
+     - 3.8
      - 10 max (stretch)
    * - Sense input to reference at the wordline's 10% (mV)
-     - 5.7
-     - 12.8
-     - 2.4
-     - 7.2
-     - 8.5
+     - 5.8
+     - 13.7
+     - 2.3
+     - 7.7
+     - 8.9
      - 20 max
    * - Selected bitline to reference bitline at the same time (mV)
-     - 9.7
-     - 17.8
-     - 8.7
-     - 13.7
-     - 11.3
+     - 9.4
+     - 17.9
+     - 7.8
+     - 13.9
+     - 10.9
      -
    * - Column select settled to EQ falling (ns)
      - 0.15
-     - 0.20
-     - 0.14
+     - 0.19
+     - 0.15
      - 0.21
      - 0.13
      - above 0
    * - Model access error (%)
-     - 2.6
-     - 2.0
-     - 2.7
-     - 2.6
-     - 2.3
+     - 1.6
+     - 1.1
+     - 1.4
+     - 2.1
+     - 1.2
      - 15 max
 
-The latch offset row is from the offset bench that replays the slice's
-inputs (section 6.1, ``signoff sim`` at 698ce97), and the other rows are
-from the CI run.
-
 The slowest access is not at a locked corner. Slow process at 1.08 V and
-85 C reads all 64 words with an access time of 2.724 ns, which is the
+85 C reads all 64 words with an access time of 2.970 ns, which is the
 worst-case access time of the slice (the crossing ss_hot of the crossings
-document, ``python3 -m scripts.crossings ss_hot``, read bench at commit a373cc0).
+document, read bench run with ``signoff sim`` at commit 54e9ae6). With the
+schematic latch and keeper it was 2.724 ns, so the drawn latch and keeper
+cost 0.25 ns there, against an aim of 0.05 ns that stands open.
 
 The power at ff_hot is above 0.6 mW, which the specification bounds at tt
 only. At ff_hot and sf_hot some samples place SAE below 0.8 time constants,
@@ -339,14 +339,12 @@ more. The 0.5/0.30 um switches couple the sense inputs to the bitline while
 the wordline rises, so the bitline's time constant is longer than with the
 0.13 um switches of earlier runs, and SAE sits earlier in time constants.
 With the self-test logic idle (0.042 mW, section 9) the supply power reading
-at 200 MHz is 0.502 mW at tt, against 0.6 mW.
+at 200 MHz is 0.530 mW at tt, against 0.6 mW.
 
 The read bench gives every block its own supply source, so each read run
 prints the power of each block, and the blocks add up to the slice's read
-power. The table below is the tt run at 200 MHz, from ``signoff sim
-signoff/tiller_rom.toml read --corner tt`` at commit 8dff1f6 (the power by
-block change, run on its working tree before it was committed), whose total
-of 0.4586 mW is 0.005% off the same run on the deck before the change.
+power. The table below is the tt run at 200 MHz of the sign-off at 585889b
+(drawn core, latch and keeper).
 
 .. list-table::
    :header-rows: 1
@@ -356,30 +354,30 @@ of 0.4586 mW is 0.005% off the same run on the deck before the change.
      - Share
    * - clk_buffer
      - 0.0250
-     - 5.4%
+     - 5.1%
    * - input_register (eight flops)
      - 0.0290
-     - 6.3%
+     - 5.9%
    * - predecoder
-     - 0.0208
-     - 4.5%
+     - 0.0207
+     - 4.2%
    * - wl_driver (16)
-     - 0.0296
-     - 6.4%
+     - 0.0298
+     - 6.1%
    * - timing
-     - 0.1634
-     - 35.6%
+     - 0.1704
+     - 34.9%
    * - rom_core
-     - 0.1009
-     - 22.0%
+     - 0.0996
+     - 20.4%
    * - sense_amp (4)
-     - 0.0650
-     - 14.2%
-   * - keeper (4, with the 20 fF Q loads)
-     - 0.0250
-     - 5.5%
+     - 0.0841
+     - 17.2%
+   * - keeper (4, with the 20 fF Q loads and the Q wire)
+     - 0.0294
+     - 6.0%
    * - Total
-     - 0.4586
+     - 0.4879
      - 100%
 
 The timing block takes more than a third of the read power, most of it in
@@ -434,12 +432,9 @@ maxima.
 
 The sense margin is the worst split less three sigma of latch offset, each
 taken at its worst corner. Both goals of the specification are met on the
-extracted core. The project holds its own aim of 75 mV as a goal on both
-margins and 7 mV on the offset sigma, so that the latch's layout has margin
-to spend. The stored-0 margin meets it, and the other two aims stand open
-in the pending list (design failures, entries 23, 28 and 32). The table below
-takes the splits from the clean-clone CI run at c28e99f and the offset
-sigma from the offset bench as described below, at 698ce97.
+extracted core, sense latch and keeper. The project holds its own aim of
+75 mV as a goal on both margins and 7 mV on the offset sigma, and all three
+aims are met and held. The table below is from the sign-off at 585889b.
 
 .. list-table::
    :header-rows: 1
@@ -450,15 +445,24 @@ sigma from the offset bench as described below, at 698ce97.
      - Margin
      - Limit
    * - sense_margin_0_mv
-     - 113.9 mV (ss_cold)
-     - 8.4 mV (ff_hot)
-     - 88.6 mV
+     - 94.7 mV (sf_hot)
+     - 4.87 mV (ff_hot)
+     - 80.0 mV
      - 50 mV min (project aim 75)
    * - sense_margin_1_mv
-     - 89.7 mV (sf_hot)
-     - 8.4 mV (ff_hot)
-     - 64.4 mV
-     - 50 mV min (project aim 75, open)
+     - 97.0 mV (sf_hot)
+     - 4.87 mV (ff_hot)
+     - 82.4 mV
+     - 50 mV min (project aim 75)
+
+The two worst splits are 2.3 mV apart, because the half cell (0.15/1.15 um)
+makes the reference fall by half a stored 1's fall at SAE. The offset sigma
+is 4.10, 2.51, 4.87, 4.21 and 3.78 mV at tt, ss_cold, ff_hot, sf_hot and
+fs_cold. It is lower with the drawn latch than with the schematic one of
+section 6.1, whose sizes are the same, and the cause has not been analysed.
+Every layout change renumbers the extracted devices, so each fixed seed
+draws its mismatch on other devices and the samples of two layouts are not
+paired (design failures, entry 35).
 
 6.1 Offset bench
 ----------------
@@ -514,8 +518,8 @@ the latch's. The replay check has a sigma of 2.1 to 3.4 mV, the share of the
 split at SAE that the core's switch and equalizer mismatch makes in the
 path run and the copied devices do not.
 
-The table below gives the figures at each corner over 30 samples, from
-``signoff sim signoff/tiller_rom.toml offset`` at 698ce97. Three samples
+The table below gives the figures at each corner over 30 samples on the
+schematic latch, from ``signoff sim signoff/tiller_rom.toml offset`` at 698ce97. Three samples
 (ss_cold 19 and 23, fs_cold 19) ended there on a search check that was
 too strict for the cold corners, and were run again at c0bd3f3, whose
 search is the same. The last column is the bench as it was before, with
@@ -637,13 +641,15 @@ integrates it.
 
 With TM high every reference column adds its quarter leg, so a stored 1 must
 pull its bitline down faster to read correctly. The quarter cell is 0.15/1.07
-um, which places the TM-high reference midway between a nominal cell and a
+um (about 0.48 of a cell's current at tt in a DC run, more than the
+0.15/1.15 um half cell's 0.45, so the name is that of its place in the
+plan), which places the TM-high reference midway between a nominal cell and a
 cell of 60% width at tt, where the screen is specified. At tt on the
 extracted core a cell of 60% width reads correctly with TM low and fails
 with TM high, and nominal cells read correctly with TM high (the weakcell
 bench, nominal slice, no mismatch). The project's rows hold the same three
 figures at every corner, and they are met at all five with these sizes
-(``signoff sim`` at commit 86e49c4).
+(sign-off at 585889b).
 
 Both sides of the window are also measured under mismatch. The margin bench
 gives the TM-high split of a nominal stored 1, and the weak-cell margin bench
@@ -658,10 +664,10 @@ their difference, so the window is centred when the worst nominal and the
 worst 60% split add to zero, which the goal tm_window_centre_tt_mv holds
 within 5 mV at tt.
 
-The table below gives both sides at each corner. The splits are the worst of
-20 samples each, from ``signoff sim`` runs of the margin and margin_weak
-benches at commit 86e49c4, and the offset sigma is that of the clean-clone
-CI run at c28e99f (30 samples).
+The table below gives both sides at each corner, from the sign-off at
+585889b. The nominal split is the worst of 20 samples, the 60% cell's the
+worst of 20 at tt and of 5 elsewhere (fewer samples away from tt keep the
+sign-off's CPU time down), and the offset sigma is of 30.
 
 .. list-table::
    :header-rows: 1
@@ -673,48 +679,43 @@ CI run at c28e99f (30 samples).
      - Good side (mV)
      - Weak side (mV)
    * - tt
-     - 27.4
-     - -24.9
-     - 7.8
-     - 4.0
-     - 1.5
+     - 26.0
+     - -22.9
+     - 4.10
+     - 13.7
+     - 10.6
    * - ss_cold
-     - 28.9
-     - -19.2
-     - 4.3
-     - 16.0
-     - 6.3
+     - 27.3
+     - -19.6
+     - 2.51
+     - 19.8
+     - 12.1
    * - ff_hot
      - 20.8
-     - -32.7
-     - 9.5
-     - -7.7
-     - 4.2
+     - -42.3
+     - 4.87
+     - 6.1
+     - 27.6
    * - sf_hot
-     - 23.8
-     - -17.3
-     - 8.4
-     - -1.4
-     - -7.9
+     - 22.9
+     - -20.6
+     - 4.21
+     - 10.3
+     - 8.0
    * - fs_cold
-     - 21.3
-     - -28.4
-     - 5.6
-     - 4.5
-     - 11.6
+     - 19.8
+     - -31.6
+     - 3.78
+     - 8.5
+     - 20.3
 
-At tt the two worst splits add to 2.5 mV, and both sides hold three sigma of
-offset. The worst of 20 samples moves by up to 15 mV whenever the layout
-changes, because the extracted devices are numbered afresh and each fixed
-seed then draws its mismatch on other devices. The centring is therefore
-only as good as that sampling allows.
-
-The gap between a nominal and a 60% cell is set by the cells, and at ff_hot
-and sf_hot it is too narrow to hold three sigma of offset on the good side.
-A good slice passes self-test with three sigma of offset in hand at tt,
-ss_cold and fs_cold, so self-test should be run at one of those corners and
-not at ff_hot or sf_hot. The screen of a weak cell is specified at tt, and
-the production screen should be run there.
+At tt the two worst splits add to 3.1 mV (goal tm_window_centre_tt_mv,
+within 5 mV), and both sides hold three sigma of offset with 10.6 mV or
+more to spare. Both sides are positive at every corner, so a good slice
+passes self-test, and a 60% cell fails its screen, at any corner of the
+operating range, with the least in hand at ff_hot on the good side
+(6.1 mV) and at sf_hot on the weak side (8.0 mV). The screen of a weak cell
+is specified at tt, and a production screen should be run there.
 
 Self-test is run as follows.
 
@@ -1216,7 +1217,9 @@ SAE. Figure 5 gives the split and the latch offset against corner, and
 Figure 6 the worst clock-to-Q of the model bench's six transistor reads and
 of the model on the same reads, against supply at three temperatures (tt
 process, nine runs of ``signoff sim`` of the model bench at 081736b).
-Figures 2 to 4 are from the clean-clone CI run at c28e99f of section 5.
+Figures 3 to 5 are from the clean-clone CI run at c28e99f, before the
+reference was balanced and the latch and keeper were drawn, and have not
+been redrawn since, so their figures differ from the tables of section 5.
 
 .. figure:: plots/read_ss_cold.png
 
@@ -1240,22 +1243,20 @@ Figures 2 to 4 are from the clean-clone CI run at c28e99f of section 5.
 12 Not yet met
 ==============
 
-Every row of the specification is met. The stretch rows (reads at 250 MHz,
-the two splits, the latch offset and the self-test logic's idle power) are
-met as well, and they gate nothing. Two of the project's own aims stand
-open in ``signoff/pending``: the stored-1 sense margin of 75 mV (64.4 mV,
-the split of the clean-clone CI run at c28e99f less three offset sigmas)
-and the offset sigma of 7 mV (8.4 mV at ff_hot and 7.3 mV at sf_hot on the
-offset bench that replays the slice's inputs, section 6.1). Three sizings
-of the latch on that bench came no closer than 7.4 mV at ff_hot within the
-access time allowed for sizing (design failures, entry 32). The stored-0
-margin meets its aim (88.6 mV), and the aim now holds it.
+Every row of the specification is met, and so are the stretch rows (reads at
+250 MHz, the two splits, the latch offset and the self-test logic's idle
+power), which gate nothing. The project's aims of 75 mV on both margins and
+7 mV on the offset sigma are met and held by goals. Two items stand open in
+``signoff/pending``. With the latch and keeper drawn, the access at ss,
+1.08 V and 85 C is 2.970 ns against the project's aim of 2.85 ns, although
+within the specification's 3.0 ns. The sign-off takes 194 CPU minutes
+against its budget of 150 (design failures, entry 39).
 
-The core is about 23% over its area budget. The equalization figure at
-ss_cold is 12.8 mV against 20, more than before the switches were
+The core is about 23% over its area budget, and the four latches and
+keepers take about as much again. The equalization figure at
+ss_cold is 13.7 mV against 20, more than before the switches were
 lengthened, and the matched reference follower that the review proposes is
 not built. At ff_hot and sf_hot SAE can come below 0.8 bitline time
 constants. The screen of a weak cell is specified at tt, and its escape
 rate under latch mismatch is not measured. The model bench bounds the
-access time only. Its split at SAE is printed and agrees with the path run
-within 22.3 mV, and no row holds it.
+access time only. Its split at SAE is printed, and no row holds it.

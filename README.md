@@ -66,70 +66,76 @@ committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
 
-The table below holds the figures of one clean-clone CI run (`bash .ci/run`
-at commit c28e99f, `signoff run` on both configurations). Every bench
-simulates the C-only extraction of the drawn core, and the other blocks as
-schematics with estimated wire loads. Worst is over the five corners (tt,
-ss_cold, ff_hot, sf_hot, fs_cold) and, where the row has samples, over the
-fixed-seed mismatch samples. rom_core ends with SIGNOFF PASS. Every row of
-the specification is met in tiller_rom, and two of the project's own aims
-are open (below), so with the pending list as it now stands its verdict is
-SIGNOFF OPEN. The figures before the sense path changed are those of the
-clean-clone run at a52afe4, in brackets.
+The table below holds the figures of one whole sign-off (`make signoff` at
+commit 585889b, `signoff run` on every configuration), which the clean-clone
+CI run at @CIHASH@ repeats (@CINOTE@). Every bench simulates the C-only
+extraction of the drawn core, sense latch and keeper, the other blocks as
+schematics with estimated wire loads, and the routing estimate between the
+blocks. Worst is over the five corners (tt, ss_cold, ff_hot, sf_hot,
+fs_cold) and, where the row has samples, over the fixed-seed mismatch
+samples. rom_core, sense_amp and keeper end with SIGNOFF PASS, and every row
+and goal of tiller_rom is met, so with the two open items of the pending
+list (below) its verdict is SIGNOFF OPEN. The figures in brackets are those
+of the clean-clone CI run at f253590, before the reference was balanced and
+the latch and keeper were drawn.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | read_typical, words read at 200 MHz | at least 64 | 64 words | tt | met |
 | read_corners, words read at 200 MHz | at least 64 | 64 words | every corner | met |
-| access_time, clock to Q | at most 3.0 ns | 2.48 ns [2.51] (tt 1.75 ns) | ss_cold | met |
-| read_250mhz (stretch) | at least 64 | 64 words | every corner | met |
-| bitline_split_0 (stretch), 20 samples | at least 50 mV | 113.9 mV [85.4] | ss_cold | met |
-| bitline_split_1 (stretch), 20 samples | at least 50 mV | 89.7 mV [84.5] | sf_hot | met |
-| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 8.43 mV (held inputs 9.48) | ff_hot | met, offset bench at 698ce97 |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 88.6 mV [57.9] | ss_cold, ff_hot | met, offset at 698ce97 |
-| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 64.4 mV [57.0] | sf_hot, ff_hot | met, offset at 698ce97 |
-| equalization | at most 20 mV | 12.8 mV [5.1] | ss_cold | met |
+| access_time, clock to Q | at most 3.0 ns | 2.67 ns [2.48] (tt 1.89 ns [1.75]) | ss_cold | met |
+| read_250mhz (stretch) | at least 64 | 64 words | ss_cold | met |
+| bitline_split_0 (stretch), 20 samples | at least 50 mV | 94.7 mV [113.9] | sf_hot [ss_cold] | met |
+| bitline_split_1 (stretch), 20 samples | at least 50 mV | 97.0 mV [89.7] | sf_hot | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.87 mV [9.48] | ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 80.0 mV [85.5] | sf_hot, ff_hot | met |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 82.4 mV [61.3] | sf_hot, ff_hot | met |
+| equalization | at most 20 mV | 13.7 mV [12.8] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
-| read_power | at most 0.6 mW | 0.460 mW [0.458] | tt | met |
+| read_power | at most 0.6 mW | 0.488 mW [0.460] | tt | met |
 | bist_idle_power (stretch) | at most 0.05 mW | 0.042 mW | tt | met |
-| supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.502 mW | tt | met |
-| model_access, model against transistors | at most 15% | 2.68% [2.98] | ff_hot | met |
+| supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.530 mW [0.502] | tt | met |
+| model_access, model against transistors | at most 15% | 2.08% [2.68] | sf_hot | met |
 | bist_bench, bist_signature, bist_reset | 0, 1, 0 | 0, 1 (0x6474), 0 | Icarus, model at tt | met |
 | flow_violations | 0 | 0 | routed rom_bist | met |
 | flow_setup_slack, 5% derate | at least 0 ns | 1.130 ns | slow Liberty | met |
 | flow_hold_slack, 5% derate | at least 0 ns | 0.065 ns | fast Liberty | met |
 | rom_core: DRC, LVS (both cores), bitline_tau 0.2 to 0.6 ns | | clean, matched, 0.36 to 0.40 ns | tt, ss_cold, ff_hot | met |
 | rom_core: lu_b_distance, wide_spacing (own kit-rule script) | 20 um, 0 | 14.5 um, 0 | drawn GDS | met |
-
-The offset bench now replays the slice's bitlines into the latch instead
-of holding its inputs still (datasheet, section 6), so the offset figures
-and the margins built on them are from `signoff sim` of that bench at
-698ce97 on the same extracted core, with the splits of the CI run.
+| sense_amp: DRC, LVS, decision_time for 10 mV (project row) | 800 ps | clean, matched, 769 ps | ss_cold | met |
+| keeper: DRC, LVS, q_edge into 20 fF (project row) | 150 ps | clean, matched, 142 ps | ss_cold | met |
+| sense_amp, keeper: lu_b_distance, wide_spacing | 20 um, 0 | 7.7 um, 0 | drawn GDS | met |
 
 The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
 
 | Project row or goal | Bound | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | the three weak-cell rows at every corner | 1 each | 1 each | every corner | met |
-| tm_high_margin_CORNER_mv, TM-high split less 3 sigma, each corner | none | 18.7 mV (tt 31.3) | sf_hot | printed, offset at 698ce97 |
-| sense_margin_0_aim_mv | at least 75 mV | 88.6 mV | ss_cold, ff_hot | met, held |
-| sense_margin_1_aim_mv | at least 75 mV | 64.4 mV | sf_hot, ff_hot | open |
-| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 8.43 mV | ff_hot (also sf_hot) | open |
-| standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.6 uA | ff_hot | met (CI run at 41adb2e) |
+| tm_high_margin_CORNER_mv, nominal TM-high split less 3 sigma | none | 6.1 mV (tt 13.7) [15.5, tt 28.1] | ff_hot | printed |
+| tm_weak_margin_CORNER_mv, 60% cell's TM-high split, negated, less 3 sigma | none | 8.0 mV (tt 10.6) | sf_hot | printed |
+| tm_window_centre_tt_mv, the two worst TM-high splits added at tt | -5 to 5 mV | 3.1 mV | tt | met |
+| sense_margin_0_aim_mv | at least 75 mV | 80.0 mV [85.5] | sf_hot, ff_hot | met, held |
+| sense_margin_1_aim_mv | at least 75 mV | 82.4 mV [61.3] | sf_hot, ff_hot | met, held |
+| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 4.87 mV [9.48] | ff_hot | met, held |
+| standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.6 uA | ff_hot | met |
 
-The worst-case access time is 2.724 ns, at ss with 1.08 V and 85 C, which no
-locked corner holds (the crossings document). The datasheet gives the power
-of each block, the standby current and the self-test coverage.
+The worst-case access time is 2.970 ns [2.724], at ss with 1.08 V and 85 C,
+which no locked corner holds (read bench at the ss_hot crossing, `signoff
+sim` at 54e9ae6). The drawn latch and keeper cost 0.25 ns there against the
+0.05 ns that the plan allows them, and that aim stands open in the pending
+list. The offset is lower with the drawn latch than with its schematic
+(8.43 mV at ff_hot on the same bench, `signoff sim` at 698ce97), a change
+whose cause has not been analysed. The datasheet gives every corner, the
+power of each block, the TM window, the standby current and the layout.
 
 The planted faults are latch_never_fires (one latch's enable tied low,
 caught by nominal_cell_tm_high of the weakcell bench), reference_cell_full_width
 (the half cell drawn at the data cell's width, caught by the self-test
 signature through the model's reference parameters), misr_tap_bit4 (a MISR
-tap on bit 4 instead of bit 3, caught by the self-test signature) and
+tap on bit 4 instead of bit 3, caught by the self-test signature),
 stored_zero_contacted (a source contact on every stored 0 of the drawn core,
-caught by LVS). The datasheet gives every corner, the offsets with their
-common modes, the model and its parameters, the self-test procedure and the
-layout.
+caught by LVS) and reset_gate_on_sae (the gate of the latch's xd to xdb
+reset device drawn on sae instead of saeb, caught by LVS of sense_amp).
 
 ## 3 Ports
 
@@ -152,8 +158,9 @@ run from rom_bist to the transistor slice `rom_slice` inside the macro.
 Q is undefined from power-up until the first access. An access takes its
 sequence from the clock delayed by the replica path while CLK is high, so CLK
 must stay high for at least 2.0 ns and low for at least 2.0 ns. The read
-benches hold CLK high for exactly 2.0 ns at 200 and 250 MHz. Self-test must
-be run at the typical corner, where the margin-read screen is specified.
+benches hold CLK high for exactly 2.0 ns at 200 and 250 MHz. Self-test may
+be run at any corner of the range, and the production screen of weak cells
+at the typical corner, where it is specified (datasheet, section 7).
 
 ## 4 Departures from the plan
 
@@ -205,6 +212,13 @@ The plan is followed with these changes.
   normal precharge.
 - The self-test clock tree is built below the clock gate only, so the free
   clock reaches the synchroniser and the gate from the port's driver.
+- The model holds Q when the latch has not decided by SAE's fall, and it
+  takes the keeper's delay from the latch's decision to Q from the latch
+  runs, because the drawn keeper moves Q after SAE has fallen at ss_cold.
+- The sense latch and keeper are drawn at the core's group pitch, one under
+  each group, and the wiring between the blocks (SAE and EQB to the latches,
+  Q to the edge) is held by `circuits/routing.spice` until the slice is
+  assembled.
 - The core is about 1,850 um2 against the plan's 1,500 um2.
 
 ## 5 Sign-off
@@ -213,12 +227,15 @@ The project's sign-off is the command `signoff`, which is a required tool.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items,
 `signoff/pending`, which CI prints. It now holds two of the project's own
-aims for the sense path, each with its best figure.
+aims, the access time at ss, 1.08 V and 85 C with the latch drawn and the
+sign-off's CPU budget, each with its figure.
 `signoff/tiller_rom.toml` is the configuration of the slice, and it includes
 `signoff/tiller_rom.limits.toml`, the committed copy of the locked limits.
 `signoff/rom_core.toml` is the configuration of the drawn core, where DRC,
 LVS, the core's own time-constant row and the project's kit-rule
-measurement are judged.
+measurement are judged, and `signoff/sense_amp.toml` and
+`signoff/keeper.toml` do the same for the drawn latch (its decision time
+for 10 mV) and keeper (its Q edge into 20 fF) at tt, ss_cold and ff_hot.
 
 ## 6 Set-up and checks
 
@@ -261,21 +278,22 @@ margin sample and the precharge deck at ff_hot, both moved by KLU, so after
 c28e99f those two decks went back to the default solver (design failures,
 entry 25).
 
-| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) |
-|-------|------|---------------|---------------|---------------|
-| read | 10 | 86.1 | 57.3 | 59.2 |
-| offset | 150 | 40.5 | 31.3 | 27.8 |
-| margin | 100 | 26.3 | 19.6 | 23.1 |
-| precharge | 5 | 8.4 | 6.6 | 6.9 |
-| model | 5 | 8.2 | 7.5 | 5.2 |
-| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 |
-| standby | 5 | | | 4.7 |
-| flow | 1 | 2.5 | 3.0 | 2.1 |
-| bist | 1 | 0.3 | 0.4 | 0.3 |
-| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 |
-| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 |
-| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 |
-| `.ci/run`, wall | | 25 | 22 | 22 |
+| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) |
+|-------|------|---------------|---------------|---------------|---------------|
+| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 |
+| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 |
+| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 |
+| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 |
+| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 |
+| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 |
+| standby | 5 | | | 4.7 | 7.2 |
+| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 |
+| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 |
+| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below |
+| margin_weak | 40 | | | | 11.1 |
+| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 |
+| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | @CICPU@ |
+| `.ci/run`, wall | | 25 | 22 | 22 | @CIWALL@ |
 
 At a52afe4 the run folders add up to more than the CPU time, because up to
 16 runs shared the eight cores and a folder's span then includes waiting.
@@ -289,12 +307,25 @@ tiller_rom with only the two aims open, 339 tests passed and exit 0. The
 faults rerun their rows after the benches and take about 2 minutes of wall
 time.
 
-The offset bench that replays the slice's inputs (after 41adb2e) costs more
-a sample than the one in the table: 18.8 against 16.1 CPU seconds for
-ff_hot sample 1, the two run one after the other on this machine at
-c0bd3f3 (path run 9.0 and 9.1 s, the two latch searches 9.6 against 6.8
-s). Scaled from the table's 27.8 minutes, that is about 32 minutes for the
-150 runs, which no clean-clone run has timed yet.
+585889b holds the balanced reference, the weak-cell margin bench, the
+replay offset bench, the drawn latch and keeper, and the 250 MHz row at
+ss_cold alone. Its column is a whole `make signoff` in the work tree with
+nothing else running on the eight cores (29 minutes of wall time), and the
+rom_core, sense_amp and keeper configurations and the faults take the
+8 minutes between the benches' sum (186.2) and the total. The sign-off is
+over its budget of 150 CPU minutes, mostly through the replay offset bench
+(about 26 CPU seconds a sample against 11 before) and the extracted latch in
+every slice bench, and the budget stands open in the pending list (design
+failures, entry 39).
+
+One run of the read, margin and offset benches at tt was timed with
+`signoff sim` before and after the first drawing of the latch and keeper,
+with three helpers' runs sharing the machine, so the absolute figures are
+high: read 872 s before (schematic latch, at ef62541) and 966 s after (first
+drawing, at 7b65c6f), margin 19.2 and 19.0 s a sample, and offset 20.7 s a
+sample before on the held-input bench. In the sign-off at 585889b one
+replay offset sample at tt took 26.4 s (path run 9.3 s, latch searches 7.6
+and 9.5 s).
 
 ## 7 Documents
 
