@@ -4,16 +4,13 @@
 # ============================================================================
 
 import argparse
-import os
 import pathlib
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
-from scripts import draw_core, draw_sense, rom_image
+from scripts import draw_core, draw_sense, plot_core, rom_image
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 WIDTH  = 1000
 HEIGHT = 1100
 GAP    = 1000     # core to the latch row, nm
@@ -55,14 +52,7 @@ def main(argv=None):
     layout, top = compose(arguments.folder)
     composed = pathlib.Path(arguments.folder) / "sense_keeper.gds"
     layout.write(str(composed), db.SaveLayoutOptions())
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(composed), LAYER_PROPERTIES, True)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(arguments.out, WIDTH, HEIGHT)
+    plot_core.save_picture(composed, arguments.out, WIDTH, HEIGHT)
     print(f"wrote {arguments.out} from {composed}")
     return 0
 
