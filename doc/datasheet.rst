@@ -1249,8 +1249,8 @@ power), which gate nothing. The project's aims of 75 mV on both margins and
 7 mV on the offset sigma are met and held by goals. Two items stand open in
 ``signoff/pending``. With the latch and keeper drawn, the access at ss,
 1.08 V and 85 C is 2.970 ns against the project's aim of 2.85 ns, although
-within the specification's 3.0 ns. The sign-off takes 194 CPU minutes
-against its budget of 150 (design failures, entry 39).
+within the specification's 3.0 ns. The sign-off takes 208.9 CPU minutes
+in the clean-clone CI run at a03755c against its budget of 150 (design failures, entry 39).
 
 The core is about 23% over its area budget, and the four latches and
 keepers take about as much again. The equalization figure at

@@ -635,7 +635,7 @@ run is named.
      - serious
      - The 250 MHz row runs at ss_cold alone, the slice takes the machine's
        cores less one and the other configurations follow one another on the
-       last core. The sign-off took 194 CPU minutes (``make signoff`` at 585889b), over the budget, which stands open.
+       last core. The sign-off took 194 CPU minutes (``make signoff`` at 585889b) and 208.9 in the clean-clone CI run at a03755c, over the budget, which stands open.
      - ``.ci/run`` on a clean clone.
    * - 6.5
      - The standby current is that of the bleeders and tail keepers.
@@ -732,7 +732,7 @@ clean-clone sign-off. Its findings and the resolutions are below.
      - One replay offset sample took 27 to 30 CPU seconds on the loaded
        machine, which projected the sign-off to about 193 CPU minutes.
      - serious
-     - None that held its figures. The sign-off takes 194 CPU minutes and stands open in the pending list (design failures, entry 39).
+     - None that held its figures. The sign-off takes 208.9 CPU minutes in the clean-clone CI run at a03755c and stands open in the pending list (design failures, entry 39).
      - ``.ci/run`` on a clean clone.
    * - T.4
      - The 0.15/1.07 um quarter leg draws 0.48 of a cell's current at tt,

@@ -632,7 +632,8 @@ met its row at every corner (0.89 to 2.41%, the same run at 703b13f).
 
 A whole ``make signoff`` at 585889b in the work tree, with nothing else
 running on the machine's eight cores, took 194 CPU minutes against the
-budget of 150 (29 minutes of wall time). The run folders put 64.1 minutes
+budget of 150 (29 minutes of wall time), and the clean-clone ``.ci/run`` at
+a03755c took 208.9 with the same figures. The run folders put 64.1 minutes
 on the replay offset bench (150 runs, about 26 CPU seconds a sample: the
 path run 9.3 s and the two latch searches 7.6 and 9.5 s at tt sample 1),
 47.4 on the six read runs, 29.4 on the margin bench, 11.1 on the weak-cell

@@ -68,14 +68,16 @@ committed, and CI rebuilds them and fails if they differ.
 
 The table below holds the figures of one whole sign-off (`make signoff` at
 commit 585889b, `signoff run` on every configuration), which the clean-clone
-CI run at @CIHASH@ repeats (@CINOTE@). Every bench simulates the C-only
+CI run at a03755c repeats with identical values (`bash .ci/run` with an
+empty HOME: exit 0, SIGNOFF PASS for all four configurations, 381 tests
+passed). Every bench simulates the C-only
 extraction of the drawn core, sense latch and keeper, the other blocks as
 schematics with estimated wire loads, and the routing estimate between the
 blocks. Worst is over the five corners (tt, ss_cold, ff_hot, sf_hot,
 fs_cold) and, where the row has samples, over the fixed-seed mismatch
-samples. rom_core, sense_amp and keeper end with SIGNOFF PASS, and every row
-and goal of tiller_rom is met, so with the two open items of the pending
-list (below) its verdict is SIGNOFF OPEN. The figures in brackets are those
+samples. Every configuration ends with SIGNOFF PASS, because every row and
+goal is met. Two aims of the project that no row of signoff holds stand
+open in the pending list (below). The figures in brackets are those
 of the clean-clone CI run at f253590, before the reference was balanced and
 the latch and keeper were drawn.
 
@@ -292,8 +294,8 @@ entry 25).
 | rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below |
 | margin_weak | 40 | | | | 11.1 |
 | `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 |
-| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | @CICPU@ |
-| `.ci/run`, wall | | 25 | 22 | 22 | @CIWALL@ |
+| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) |
+| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) |
 
 At a52afe4 the run folders add up to more than the CPU time, because up to
 16 runs shared the eight cores and a folder's span then includes waiting.
@@ -313,7 +315,9 @@ ss_cold alone. Its column is a whole `make signoff` in the work tree with
 nothing else running on the eight cores (29 minutes of wall time), and the
 rom_core, sense_amp and keeper configurations and the faults take the
 8 minutes between the benches' sum (186.2) and the total. The sign-off is
-over its budget of 150 CPU minutes, mostly through the replay offset bench
+over its budget of 150 CPU minutes, and the clean-clone run of `.ci/run` at
+a03755c, whose sign-off printed 31 minutes of wall time and 208.9 CPU
+minutes, more so. That is mostly through the replay offset bench
 (about 26 CPU seconds a sample against 11 before) and the extracted latch in
 every slice bench, and the budget stands open in the pending list (design
 failures, entry 39).
