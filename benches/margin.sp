@@ -76,6 +76,9 @@ XRT   sae eqb q0 vss vss vss vss slice_routing
 * ----------------------------------------------------------------------------
 .control
 save v(vdd) v(clk) v(sae) v(wl1) v(wl2) v(in0) v(ref0) v(xcore.bl0_0) v(xcore.bl0_1) v(xcore.rbl0) v(pre)
+* the run stops once SAE has passed 0.7 V after the third clock edge, at
+* 12.5 ns: above half of every corner's supply, below the lowest 1.08 V
+stop when time > 12.6n when v(sae) > 0.7
 run
 let half = 0.5*v(vdd)[0]
 meas tran t_sae0 when v(sae)=$&half rise=1

@@ -76,6 +76,9 @@ XRT   sae eqb q0 vss vss vss vss slice_routing
 * reads correctly gives a positive figure and one that fails a negative one.
 .control
 save v(vdd) v(sae) v(in0) v(ref0)
+* the run stops once SAE has passed 0.7 V after the third clock edge, at
+* 12.5 ns: above half of every corner's supply, below the lowest 1.08 V
+stop when time > 12.6n when v(sae) > 0.7
 run
 let half = 0.5*v(vdd)[0]
 meas tran t_sae1 when v(sae)=$&half rise=2

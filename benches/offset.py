@@ -18,7 +18,11 @@ PATH_DATA   = "path.dat"
 
 # the first two accesses of the margin path: the first read after idle
 # (stored 0) and a read after it (stored 1); the replay needs the second
-# until SAE has fallen, near 11 ns for ss at 1.08 V and 85 C
+# until SAE has fallen, near 11 ns for ss at 1.08 V and 85 C. The run
+# pauses at each SAE edge (0.7 V lies between half of the highest supply
+# and the lowest) and ends 0.3 ns after the second SAE has fallen, or at
+# PATH_STOP. Voltage conditions add no time points, so the waveforms up to
+# the end are those of a run to PATH_STOP (sample 1 at tt, row for row).
 PATH_STOP   = "12n"
 
 # group-0 sense nodes of the core, and the latch's own names for them
@@ -26,11 +30,13 @@ SENSE_NODES = {"in0": "sa_in", "ref0": "sa_ref"}
 CORE        = "rom_core"
 CORE_NAME   = "XCORE"
 
-# replay window: from before EQB rises to after SAE falls, placed after the
-# keeper's preset read
+# replay window: from before the first read's EQB rises to after the judged
+# read's SAE falls, so the steady read's deck holds the first read as well;
+# the deck holds the window's first values for a moment after its operating
+# point
 WINDOW_LEAD  = 0.3e-9
 WINDOW_TAIL  = 0.1e-9
-WINDOW_START = 3.0e-9
+WINDOW_START = 0.1e-9
 READ_MARGIN  = 20e-12
 CHECK_LEAD   = 50e-12
 
@@ -48,7 +54,21 @@ PATH_CONTROL = """\
 .control
 save {saves}
 option reltol=3e-4
+stop when v(sae) > 0.7
 tran 10p {stop} 0 50p
+delete all
+stop when v(sae) < 0.05
+resume
+delete all
+stop when v(sae) > 0.7
+resume
+delete all
+stop when v(sae) < 0.05
+resume
+let tend = time[length(time) - 1] + 0.3n
+delete all
+stop when time > $&tend
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata {data} {saves}
@@ -277,11 +297,22 @@ def access_times(time, columns):
 # Latch deck
 # ----------------------------------------------------------------------------
 def pwl_source(name, node, points):
-    words = [f"{time:.6g} {value:.6g}" for time, value in points]
-    lines = [f"V{name} {node} 0 pwl("]
-    for start in range(0, len(words), 6):
-        lines.append("+ " + " ".join(words[start:start + 6]))
-    lines.append("+ )")
+    """A behavioural source through points, interpolated linearly.
+
+    It sets no breakpoints. A PWL voltage source makes each of its corners a
+    breakpoint, after which ngspice cuts its step tenfold; the replay's
+    corners then set most of the time points (760 a trial against 167 on
+    the steady read of sample 1 at tt), for the same flip points within one
+    search step of a run with steps of at most 5 ps. The function carries
+    on its last segment's slope past the last point, so a point 1 us later
+    holds the last value.
+    """
+    points = list(points) + [(points[-1][0] + 1e-6, points[-1][1])]
+    pairs = [f"{time:.6g}, {value:.6g}" for time, value in points]
+    lines = [f"B{name} {node} 0 V=pwl(time,"]
+    for start in range(0, len(pairs), 6):
+        last = start + 6 >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[start:start + 6]) + (")" if last else ","))
     return lines
 
 
@@ -310,19 +341,13 @@ def replay_points(time, values, start, stop):
     return points
 
 
-def sae_points(time, values, start, stop, supply):
-    """The keeper's preset read, then the replayed SAE."""
-    edge = 0.1e-9
-    preset = [(0.0, 0.0), (0.3e-9, 0.0), (0.3e-9 + edge, supply), (0.8e-9, supply), (0.8e-9 + edge, 0.0)]
-    return preset + replay_points(time, values, start, stop)[1:]
-
-
-def replay_sources(time, columns, replayed, read, edges):
-    eqb_rise, sae_rise, sae_fall = edges
-    start, stop = eqb_rise - WINDOW_LEAD, sae_fall + WINDOW_TAIL
-    supply = columns["vdd"][0]
-    lines = pwl_source("sae", "sae", sae_points(time, columns["sae"], start, stop, supply))
-    lines += pwl_source("eqb", "eqb", replay_points(time, columns["eqb"], start, stop))
+def replay_sources(time, columns, replayed, start, edges):
+    """PWL sources from start to after the judged read's SAE falls, and its read times."""
+    _, sae_rise, sae_fall = edges
+    stop = sae_fall + WINDOW_TAIL
+    lines = []
+    for name, node in (("sae", "sae"), ("eqb", "eqb")):
+        lines += pwl_source(name, node, replay_points(time, columns[name], start, stop))
     for deck_node in sorted(replayed):
         lines += pwl_source(deck_node, deck_node, replay_points(time, columns[deck_node], start, stop))
     timing = {"tread": WINDOW_START + sae_fall - READ_MARGIN - start,
@@ -342,23 +367,12 @@ def set_control(lines, values):
     return result
 
 
-def set_parameter(lines, name, value):
-    pattern = re.compile(rf"^\.param\s+{name}\s*=")
-    hits = [index for index, line in enumerate(lines) if pattern.match(line)]
-    if len(hits) != 1:
-        raise BenchError(f"parameter {name} is defined {len(hits)} times in the latch deck")
-    result = list(lines)
-    result[hits[0]] = f".param {name} = {value:g}"
-    return result
-
-
-def latch_deck(header, netlist, network, sources, timing, centre, expected):
+def latch_deck(header, netlist, network, sources, timing, centre):
     circuit = circuit_lines(LATCH_DECK)
     marker = [index for index, line in enumerate(circuit) if line.strip() == "* REPLAY"]
     if len(marker) != 1:
         raise BenchError("the latch deck has no single replay marker")
     circuit = circuit[:marker[0]] + network + sources + circuit[marker[0] + 1:]
-    circuit = set_parameter(circuit, "pdir", expected)
     control = set_control(control_lines(LATCH_DECK), dict(timing, centre=centre))
     lines = ["offset latch replay", f".include {header}", f".include {netlist}"]
     return "\n".join(lines + circuit + control + [".end"]) + "\n"
@@ -411,8 +425,9 @@ def run(folder, header, netlist):
             raise BenchError(f"path: the {read} read's split at SAE, {split * 1000:.4g} mV, has the wrong sign")
         early = (value_at(time, columns["in0"], sae_rise - CHECK_LEAD)
                  - value_at(time, columns["ref0"], sae_rise - CHECK_LEAD))
-        sources, timing = replay_sources(time, columns, replayed, read, edges[read])
-        text = latch_deck(header, netlist, network, sources, timing, -split, expected)
+        start = edges[READS[0]][0] - WINDOW_LEAD
+        sources, timing = replay_sources(time, columns, replayed, start, edges[read])
+        text = latch_deck(header, netlist, network, sources, timing, -split)
         normal, swapped, early_mv = need(figures(simulate(folder, f"latch_{read}", text)),
                                          ["vos_normal_mv", "vos_swapped_mv", "split_mv"], f"latch_{read}")
         results[f"cm_{read}_mv"] = 500 * (sense_in + sense_ref)

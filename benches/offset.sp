@@ -9,13 +9,9 @@ sense latch offset on replayed sense inputs
 * ----------------------------------------------------------------------------
 * vos is planted in series with the gate that SA_IN drives. swap = 1 sends
 * SA_IN to the latch's ref gate and SA_REF to its in gate, which turns the
-* sign of the latch's own offset and keeps everything else. pdir is the sign
-* of SA_IN - SA_REF that the read expects, and the preset stores the other
-* value in the keeper first, as a read that must flip Q.
+* sign of the latch's own offset and keeps everything else.
 .param vos    = 0
 .param swap   = 0
-.param pdir   = 1
-.param preset = 0.2
 
 * ----------------------------------------------------------------------------
 * Supply and replayed sense inputs
@@ -44,15 +40,24 @@ Rab  gate_a sa_ref {1 + (1-swap)*1e12}
 Rbb  gate_b sa_ref {1 + swap*1e12}
 Rba  gate_b sa_inv {1 + (1-swap)*1e12}
 
-* a low in gate sets d, so the preset is opposite the expected decision
-Vpre gate_p gate_a pwl(0 {-preset*pdir*(1-2*swap)} 1.3n {-preset*pdir*(1-2*swap)} 1.4n 0)
-
 * ----------------------------------------------------------------------------
 * Latch and keeper
 * ----------------------------------------------------------------------------
-Xsa  gate_p gate_b sae eqb d db vdd 0 sense_amp
+Xsa  gate_a gate_b sae eqb d db vdd 0 sense_amp
 Xkp  d      db     q   vdd 0  keeper
 Cq   q      0      20f
+
+* Each deck starts from the operating point of a long idle, as the path run
+* does, and replays the path from before its first read, so the latch has
+* the slice's own history: the steady read's deck decides the first read
+* too, one cycle before. The keeper starts holding the opposite of that
+* first decision (SA_IN above SA_REF, the stored 0 read after idle: a high
+* in gate, d low, Q low, unless the gates are exchanged), so both reads
+* must flip Q. A keeper preset by an SAE pulse 2 ns before a replay of one
+* read, as this deck had it before, left the latch short of the state of a
+* long idle: the offset of one sample still moved by 2 mV between 3 and
+* 10 ns of wait (design failures).
+.ic v(xkp.qb)={vdd*swap} v(xkp.qhold)={vdd*(1-swap)}
 
 .option reltol=1e-4
 

@@ -213,6 +213,13 @@ RUNNING_IDLE_CYCLES = 4
 # times within 0.3% at tt, so the longest bench of CI takes it
 READ_RELTOL = 2e-4
 
+# The weak-cell and standby decks take it too: at tt and ff_hot their reads
+# were the same and the standby currents within 0.3% of 1e-4, in 19% less
+# time for the weak-cell deck (design failures, entry 41). The precharge
+# deck keeps 1e-4, where 2e-4 moved its slack of EQ after the column
+# select by 4%.
+SLOW_DECK_RELTOL = READ_RELTOL
+
 
 def read_deck():
     pins = read_sequence.pins()
@@ -339,7 +346,7 @@ def weakcell_deck():
     control += ["", 'echo "tm_low_reads = $&tm_low_reads"', 'echo "tm_high_fails = $&tm_high_fails"',
                 'echo "nominal_tm_high_reads = $&nominal_tm_high_reads"']
     return deck("tiller-rom weak cell testbench", "slice_decks.py", cycles, STOPPED_IDLE, 0, control,
-                slice_name="rom_slice_weak")
+                slice_name="rom_slice_weak", reltol=SLOW_DECK_RELTOL)
 
 
 # ----------------------------------------------------------------------------
@@ -421,7 +428,7 @@ def standby_deck():
                     f'  echo "standby {name} window failed: {reason}"',
                     "end"]
     return deck("tiller-rom standby testbench", "slice_decks.py", levels, STANDBY_STOPPED, 0, control,
-                max_step=STANDBY_MAX_STEP)
+                max_step=STANDBY_MAX_STEP, reltol=SLOW_DECK_RELTOL)
 
 
 # ----------------------------------------------------------------------------

@@ -471,16 +471,27 @@ The offset bench measures the latch as the slice drives it. It first runs
 the margin bench's short slice path at the same corner and sample, and
 records the group-0 bitlines, the reference bitline, the column selects,
 EQ, EQB and SAE. For the first read after idle (a stored 0) and for the read
-after it (a stored 1), a latch deck replays these waveforms from 0.3 ns
-before EQB rises until 0.1 ns after SAE starts to fall, into a copy of the
-core's group-0 sense nodes: the four mux switches, the four reference
-switches, the equalizer and the extracted wiring capacitance. The copied
-devices take no mismatch, because the path run holds the core's own. The
-bitlines are replayed rather than SA_IN and SA_REF, which already carry the
-kickback of the path run's latch, so the latch under test kicks its sense
-inputs once and sees them still falling at SAE, as in the slice. A preset
-read first stores the other value in the keeper, so every judged read must
-flip Q.
+after it (a stored 1), a latch deck replays these waveforms into a copy of
+the core's group-0 sense nodes: the four mux switches, the four reference
+switches, the equalizer and the extracted wiring capacitance. Both decks
+start from the operating point of a long idle, as the path run does, and
+replay from 0.3 ns before the first read's EQB rises until 0.1 ns after the
+judged read's SAE starts to fall, so the steady read's deck has the latch
+decide the first read one cycle before, as in the slice. The keeper starts
+holding the opposite of the first decision, so every judged read must flip
+Q. The copied devices take no mismatch, because the path run holds the
+core's own. The bitlines are replayed rather than SA_IN and SA_REF, which
+already carry the kickback of the path run's latch, so the latch under test
+kicks its sense inputs once and sees them still falling at SAE, as in the
+slice. The replayed waveforms are behavioural sources that interpolate the
+path run's points and set no breakpoints (design failures, entry 40).
+
+Until that entry the keeper was preset by an SAE pulse 2 ns before a replay
+of the judged read alone. The latch had not come back to the state of a
+long idle by then: on sample 1 at tt the offset of the first read moved
+from 3.2 to 6.3 mV as that wait grew from 2 to 10 ns, and the mean offset
+at ff_hot was -3.0 mV against -0.5 mV with the slice's history, for a
+sigma that moved by 0.1 mV (4.87 to 4.97 mV).
 
 A DC source in series with the latch gate that SA_IN drives is searched for
 the value at which the decision turns, once with the latch connected as in

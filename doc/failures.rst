@@ -650,3 +650,65 @@ pending list. The cuts still to try are an offset path run that stops when
 EQB falls after the second SAE rather than at a fixed 12 ns, a latch search
 that starts each trial after the keeper's preset instead of from time 0,
 and fewer weak-cell margin samples away from tt.
+
+40 Offset bench preset the keeper too shortly before the judged read
+====================================================================
+
+While the offset bench was timed for the CPU budget, its latch decks were
+rerun on sample 1 at tt (path run of the clean-clone run at a03755c) with
+the replay window moved later behind the keeper's preset pulse. The offset
+of the first read went 3.2, 3.5, 4.1, 4.9, 5.5 and 6.0 mV for waits of 2,
+2.5, 3, 3.5, 4 and 5 ns, and stayed at 6.3 mV from 10 to 20 ns; the steady
+read went from 2.7 mV at 3 ns to 5.7 mV at 10 ns. Cause: a decision leaves
+the latch's internal nodes out of their idle state for several nanoseconds,
+and the bench's fixed 3 ns wait, with EQB held low through the preset
+pulse, matched neither read of the slice: the first read after idle finds
+the latch at rest, and the steady read follows the first read's decision
+by one cycle. Fix: both decks now start from the operating point with the
+keeper set by an initial condition, and the steady read's deck replays the
+path from before the first read, so its latch decides the first read too.
+At ff_hot over 30 samples (``signoff sim signoff/tiller_rom.toml offset
+--corner ff_hot``, work tree on 1c0b13c) the mean offset went from -3.0 to
+-0.5 mV and the sigma from 4.87 to 4.97 mV.
+
+The replayed waveforms were PWL voltage sources, each of whose corners is
+a breakpoint after which ngspice cuts its step tenfold; the steady read's
+deck took 760 time points a trial, three quarters of them from the
+breakpoints. They are now behavioural sources through the same points,
+which set no breakpoints: 167 points a trial, and the latch searches of a
+sample went from 18 to 9 CPU seconds. On sample 1 at tt both decks gave
+the flip points of the PWL decks, and of PWL decks with steps of at most
+5 ps, within one search step (0.31 mV of offset); at ff_hot no sample's
+offset moved by more than 0.31 mV and the sigma by 0.02 mV. A behavioural
+PWL carries on its last slope past its last point, so each source holds its
+last value 1 us later.
+
+41 Sign-off still over its CPU budget after two more cuts
+=========================================================
+
+The second cut, after entry 39, made the offset bench's latch decks
+behavioural replays (entry 40), ended the offset bench's path run 0.3 ns
+after its second SAE falls instead of at 12 ns (7.0 against 8.2 CPU
+seconds on sample 1 at tt, waveforms equal row for row), and stopped the
+two margin decks once SAE passes 0.7 V after the third clock edge (12.5
+against 13.7 s, every split within 0.09 mV over 20 samples at tt). A whole
+``make signoff`` in the work tree then took 198.4 CPU minutes (29 minutes
+of wall time), against 194 at 585889b. The run folders put 54.0 minutes on
+the offset bench (64.1 before), but every unchanged deck took longer than
+in the run at 585889b: precharge 134.6 against 85.7 s at tt, weak-cell 165.7
+against 108.4 s. The same margin deck took 12.5 s alone in the morning and
+15.3 s alone an hour later, and 19 s with seven copies beside it, so this
+machine's CPU time moves by a fifth with its host's load and by a quarter
+more with eight runs at once.
+
+The third cut runs the weak-cell and standby decks at a reltol of 2e-4, as
+the read deck: the weak-cell reads were the same at all five corners and
+the standby currents within 0.3% at tt and ff_hot, for 19% less time on
+the weak-cell deck. The precharge deck kept 1e-4, because 2e-4 moved its
+printed slack of EQ after the column select by 4% (0.154 to 0.160 ns at
+tt), against the 1% that a cut may move a time. Looser tolerances were not
+taken elsewhere: at 3e-4 the margin deck's stored-0 split moved by 3.2 mV,
+and at 5e-4 the read deck's access time by 1.3%. A read deck at tt with its
+pin and clock sources made behavioural was still running after 7 minutes,
+against 391 s with PWL sources, and was stopped. The pending list holds the
+budget, with the clean-clone figure.

@@ -213,8 +213,8 @@ def known_deck(folder, split):
         columns[name] = [0.45] * len(time)
     edges = (offset.crossings(time, columns["eqb"], 0.6, True)[0], offset.crossings(time, columns["sae"], 0.6, True)[0],
              offset.crossings(time, columns["sae"], 1.08, False)[0])
-    sources, timing = offset.replay_sources(time, columns, replayed, "first", edges)
-    return offset.latch_deck(header, netlist, network, sources, timing, -split, 1)
+    sources, timing = offset.replay_sources(time, columns, replayed, edges[0] - offset.WINDOW_LEAD, edges)
+    return offset.latch_deck(header, netlist, network, sources, timing, -split)
 
 
 def search(folder, name, text):
@@ -238,8 +238,8 @@ def test_input_split_moves_flip_points_not_offset(tmp_path):
 
 def test_latch_side_offset_moves_offset_not_drift(tmp_path):
     text = known_deck(tmp_path, 0.05)
-    planted = text.replace("1.4n 0)\n", "1.4n 0.01)\n")
-    assert planted.count("1.4n 0.01)") == 1
+    planted = text.replace("Xsa  gate_a gate_b", "Vplant gate_c gate_a 0.01\nXsa  gate_c gate_b")
+    assert planted.count("Vplant") == 1
     plain, shifted = (offset.read_figures(*search(tmp_path, name, deck))
                       for name, deck in (("plain", text), ("planted", planted)))
 
@@ -250,8 +250,8 @@ def test_latch_side_offset_moves_offset_not_drift(tmp_path):
 
 def test_dead_latch_gives_no_figure(tmp_path):
     text = known_deck(tmp_path, 0.05)
-    start = text.index("Vsae sae 0 pwl(")
-    stop = text.index("+ )", start) + 3
+    start = text.index("Bsae sae 0 V=pwl(time,")
+    stop = text.index(")\n", start) + 1
     dead = text[:start] + "Vsae sae 0 0" + text[stop:]
     output = ngspice_run.simulate(tmp_path, "dead", dead)
     assert "vos_normal_mv" not in ngspice_run.figures(output)
