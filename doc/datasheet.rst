@@ -215,7 +215,9 @@ ns and hold of 0.15 ns at ck are design numbers that no bench measures.
 
 The figures below come from one whole sign-off (``make signoff``, which
 runs ``signoff run`` on every configuration) at commit 585889b, whose
-figures the clean-clone CI run of the README repeats. Every bench simulates
+figures the clean-clone CI run of the README at 7cece46 repeats, except the
+offset figures of section 6, which the bench change of that commit moved,
+and the clocked standby current, within 0.2%. Every bench simulates
 the C-only extraction of the drawn core, sense latch and keeper with the
 schematics of the other blocks, which carry estimated wire loads, and the
 routing estimate between the blocks. The corners are tt (1.2 V,
@@ -434,7 +436,8 @@ The sense margin is the worst split less three sigma of latch offset, each
 taken at its worst corner. Both goals of the specification are met on the
 extracted core, sense latch and keeper. The project holds its own aim of
 75 mV as a goal on both margins and 7 mV on the offset sigma, and all three
-aims are met and held. The table below is from the sign-off at 585889b.
+aims are met and held. The table below is from the clean-clone CI run at
+7cece46.
 
 .. list-table::
    :header-rows: 1
@@ -446,18 +449,18 @@ aims are met and held. The table below is from the sign-off at 585889b.
      - Limit
    * - sense_margin_0_mv
      - 94.7 mV (sf_hot)
-     - 4.87 mV (ff_hot)
-     - 80.0 mV
+     - 4.99 mV (ff_hot)
+     - 79.7 mV
      - 50 mV min (project aim 75)
    * - sense_margin_1_mv
      - 97.0 mV (sf_hot)
-     - 4.87 mV (ff_hot)
-     - 82.4 mV
+     - 4.99 mV (ff_hot)
+     - 82.0 mV
      - 50 mV min (project aim 75)
 
 The two worst splits are 2.3 mV apart, because the half cell (0.15/1.15 um)
 makes the reference fall by half a stored 1's fall at SAE. The offset sigma
-is 4.10, 2.51, 4.87, 4.21 and 3.78 mV at tt, ss_cold, ff_hot, sf_hot and
+is 4.05, 2.45, 4.99, 4.12 and 3.41 mV at tt, ss_cold, ff_hot, sf_hot and
 fs_cold. It is lower with the drawn latch than with the schematic one of
 section 6.1, whose sizes are the same, and the cause has not been analysed.
 Every layout change renumbers the extracted devices, so each fixed seed
@@ -675,8 +678,8 @@ their difference, so the window is centred when the worst nominal and the
 worst 60% split add to zero, which the goal tm_window_centre_tt_mv holds
 within 5 mV at tt.
 
-The table below gives both sides at each corner, from the sign-off at
-585889b. The nominal split is the worst of 20 samples, the 60% cell's the
+The table below gives both sides at each corner, from the clean-clone CI
+run at 7cece46. The nominal split is the worst of 20 samples, the 60% cell's the
 worst of 20 at tt and of 5 elsewhere (fewer samples away from tt keep the
 sign-off's CPU time down), and the offset sigma is of 30.
 
@@ -692,40 +695,40 @@ sign-off's CPU time down), and the offset sigma is of 30.
    * - tt
      - 26.0
      - -22.9
-     - 4.10
-     - 13.7
-     - 10.6
+     - 4.05
+     - 13.8
+     - 10.8
    * - ss_cold
      - 27.3
      - -19.6
-     - 2.51
-     - 19.8
-     - 12.1
+     - 2.45
+     - 19.9
+     - 12.2
    * - ff_hot
      - 20.8
      - -42.3
-     - 4.87
-     - 6.1
-     - 27.6
+     - 4.99
+     - 5.8
+     - 27.2
    * - sf_hot
      - 22.9
      - -20.6
-     - 4.21
-     - 10.3
-     - 8.0
+     - 4.12
+     - 10.6
+     - 8.3
    * - fs_cold
      - 19.8
      - -31.6
-     - 3.78
-     - 8.5
-     - 20.3
+     - 3.41
+     - 9.6
+     - 21.4
 
-At tt the two worst splits add to 3.1 mV (goal tm_window_centre_tt_mv,
-within 5 mV), and both sides hold three sigma of offset with 10.6 mV or
+At tt the two worst splits add to 3.0 mV (goal tm_window_centre_tt_mv,
+within 5 mV), and both sides hold three sigma of offset with 10.8 mV or
 more to spare. Both sides are positive at every corner, so a good slice
 passes self-test, and a 60% cell fails its screen, at any corner of the
 operating range, with the least in hand at ff_hot on the good side
-(6.1 mV) and at sf_hot on the weak side (8.0 mV). The screen of a weak cell
+(5.8 mV) and at sf_hot on the weak side (8.3 mV). The screen of a weak cell
 is specified at tt, and a production screen should be run there.
 
 Self-test is run as follows.
@@ -1260,8 +1263,9 @@ power), which gate nothing. The project's aims of 75 mV on both margins and
 7 mV on the offset sigma are met and held by goals. Two items stand open in
 ``signoff/pending``. With the latch and keeper drawn, the access at ss,
 1.08 V and 85 C is 2.970 ns against the project's aim of 2.85 ns, although
-within the specification's 3.0 ns. The sign-off takes 208.9 CPU minutes
-in the clean-clone CI run at a03755c against its budget of 150 (design failures, entry 39).
+within the specification's 3.0 ns. The sign-off takes 170.7 CPU minutes
+in the clean-clone CI run at 7cece46 against its budget of 150, after three
+recorded cuts (design failures, entries 39 and 41).
 
 The core is about 23% over its area budget, and the four latches and
 keepers take about as much again. The equalization figure at

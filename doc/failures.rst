@@ -711,4 +711,10 @@ taken elsewhere: at 3e-4 the margin deck's stored-0 split moved by 3.2 mV,
 and at 5e-4 the read deck's access time by 1.3%. A read deck at tt with its
 pin and clock sources made behavioural was still running after 7 minutes,
 against 391 s with PWL sources, and was stopped. The pending list holds the
-budget, with the clean-clone figure.
+budget: the clean-clone ``.ci/run`` at 7cece46, which holds the second
+and the third cut, printed 170.7 CPU minutes for the sign-off (25 minutes of
+wall time). Against the run at a03755c its access times, splits,
+equalization, read power and model error are the same to the digits that
+the README gives, and the standby currents within 0.2%; the offset sigmas
+moved with entry 40 (4.87 to 4.99 mV at ff_hot, 3.78 to 3.41 mV at
+fs_cold), and with them the margins and TM sides that take three sigma.

@@ -66,11 +66,9 @@ committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
 
-The table below holds the figures of one whole sign-off (`make signoff` at
-commit 585889b, `signoff run` on every configuration), which the clean-clone
-CI run at a03755c repeats with identical values (`bash .ci/run` with an
-empty HOME: exit 0, SIGNOFF PASS for all four configurations, 381 tests
-passed). Every bench simulates the C-only
+The table below holds the figures of the clean-clone CI run at 7cece46
+(`bash .ci/run` with an empty HOME: exit 0, SIGNOFF PASS for all four
+configurations, 381 tests passed). Every bench simulates the C-only
 extraction of the drawn core, sense latch and keeper, the other blocks as
 schematics with estimated wire loads, and the routing estimate between the
 blocks. Worst is over the five corners (tt, ss_cold, ff_hot, sf_hot,
@@ -89,9 +87,9 @@ the latch and keeper were drawn.
 | read_250mhz (stretch) | at least 64 | 64 words | ss_cold | met |
 | bitline_split_0 (stretch), 20 samples | at least 50 mV | 94.7 mV [113.9] | sf_hot [ss_cold] | met |
 | bitline_split_1 (stretch), 20 samples | at least 50 mV | 97.0 mV [89.7] | sf_hot | met |
-| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.87 mV [9.48] | ff_hot | met |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 80.0 mV [85.5] | sf_hot, ff_hot | met |
-| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 82.4 mV [61.3] | sf_hot, ff_hot | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.99 mV [9.48] | ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 79.7 mV [85.5] | sf_hot, ff_hot | met |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 82.0 mV [61.3] | sf_hot, ff_hot | met |
 | equalization | at most 20 mV | 13.7 mV [12.8] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
 | read_power | at most 0.6 mW | 0.488 mW [0.460] | tt | met |
@@ -113,13 +111,13 @@ The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
 | Project row or goal | Bound | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | the three weak-cell rows at every corner | 1 each | 1 each | every corner | met |
-| tm_high_margin_CORNER_mv, nominal TM-high split less 3 sigma | none | 6.1 mV (tt 13.7) [15.5, tt 28.1] | ff_hot | printed |
-| tm_weak_margin_CORNER_mv, 60% cell's TM-high split, negated, less 3 sigma | none | 8.0 mV (tt 10.6) | sf_hot | printed |
-| tm_window_centre_tt_mv, the two worst TM-high splits added at tt | -5 to 5 mV | 3.1 mV | tt | met |
-| sense_margin_0_aim_mv | at least 75 mV | 80.0 mV [85.5] | sf_hot, ff_hot | met, held |
-| sense_margin_1_aim_mv | at least 75 mV | 82.4 mV [61.3] | sf_hot, ff_hot | met, held |
-| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 4.87 mV [9.48] | ff_hot | met, held |
-| standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.6 uA | ff_hot | met |
+| tm_high_margin_CORNER_mv, nominal TM-high split less 3 sigma | none | 5.8 mV (tt 13.8) [15.5, tt 28.1] | ff_hot | printed |
+| tm_weak_margin_CORNER_mv, 60% cell's TM-high split, negated, less 3 sigma | none | 8.3 mV (tt 10.8) | sf_hot | printed |
+| tm_window_centre_tt_mv, the two worst TM-high splits added at tt | -5 to 5 mV | 3.0 mV | tt | met |
+| sense_margin_0_aim_mv | at least 75 mV | 79.7 mV [85.5] | sf_hot, ff_hot | met, held |
+| sense_margin_1_aim_mv | at least 75 mV | 82.0 mV [61.3] | sf_hot, ff_hot | met, held |
+| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 4.99 mV [9.48] | ff_hot | met, held |
+| standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.8 uA | ff_hot | met |
 
 The worst-case access time is 2.970 ns [2.724], at ss with 1.08 V and 85 C,
 which no locked corner holds (read bench at the ss_hot crossing, `signoff
@@ -280,22 +278,22 @@ margin sample and the precharge deck at ff_hot, both moved by KLU, so after
 c28e99f those two decks went back to the default solver (design failures,
 entry 25).
 
-| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) |
-|-------|------|---------------|---------------|---------------|---------------|
-| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 |
-| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 |
-| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 |
-| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 |
-| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 |
-| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 |
-| standby | 5 | | | 4.7 | 7.2 |
-| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 |
-| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 |
-| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below |
-| margin_weak | 40 | | | | 11.1 |
-| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 |
-| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) |
-| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) |
+| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) | 7cece46 (min) |
+|-------|------|---------------|---------------|---------------|---------------|---------------|
+| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 | 44.9 |
+| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 | 47.5 |
+| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 | 27.4 |
+| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 | 10.7 |
+| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 | 8.6 |
+| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 | 7.9 |
+| standby | 5 | | | 4.7 | 7.2 | 6.0 |
+| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 | 2.9 |
+| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 | 0.7 |
+| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below | see below |
+| margin_weak | 40 | | | | 11.1 | 9.8 |
+| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 | 170.7 (clean clone) |
+| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) | not measured |
+| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) | 26 |
 
 At a52afe4 the run folders add up to more than the CPU time, because up to
 16 runs shared the eight cores and a folder's span then includes waiting.
@@ -321,6 +319,19 @@ minutes, more so. That is mostly through the replay offset bench
 (about 26 CPU seconds a sample against 11 before) and the extracted latch in
 every slice bench, and the budget stands open in the pending list (design
 failures, entry 39).
+
+The column at 7cece46 is the clean-clone run of `.ci/run` with an empty
+HOME at that commit (sign-off 25 minutes of wall time and 170.7 CPU
+minutes, SIGNOFF PASS for every configuration), with a reviewer's
+single-core runs on the machine beside it. The offset bench there
+replays the slice's own history through behavioural sources, its path run
+and the margin decks stop after their last edge, and the weak-cell and
+standby decks run at a reltol of 2e-4 (design failures, entries 40 and
+41). A whole `make signoff` in the work tree an hour earlier, with these
+changes but the reltol one, took 198.4 CPU minutes, and every deck
+that had not changed took longer there than at 585889b, so this machine's
+CPU time moves with its host's load by as much as the cuts. The budget
+stays open in the pending list.
 
 One run of the read, margin and offset benches at tt was timed with
 `signoff sim` before and after the first drawing of the latch and keeper,
