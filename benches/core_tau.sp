@@ -10,18 +10,17 @@ tiller-rom core bitline time constant
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* Discharge, a 3 ns precharge with EQ, then word 0 (row 0, column 0 of group
-* 0, a stored 1) with CS0 held high, every edge 100 ps through 50 ohm.
+* From the operating point with PRE low, which leaves the bitlines near
+* ground, a 3 ns precharge with EQ, then word 0 (row 0, column 0 of group 0,
+* a stored 1) with CS0 held high, every edge 100 ps through 50 ohm.
 Vdd    vdd     0 {vdd}
 Vss    vss     0 0
 
-Vdis   dis_src 0 pwl(0 0 0.1n 0 0.2n {vdd} 0.4n {vdd} 0.5n 0)
 Vpre   pre_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 3.5n {vdd} 3.6n 0)
 Veq    eq_src  0 pwl(0 0 0.5n 0 0.6n {vdd} 3.5n {vdd} 3.6n 0)
 Veqb   eqb_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 3.5n 0 3.6n {vdd})
 Vwl    wl_src  0 pwl(0 0 3.7n 0 3.8n {vdd})
 Vcs    cs_src  0 {vdd}
-Rdis   dis_src dis 50
 Rpre   pre_src pre 50
 Req    eq_src  eq  50
 Reqb   eqb_src eqb 50
@@ -69,7 +68,7 @@ Rcs3   cs3  vss 50
 * ----------------------------------------------------------------------------
 XCORE  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlt0 wlt1 wlt2 wlt3 wlt4 wlt5 wlt6 wlt7 wlt8 wlt9 wlt10 wlt11 wlt12 wlt13 wlt14 wlt15
-+ cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core
++ cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core
 
 * ----------------------------------------------------------------------------
 * Measures

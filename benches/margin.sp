@@ -49,12 +49,12 @@ Rtm   tm_src tm_rb 50
 * Short path: clock buffer, timing, two wordline drivers, core, group 0 latch
 * ----------------------------------------------------------------------------
 XCLK  clk ck vdd vss clk_buffer
-XTIM  ck ce_r pre eq eqb wlen sae dis vdd vss timing
+XTIM  ck ce_r pre eq eqb wlen sae vdd vss timing
 XWL1  ph0 pl1 wlen tm_rb wl1 wlt1 vdd vss wl_driver
 XWL2  ph0 pl2 wlen tm_rb wl2 wlt2 vdd vss wl_driver
 XCORE vss wl1 wl2 vss vss vss vss vss vss vss vss vss vss vss vss vss
 +     vss wlt1 wlt2 vss vss vss vss vss vss vss vss vss vss vss vss vss
-+     cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core
++     cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core
 XSA0  in0 ref0 sae eqb d0 db0 vdd vss sense_amp
 XKP0  d0 db0 q0 vdd vss keeper
 Cq0   q0 0 20f

@@ -49,12 +49,12 @@ Rtm   tm_src tm_rb 50
 * Short path: clock buffer, timing, two wordline drivers, weak core, latch
 * ----------------------------------------------------------------------------
 XCLK  clk ck vdd vss clk_buffer
-XTIM  ck ce_r pre eq eqb wlen sae dis vdd vss timing
+XTIM  ck ce_r pre eq eqb wlen sae vdd vss timing
 XWL0  ph0 pl0 wlen tm_rb wl0 wlt0 vdd vss wl_driver
 XWL1  ph0 pl1 wlen tm_rb wl1 wlt1 vdd vss wl_driver
 XCORE wl0 wl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 +     wlt0 wlt1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+     cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core_weak
++     cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core_weak
 XSA0  in0 ref0 sae eqb d0 db0 vdd vss sense_amp
 XKP0  d0 db0 q0 vdd vss keeper
 Cq0   q0 0 20f

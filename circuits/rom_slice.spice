@@ -8,7 +8,7 @@
 .subckt rom_periphery clk a5 a4 a3 a2 a1 a0 ce tm ba5 ba4 ba3 ba2 ba1 ba0 bsel q0 q1 q2 q3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlt0 wlt1 wlt2 wlt3 wlt4 wlt5 wlt6 wlt7 wlt8 wlt9 wlt10 wlt11 wlt12 wlt13 wlt14 wlt15
-+ cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss
++ cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss
 
 * clock and registers
 XCLK   clk ck vdd vss clk_buffer
@@ -38,7 +38,7 @@ XWL14  ph3 pl2 wlen tm_rb wl14 wlt14 vdd vss wl_driver
 XWL15  ph3 pl3 wlen tm_rb wl15 wlt15 vdd vss wl_driver
 
 * sequencer
-XTIM   ck ce_r pre eq eqb wlen sae dis vdd vss timing
+XTIM   ck ce_r pre eq eqb wlen sae vdd vss timing
 
 * sense latches and keepers
 XSA0   in0 ref0 sae eqb d0 db0 vdd vss sense_amp
@@ -61,10 +61,10 @@ XRT    sae eqb q0 q1 q2 q3 vss slice_routing
 XPER   clk a5 a4 a3 a2 a1 a0 ce tm ba5 ba4 ba3 ba2 ba1 ba0 bsel q0 q1 q2 q3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlt0 wlt1 wlt2 wlt3 wlt4 wlt5 wlt6 wlt7 wlt8 wlt9 wlt10 wlt11 wlt12 wlt13 wlt14 wlt15
-+ cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_periphery
++ cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_periphery
 XCORE  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlt0 wlt1 wlt2 wlt3 wlt4 wlt5 wlt6 wlt7 wlt8 wlt9 wlt10 wlt11 wlt12 wlt13 wlt14 wlt15
-+ cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core
++ cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core
 .ends rom_slice
 
 * ----------------------------------------------------------------------------
@@ -74,8 +74,8 @@ XCORE  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 XPER   clk a5 a4 a3 a2 a1 a0 ce tm ba5 ba4 ba3 ba2 ba1 ba0 bsel q0 q1 q2 q3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlt0 wlt1 wlt2 wlt3 wlt4 wlt5 wlt6 wlt7 wlt8 wlt9 wlt10 wlt11 wlt12 wlt13 wlt14 wlt15
-+ cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_periphery
++ cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_periphery
 XCORE  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlt0 wlt1 wlt2 wlt3 wlt4 wlt5 wlt6 wlt7 wlt8 wlt9 wlt10 wlt11 wlt12 wlt13 wlt14 wlt15
-+ cs0 cs1 cs2 cs3 pre dis eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core_weak
++ cs0 cs1 cs2 cs3 pre eq eqb in0 in1 in2 in3 ref0 ref1 ref2 ref3 vdd vss rom_core_weak
 .ends rom_slice_weak

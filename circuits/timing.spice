@@ -13,7 +13,7 @@ XMN1 y a vss vss sg13_lv_nmos w=0.30u l=0.40u
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
-.subckt timing ck ce_r pre eq eqb wlen sae dis vdd vss
+.subckt timing ck ce_r pre eq eqb wlen sae vdd vss
 
 * replica of the column-select path
 * Two slow stages match the register clock-to-Q and the predecoder, so PRE
@@ -94,18 +94,9 @@ XMN_s2     s_n     t15     vss     vss  sg13_lv_nmos w=1.20u l=0.13u
 XMP_sae    sae     sae_b   vdd     vdd  sg13_lv_pmos w=6.00u l=0.13u
 XMN_sae    sae     sae_b   vss     vss  sg13_lv_nmos w=3.00u l=0.13u
 
-* DIS from t12 to t15, after the wordline is low
-XMP_d1     dis_b   t12     vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
-XMP_d2     dis_b   t15     vdd     vdd  sg13_lv_pmos w=0.60u l=0.13u
-XMN_d1     dis_b   t12     d_n     vss  sg13_lv_nmos w=0.60u l=0.13u
-XMN_d2     d_n     t15     vss     vss  sg13_lv_nmos w=0.60u l=0.13u
-XMP_dis    dis     dis_b   vdd     vdd  sg13_lv_pmos w=3.00u l=0.13u
-XMN_dis    dis     dis_b   vss     vss  sg13_lv_nmos w=1.50u l=0.13u
-
 * estimated wire loads at 0.2 fF/um; SAE and EQB to the latches are in
 * routing.spice
 CW_pre     pre     vss  8f
-CW_dis     dis     vss  8f
 CW_wlen    wlen    vss  6f
 CW_eq      eq      vss  6f
 .ends timing

@@ -290,18 +290,24 @@ def draw_array(canvas, plan, image, weak):
 
 
 # ----------------------------------------------------------------------------
-# Precharge, discharge and bleeders above the array
+# Precharge and bleeders above the array
 # ----------------------------------------------------------------------------
+# The rows keep the place of the discharge devices that stood between the
+# tie rail and the followers, so the bleeders and the rails above did not
+# move when DIS was removed. That strip is left for the periphery's drawing.
+DISCHARGE_PLACE = (0.30, 0.13)
+
+
 def draw_precharge(canvas, plan, vss_lines):
     w_pre, l_pre = size("precharge")
-    w_dis, l_dis = size("discharge")
+    w_dis, l_dis = (nm(value) for value in DISCHARGE_PLACE)
     w_bleed, l_bleed = size("bleed")
     w_switch, l_switch = size("bleed_gate")
     top = plan.top
     if l_switch != l_pre:
         raise ValueError("the bleed switch is gated by the PRE line, so its length must equal the follower's")
 
-    # substrate tie row; its rail also takes the discharge sources
+    # substrate tie row; its rail also takes the bleed switch sources
     via_y = top + 250
     tie = (top + 650, top + 950)
     canvas.box("activ", -300, tie[0], plan.width + 300, tie[1])
@@ -310,7 +316,7 @@ def draw_precharge(canvas, plan, vss_lines):
         canvas.contact(x, (tie[0] + tie[1]) // 2, pad=False)
     bottom = tie[1] + PSD_ENCLOSE + PSD_NACT
 
-    # discharge and follower share the bitline contact; PRE also gates the bleed switch
+    # the follower's source is the bitline contact; PRE also gates the bleed switch
     low_region = region_of(w_dis)
     middle_region = region_of(w_dis, w_pre)
     top_region = region_of(w_pre)
@@ -341,13 +347,12 @@ def draw_precharge(canvas, plan, vss_lines):
         first = x_contact if outer is None else outer + inward * (wide // 2)
         second = first + inward * (wide // 2 + ACT_SPACE + 40 + narrow // 2)
         span = ACT_ENCLOSE + CONT // 2
-        activ_column(canvas, first, [(bottom, source + span, low_region), (dis[0] - POLY_ACT, dis[1] + POLY_ACT, w_dis),
-                                     (middle - span, middle + span, middle_region), (pre[0] - POLY_ACT, pre[1] + POLY_ACT, w_pre),
+        activ_column(canvas, first, [(middle - span, middle + span, middle_region), (pre[0] - POLY_ACT, pre[1] + POLY_ACT, w_pre),
                                      (vdd - span, vdd + span, top_region)])
         activ_column(canvas, second, [(switch_bottom, switch_source + span, switch_region),
                                       (pre[0] - POLY_ACT, pre[1] + POLY_ACT, w_switch),
                                       (diode[0] - POLY_ACT, diode[1] + POLY_ACT, w_bleed), (drain - span, drain + span, drain_region)])
-        for y, region in [(source, low_region), (middle, middle_region), (vdd, top_region)]:
+        for y, region in [(middle, middle_region), (vdd, top_region)]:
             contact_row(canvas, first, y, region)
         for y, region in [(switch_source, switch_region), (drain, drain_region)]:
             contact_row(canvas, second, y, region)
@@ -372,8 +377,6 @@ def draw_precharge(canvas, plan, vss_lines):
         canvas.box("metal2", x_contact - M2_WIDTH // 2, via_y, x_contact + M2_WIDTH // 2, drain)
         canvas.via1(x_contact, via_y)
 
-    canvas.box("poly", -950, dis[0], plan.width + 200, dis[1])
-    canvas.poly_pad(-800, (dis[0] + dis[1]) // 2, "dis")
     canvas.box("poly", -950, pre[0], plan.width + 200, pre[1])
     canvas.poly_pad(-800, (pre[0] + pre[1]) // 2, "pre")
     rail = (vdd - CONT // 2 - 50, vdd - CONT // 2 - 50 + 300)

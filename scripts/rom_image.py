@@ -290,7 +290,6 @@ CORE_DEVICES = {
     "precharge":  (0.50, 0.13, "minimum length keeps Vp low for the PMOS latch"),
     "bleed":      (0.15, 3.00, "diode that pins the idle precharge at its 3 ns level"),
     "bleed_gate": (0.15, 0.13, "minimum, so PRE carries almost no extra gate"),
-    "discharge":  (0.30, 0.13, "grounds a bitline within the DIS pulse"),
     "switch":     (0.50, 0.30, "long enough for a lower Vt than the followers, so it conducts at Vp"),
     "equalize":   (0.50, 0.13, "equalizer transmission gate"),
 }
@@ -302,7 +301,7 @@ SENSE_WIRE     = 2.0
 
 CORE_PORTS = ([f"wl{row}" for row in range(ROWS)] + [f"wlt{row}" for row in range(ROWS)]
               + [f"cs{column}" for column in range(COLUMNS)]
-              + ["pre", "dis", "eq", "eqb"]
+              + ["pre", "eq", "eqb"]
               + [f"in{group}" for group in range(GROUPS)] + [f"ref{group}" for group in range(GROUPS)]
               + ["vdd", "vss"])
 
@@ -357,10 +356,9 @@ def core_netlist(image=None, weak=None, wire_loads=True):
             lines.append(device(f"XMH{group}_{row}", f"rbl{group}", f"wl{row}", "vss", "vss", "n", CORE_DEVICES["half"]))
             lines.append(device(f"XMQ{group}_{row}", f"rbl{group}", f"wlt{row}", "vss", "vss", "n", CORE_DEVICES["quarter"]))
 
-        lines += ["", f"* group {group} precharge and discharge"]
+        lines += ["", f"* group {group} precharge"]
         for bitline in [f"bl{group}_{column}" for column in range(COLUMNS)] + [f"rbl{group}"]:
             lines.append(device(f"XMP_{bitline}", "vdd", "pre", bitline, "vss", "n", CORE_DEVICES["precharge"]))
-            lines.append(device(f"XMD_{bitline}", bitline, "dis", "vss", "vss", "n", CORE_DEVICES["discharge"]))
 
         # While PRE is high the diode draws about what the follower gives at
         # the end of a 3 ns precharge, so a long idle adds no creep and the
