@@ -52,9 +52,13 @@ EVENT = re.compile(r"^(edge|q|end)\s+(.*)$")
 # The first read after idle starts from the bleeders' higher level, where the
 # reference switch conducts less, so its reference has a fit of its own, on
 # levels that ss_cold reaches before SAE.
+# Without DIS the steady read's reference at sf_hot falls by less than 26%
+# by SAE (a fit through 0.1 and 0.3 gave 7.6 ns), so it takes the idle
+# fit's levels; the TM-high reference falls faster and keeps its own.
 CELL_LEVELS      = (0.2, 0.5)
-REFERENCE_LEVELS = (0.1, 0.3)
+REFERENCE_LEVELS = (0.05, 0.15)
 IDLE_LEVELS      = (0.05, 0.15)
+TM_LEVELS        = (0.1, 0.3)
 
 PATH_CONTROL = """\
 .control
@@ -86,8 +90,8 @@ let r1 = vr*exp(-{reference[0]})
 let r2 = vr*exp(-{reference[1]})
 let i1 = vp0*exp(-{idle[0]})
 let i2 = vp0*exp(-{idle[1]})
-let m1 = vr_tm*exp(-{reference[0]})
-let m2 = vr_tm*exp(-{reference[1]})
+let m1 = vr_tm*exp(-{tm[0]})
+let m2 = vr_tm*exp(-{tm[1]})
 meas tran t_c1     when v(in0)=$&c1  fall=1 td=$&t_wl2
 meas tran t_c2     when v(in0)=$&c2  fall=1 td=$&t_wl2
 meas tran t_r1     when v(ref0)=$&r1 fall=1 td=$&t_wl2
@@ -109,8 +113,8 @@ let tau_ref_ns      = 1e9*(t_r2 - t_r1)/({reference[1]} - {reference[0]})
 let delay_ref_ns    = 1e9*(t_r1 - t_wl2) - {reference[0]}*tau_ref_ns
 let tau_ref_idle_ns   = 1e9*(t_i2 - t_i1)/({idle[1]} - {idle[0]})
 let delay_ref_idle_ns = 1e9*(t_i1 - t_wl1) - {idle[0]}*tau_ref_idle_ns
-let tau_ref_tm_ns   = 1e9*(t_m2 - t_m1)/({reference[1]} - {reference[0]})
-let delay_ref_tm_ns = 1e9*(t_m1 - t_wl3) - {reference[0]}*tau_ref_tm_ns
+let tau_ref_tm_ns   = 1e9*(t_m2 - t_m1)/({tm[1]} - {tm[0]})
+let delay_ref_tm_ns = 1e9*(t_m1 - t_wl3) - {tm[0]}*tau_ref_tm_ns
 let t_clk_wl_ns     = 1e9*(t_wl2 - t_clk2)
 let t_clk_sae_ns    = 1e9*(t_sae2 - t_clk2)
 let vp_mv           = 1000*vp
@@ -153,7 +157,8 @@ echo "eqb_lag_ns = $&eqb_lag_ns"
 .end
 """.replace("{cell[0]}", str(CELL_LEVELS[0])).replace("{cell[1]}", str(CELL_LEVELS[1])) \
    .replace("{reference[0]}", str(REFERENCE_LEVELS[0])).replace("{reference[1]}", str(REFERENCE_LEVELS[1])) \
-   .replace("{idle[0]}", str(IDLE_LEVELS[0])).replace("{idle[1]}", str(IDLE_LEVELS[1]))
+   .replace("{idle[0]}", str(IDLE_LEVELS[0])).replace("{idle[1]}", str(IDLE_LEVELS[1])) \
+   .replace("{tm[0]}", str(TM_LEVELS[0])).replace("{tm[1]}", str(TM_LEVELS[1]))
 PATH_FIGURES = ["t_clk_wl_ns", "t_clk_sae_ns", "vp_mv", "vp_ref_mv", "vp_idle_mv", "droop_mv",
                 "tau_cell_ns", "delay_cell_ns", "tau_ref_ns", "delay_ref_ns", "tau_ref_idle_ns",
                 "delay_ref_idle_ns", "tau_ref_tm_ns", "delay_ref_tm_ns",

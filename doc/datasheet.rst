@@ -16,9 +16,11 @@ The bitlines are precharged by minimum-length NMOS followers, so they settle
 near VDD minus Vt. Each bitline also carries a PRE-gated diode bleeder that
 draws about what the follower still delivers at the end of a normal
 precharge, so a long idle leaves the bitlines at the level of a normal
-precharge instead of letting them creep up. Every access ends with a
-discharge pulse (DIS), so every precharge starts from 0 V whatever the
-history of its column.
+precharge instead of letting them creep up. After an access each bitline
+is left where the read took it, and the followers recharge the discharged
+ones. An earlier discharge pulse (DIS), which grounded every bitline after
+every access, was removed once the bleeders held the idle level (section
+5).
 
 A transmission gate equalizes each sense input with its reference during
 precharge, and a PMOS-input StrongARM latch compares the selected bitline
@@ -179,10 +181,10 @@ deck at tt with edge measures added, run once in ngspice outside CI
      - The latches resolve and the keepers drive Q into 20 fF.
      - 1.56
    * - 6
-     - WLEN falls, and DIS grounds every bitline once the wordline is low.
+     - WLEN falls, and the wordline with it.
      - 1.57
    * - 7
-     - DIS and SAE fall, and PRE and EQ rise.
+     - SAE falls, and PRE and EQ rise.
      - 1.96 to 1.99
 
 The timing diagram shows one access at tt.
@@ -196,7 +198,6 @@ The timing diagram shows one access at tt.
    PRE,EQ ‾‾‾‾‾‾‾‾\___________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    WL     _____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________________
    SAE    _________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
-   DIS    ______________________________________/‾‾‾‾‾‾‾‾‾‾\_____________________________
    Q      =================================X==============================================
 
 The sequence runs from the delayed clock while CLK is high, and its pulses
@@ -424,7 +425,7 @@ and about 40 ns at fs_cold. The bench therefore averages only after 1 us,
 and prints its figure only when every keeper has resolved and the two
 halves of the window agree within 1%. With the clock running the clock
 buffer, the register flops and the timing block's replica path add their
-switching, while the access gate keeps PRE, WLEN, SAE and DIS still. The
+switching, while the access gate keeps PRE, WLEN and SAE still. The
 bench's rows (``standby_stopped`` at most 80 uA and ``standby_clocked`` at
 most 120 uA, every corner) are stretch rows of the project that state these
 maxima.
@@ -1121,7 +1122,7 @@ its stored-1 bitline time constant (core alone, row bitline_tau, limit 0.2
 to 0.6 ns) 0.37 ns at tt, 0.36 ns at ss_cold and 0.40 ns at ff_hot. The
 project's own measurement of two kit rules on the
 GDS finds the worst LU.b distance 14.5 um (limit 20 um) and no wide-line
-spacing violation. The wordlines, PRE and DIS are poly lines of about 53 um
+spacing violation. The wordlines and PRE are poly lines of about 53 um
 with no metal strap, and their resistance is not extracted (C-only
 extraction). The self-test logic is routed on its own 150 by 150 um die by
 the flow bench and is not placed beside the core in any layout.

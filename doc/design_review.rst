@@ -763,3 +763,84 @@ same in both orientations; the weak-cell rows at tt with the new sizes; the
 first read after idle at ss_cold (97.6 to 137.6 mV over 20 samples); and
 the routing move, in which every deck that places the timing block also
 places the routing estimate once and nothing is counted twice.
+
+10 Review of the DIS removal and the row-invert plan
+====================================================
+
+The removal of DIS and the planned row-invert encoding (the survey's
+section 2.3.2) were given to a fresh reviewer with the specification, the
+plan and the change, on main at 7cece46, before either was built. The
+change as given: the core's 20 DIS pulldowns, its DIS port and the timing
+block's DIS pulse removed; an image script writing plain or encoded
+images, a row stored inverted when more than 8 of its 16 cells would be
+programmed; the row's flag formed by a mask-programmed static decode of the
+predecoded row lines; and four transmission gates a bit between each latch
+and its keeper swapping d and db when the flag is high. The reviewer ran
+the precharge bench at ss_cold with DIS and on copies of its deck with DIS
+tied to VSS, at 200 and 250 MHz, a six-access history of its own at
+ss_cold, and a deck of the extracted latch and keeper with the swap, all at
+one core and without mismatch. The table gives its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - R.1
+     - The swap on d and db loads the nodes that regenerate and adds its
+       own RC into the keeper: SAE to Q went from 863 to 1094 ps at ss,
+       1.08 V and 85 C (0.5/0.13 um NMOS and 1.0/0.13 um PMOS gates), against
+       the 30 ps that the invert may cost there.
+     - serious
+     - Row-invert is not built in this change, and it stands open in the
+       pending list. The invert has to be applied before the latch decides
+       (for example by exchanging the latch's two inputs while precharge
+       still equalizes them), or its time found in the front end.
+     - reviewer's swap deck on the extracted latch and keeper, ideal SAE
+       and inputs.
+   * - R.2
+     - The read bench and self-test walk alternate complementary rows, so
+       the flag toggles on 62, 60, 42 and 46 of 63 accesses of the four
+       images, and its gate charge (about 36 fJ a toggle) outweighs the
+       bitline energy saved on three of them; with DIS kept it costs power
+       on all four.
+     - moderate
+     - The choice of the default mode is to be made from the read bench's
+       power on both images of each slice, in the access order the bench
+       names, once row-invert is built.
+     - reviewer's estimate from the image script's counts and the swap
+       deck's charge; not a slice run.
+   * - R.3
+     - Encoded, bits 15:12 hold no physical stored 1 in group 3 and 20
+       programmed data cells in all, and the margin bench's never-selected
+       column read as a stored 1 (word 9) becomes a physical 0.
+     - moderate
+     - The fixed addresses of the margin, precharge and weak-cell benches
+       are to be chosen from the physical image when the encoded mode is
+       built, with one run kept on the plain image.
+     - the image script's counts.
+
+The reviewer found these sound: the equalization without DIS at ss_cold
+(12.83 mV against 13.72 mV with DIS on the precharge bench, and 17.31 mV
+against 19.01 mV at 250 MHz on copies of its deck); a history of its own
+(words 24, 29, 25, 7, 24 and 34 at ss_cold, a stored 1 read from an idle
+column just after the reference and the previous column were discharged),
+in which the sense input stood 12.0 and 13.9 mV below its reference when
+the wordline rose against 12.4 and 14.3 mV with DIS, with no growth from one
+read to the next; the first read after a long idle and the standby current,
+which DIS did not touch; and, for the planned encoding, a flag that changes
+while the latch is in reset (Q stayed at 1.08 V and the keeper's inputs
+rose by 16 mV at most),
+the time between SAE's fall and the next change of the flag at 250 MHz,
+and the signature, which every flipped flag and every stuck swap changes.
+It did not run the margin, offset, weak-cell, read or standby benches
+without DIS, nor any corner but ss_cold.
+
+DIS was then removed (``circuits/rom_core.spice``, ``circuits/timing.spice``,
+``scripts/draw_core.py``), and the whole sign-off was run on the change.
+The precharge rows of the drawing keep the place of the discharge devices,
+so nothing else in the core moved.

@@ -718,3 +718,36 @@ equalization, read power and model error are the same to the digits that
 the README gives, and the standby currents within 0.2%; the offset sigmas
 moved with entry 40 (4.87 to 4.99 mV at ff_hot, 3.78 to 3.41 mV at
 fs_cold), and with them the margins and TM sides that take three sigma.
+
+42 Row-invert's swap between latch and keeper was too slow
+==========================================================
+
+The plan for row-invert encoding swapped d and db into the keeper by four
+transmission gates a bit, set by the row's flag while the latch is in
+reset. The design review's case R.1 ran it on the extracted latch and
+keeper at ss, 1.08 V and 85 C with 0.5/0.13 um NMOS and 1.0/0.13 um PMOS
+gates: SAE to Q went from 863 to 1094 ps, against the 30 ps that the invert
+may cost. Cause: the gates' diffusions load d and db, which regenerate
+(d reached half the supply 94 ps later), and their resistance into the
+keeper's inputs added 123 ps more; wider gates load d more and narrower
+ones add resistance. Fix: none built. The swap has to act before the latch
+decides, for example on the latch's inputs while precharge equalizes them,
+and row-invert stands open in the pending list.
+
+43 Model bench's reference fit failed at sf_hot without DIS
+===========================================================
+
+The first whole sign-off without DIS (``signoff run
+signoff/tiller_rom.toml`` in the work tree at 99a8f48) met every row but
+the model's at sf_hot, where the model bench stopped: its path run fitted
+the steady read's reference through the crossings of 0.90 and 0.74 of its
+start level and got a time constant of 7.56 ns, which the bench refuses as
+longer than the cycle. With DIS it had been 3.91 ns there, already long.
+Cause: at the hot corners the reference input falls slowly at first, and
+without DIS it did not reach 0.74 of its start before SAE, so the second
+crossing fell after the latch's kickback. Fix: the steady read's reference
+is fitted through 0.95 and 0.86 of its start, the levels of the first read
+after idle, and the TM-high reference keeps 0.90 and 0.74. tau_ref is then
+1.61 ns at sf_hot, and the model bench met its row at every corner
+(access error 1.40 to 2.19%, ``signoff sim signoff/tiller_rom.toml model``
+at every corner on the change).

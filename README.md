@@ -27,11 +27,11 @@ The slice is built from the blocks below, one subcircuit a file under
 `circuits/`.
 
 ```
-CLK ──► clk_buffer ──► timing ──► PRE, EQ, WLEN, SAE, DIS
+CLK ──► clk_buffer ──► timing ──► PRE, EQ, WLEN, SAE
 A[5:0], CE, TM ─┐
 BA[5:0], BSEL ──┴► input_register ──► predecoder ──► wl_driver x16 ──► WL[15:0], WLT[15:0]
                                    └► column decode ───────────────► CS[3:0]
-rom_core : 16 x 16 cells + 4 reference columns, NMOS precharge, DIS discharge,
+rom_core : 16 x 16 cells + 4 reference columns, NMOS precharge, bleeders,
            4:1 NMOS column mux + dummy switches, equalizer TG
            ──► SA_IN[3:0], SA_REF[3:0] ──► sense_amp x4 ──► keeper x4 ──► Q[3:0]
 rom_bist (SystemVerilog) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; drives BA, BSEL
@@ -44,7 +44,7 @@ rom_bist (SystemVerilog) : Q[3:0] ──► MISR ──► SIG[15:0], DONE ; dri
 | `circuits/predecoder.spice`     | Two row 2-to-4 predecoders and the column 2-to-4 decoder      |
 | `circuits/wl_driver.spice`      | NAND3 and taper-4 wordline inverter, WLT = WL and TM          |
 | `circuits/timing.spice`         | Replica delay, access gate and the delay line of the sequence |
-| `circuits/rom_core.spice`       | Array, reference columns, precharge, bleeders, discharge, mux, equalizers (generated) |
+| `circuits/rom_core.spice`       | Array, reference columns, precharge, bleeders, mux, equalizers (generated) |
 | `circuits/sense_amp.spice`      | PMOS-input StrongARM latch with a tail keeper                 |
 | `circuits/keeper.spice`         | NOR latch holding Q and the Q driver                          |
 | `circuits/routing.spice`        | Estimated wiring between the blocks (SAE, EQB, Q)             |
@@ -219,6 +219,12 @@ The plan is followed with these changes.
   each group, and the wiring between the blocks (SAE and EQB to the latches,
   Q to the edge) is held by `circuits/routing.spice` until the slice is
   assembled.
+- There is no discharge pulse. The plan's DIS grounded every bitline after
+  every access (the fix of its review case 1.1), and the bleeders added
+  since hold the idle level, so DIS was removed from the core and the timing
+  block. Every row holds without it, and the read power at tt fell by 13%
+  (datasheet, section 5). The drawing keeps the place of the discharge
+  devices between the tie rail and the followers.
 - The core is about 1,850 um2 against the plan's 1,500 um2.
 
 ## 5 Sign-off
