@@ -342,12 +342,14 @@ more. The 0.5/0.30 um switches couple the sense inputs to the bitline while
 the wordline rises, so the bitline's time constant is longer than with the
 0.13 um switches of earlier runs, and SAE sits earlier in time constants.
 With the self-test logic idle (0.042 mW, section 9) the supply power reading
-at 200 MHz is 0.530 mW at tt, against 0.6 mW.
+at 200 MHz is 0.465 mW at tt without DIS (0.530 mW with it), against 0.6 mW.
 
 The read bench gives every block its own supply source, so each read run
 prints the power of each block, and the blocks add up to the slice's read
-power. The table below is the tt run at 200 MHz of the sign-off at 585889b
-(drawn core, latch and keeper).
+power. The table below is the tt run at 200 MHz of the sign-off at 99a8f48
+(``signoff run signoff/tiller_rom.toml`` in the work tree, drawn core, latch
+and keeper, DIS removed), beside the same run of the clean-clone CI run at
+7cece46 with DIS.
 
 .. list-table::
    :header-rows: 1
@@ -355,38 +357,52 @@ power. The table below is the tt run at 200 MHz of the sign-off at 585889b
    * - Block
      - Power at tt (mW)
      - Share
+     - With DIS (mW)
    * - clk_buffer
      - 0.0250
-     - 5.1%
+     - 5.9%
+     - 0.0250
    * - input_register (eight flops)
      - 0.0290
-     - 5.9%
+     - 6.9%
+     - 0.0290
    * - predecoder
      - 0.0207
-     - 4.2%
+     - 4.9%
+     - 0.0207
    * - wl_driver (16)
      - 0.0298
-     - 6.1%
+     - 7.1%
+     - 0.0298
    * - timing
+     - 0.1579
+     - 37.4%
      - 0.1704
-     - 34.9%
    * - rom_core
+     - 0.0609
+     - 14.4%
      - 0.0996
-     - 20.4%
    * - sense_amp (4)
+     - 0.0702
+     - 16.6%
      - 0.0841
-     - 17.2%
    * - keeper (4, with the 20 fF Q loads and the Q wire)
+     - 0.0291
+     - 6.9%
      - 0.0294
-     - 6.0%
    * - Total
-     - 0.4879
+     - 0.4226
      - 100%
+     - 0.4879
 
 The timing block takes more than a third of the read power, most of it in
-the delay line and the drivers of PRE, WLEN, SAE and DIS, each of which
-switches every access. The core's share is the bitlines and reference
-columns, which DIS grounds on every access.
+the delay line and the drivers of PRE, WLEN and SAE, each of which switches
+every access. Without DIS a bitline is recharged only after a read has
+discharged it, so the core draws 39% less. The latches draw 17% less as
+well, a change whose cause has not been analysed.
+The slowest access at the ss_hot crossing is 2.967 ns without DIS
+(``signoff sim`` at 99a8f48), the equalization at ss_cold 12.6 mV against
+13.7 mV with it, and the standby currents are unchanged.
 
 The standby current with CE low is given in the table below, from the
 standby bench in the clean-clone CI run at 41adb2e (the same figures as
@@ -458,6 +474,15 @@ aims are met and held. The table below is from the clean-clone CI run at
      - 4.99 mV (ff_hot)
      - 82.0 mV
      - 50 mV min (project aim 75)
+
+Without DIS (sign-off at 99a8f48 in the work tree) the worst splits are
+99.3 mV for a stored 0 (sf_hot) and 101.2 mV for a stored 1 (ss_cold), the
+offset sigma is 4.01, 2.55, 4.94, 4.02 and 3.39 mV at tt, ss_cold, ff_hot,
+sf_hot and fs_cold, and the margins are 84.5 and 86.4 mV. At tt the worst
+TM-high splits are 28.8 mV (nominal) and -29.2 mV (60% cell), so the TM
+window's centre is -0.5 mV, and the good and weak sides are at least
+9.2 mV (ff_hot) and 12.8 mV (sf_hot). The tables of this section are those
+with DIS.
 
 The two worst splits are 2.3 mV apart, because the half cell (0.15/1.15 um)
 makes the reference fall by half a stored 1's fall at SAE. The offset sigma

@@ -137,6 +137,34 @@ stored_zero_contacted (a source contact on every stored 0 of the drawn core,
 caught by LVS) and reset_gate_on_sae (the gate of the latch's xd to xdb
 reset device drawn on sae instead of saeb, caught by LVS of sense_amp).
 
+### 2.1 DIS removed
+
+The table below gives the figures with DIS, from the clean-clone CI run at
+7cece46, and without it, from `signoff run signoff/tiller_rom.toml` in the
+work tree at 99a8f48 (the model row from `signoff sim` of the model bench at
+every corner on a693aef, the crossing from `signoff sim` of the read bench
+at ss_hot on 99a8f48).
+
+| Figure | With DIS (7cece46) | Without DIS |
+|--------|--------------------|-------------|
+| Access time, ss_cold | 2.667 ns | 2.663 ns |
+| Access time, ss at 1.08 V and 85 C (crossing) | 2.970 ns | 2.967 ns |
+| Access time, tt | 1.890 ns | 1.889 ns |
+| Worst stored-0 split, 20 samples | 94.7 mV (sf_hot) | 99.3 mV (sf_hot) |
+| Worst stored-1 split, 20 samples | 97.0 mV (sf_hot) | 101.2 mV (ss_cold) |
+| Offset sigma, 30 samples, worst corner | 4.99 mV (ff_hot) | 4.94 mV (ff_hot) |
+| sense_margin_0_mv, sense_margin_1_mv | 79.7, 82.0 mV | 84.5, 86.4 mV |
+| Equalization, worst corner | 13.7 mV (ss_cold) | 12.6 mV (ss_cold) |
+| Read power at tt | 0.488 mW | 0.423 mW |
+| timing, rom_core, sense_amp at tt | 0.170, 0.100, 0.084 mW | 0.158, 0.061, 0.070 mW |
+| clk_buffer, input_register, predecoder, wl_driver, keeper at tt | 0.025, 0.029, 0.021, 0.030, 0.029 mW | the same |
+| Standby, stopped and clocked, ff_hot | 69.7, 109.8 uA | 69.7, 109.8 uA |
+| Model access error, worst corner | 2.08% (sf_hot) | 2.19% (sf_hot) |
+
+The planned row-invert encoding, the second half of that change, was not
+built: its design review found the planned swap of the latch outputs 231 ps
+slow against the 30 ps allowed, and it stands open in the pending list.
+
 ## 3 Ports
 
 The slice with its self-test controller has these ports. BA[5:0] and BSEL
