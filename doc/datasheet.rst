@@ -218,7 +218,11 @@ The figures below come from one whole sign-off (``make signoff``, which
 runs ``signoff run`` on every configuration) at commit 585889b, whose
 figures the clean-clone CI run of the README at 7cece46 repeats, except the
 offset figures of section 6, which the bench change of that commit moved,
-and the clocked standby current, within 0.2%. Every bench simulates
+and the clocked standby current, within 0.2%. Those runs hold DIS. The
+slice has since lost it, and the clean-clone CI run at cb7b4e5 gives its
+figures without DIS: the README's table of section 2.1 sets them beside
+those with DIS, the power table below is without it, and section 6 gives
+its splits, offset and margins. Every bench simulates
 the C-only extraction of the drawn core, sense latch and keeper with the
 schematics of the other blocks, which carry estimated wire loads, and the
 routing estimate between the blocks. The corners are tt (1.2 V,
@@ -1287,11 +1291,13 @@ Every row of the specification is met, and so are the stretch rows (reads at
 250 MHz, the two splits, the latch offset and the self-test logic's idle
 power), which gate nothing. The project's aims of 75 mV on both margins and
 7 mV on the offset sigma are met and held by goals. Two items stand open in
-``signoff/pending``. With the latch and keeper drawn, the access at ss,
+``signoff/pending``, the access aim below and the row-invert encoding. With the latch and keeper drawn, the access at ss,
 1.08 V and 85 C is 2.970 ns against the project's aim of 2.85 ns, although
-within the specification's 3.0 ns. The sign-off takes 170.7 CPU minutes
-in the clean-clone CI run at 7cece46 against its budget of 150, after three
-recorded cuts (design failures, entries 39 and 41).
+within the specification's 3.0 ns. The sign-off took 170.7 CPU minutes in
+the clean-clone CI run at 7cece46 after three recorded cuts (design
+failures, entries 39 and 41), and 140.2 at cb7b4e5 without DIS, within its
+budget of 150. The row-invert encoding of the plan is not built (design
+review, section 10).
 
 The core is about 23% over its area budget, and the four latches and
 keepers take about as much again. The equalization figure at

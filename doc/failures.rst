@@ -718,6 +718,9 @@ equalization, read power and model error are the same to the digits that
 the README gives, and the standby currents within 0.2%; the offset sigmas
 moved with entry 40 (4.87 to 4.99 mV at ff_hot, 3.78 to 3.41 mV at
 fs_cold), and with them the margins and TM sides that take three sigma.
+The clean-clone ``.ci/run`` at cb7b4e5, after DIS was removed, printed
+140.2 CPU minutes (20 minutes of wall time), within the budget, and the
+budget's row left the pending list.
 
 42 Row-invert's swap between latch and keeper was too slow
 ==========================================================

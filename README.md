@@ -66,16 +66,16 @@ committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
 
-The table below holds the figures of the clean-clone CI run at 7cece46
+The table below holds the figures of the clean-clone CI run at cb7b4e5
 (`bash .ci/run` with an empty HOME: exit 0, SIGNOFF PASS for all four
-configurations, 381 tests passed). Every bench simulates the C-only
+configurations, 381 tests passed), on the slice without DIS. Every bench simulates the C-only
 extraction of the drawn core, sense latch and keeper, the other blocks as
 schematics with estimated wire loads, and the routing estimate between the
 blocks. Worst is over the five corners (tt, ss_cold, ff_hot, sf_hot,
 fs_cold) and, where the row has samples, over the fixed-seed mismatch
 samples. Every configuration ends with SIGNOFF PASS, because every row and
-goal is met. Two aims of the project that no row of signoff holds stand
-open in the pending list (below). The figures in brackets are those
+goal is met. One aim of the project that no row of signoff holds, and the
+plan's row-invert encoding, stand open in the pending list (below). The figures in brackets are those
 of the clean-clone CI run at f253590, before the reference was balanced and
 the latch and keeper were drawn.
 
@@ -83,19 +83,19 @@ the latch and keeper were drawn.
 |-----|-------|-------|-------|--------|
 | read_typical, words read at 200 MHz | at least 64 | 64 words | tt | met |
 | read_corners, words read at 200 MHz | at least 64 | 64 words | every corner | met |
-| access_time, clock to Q | at most 3.0 ns | 2.67 ns [2.48] (tt 1.89 ns [1.75]) | ss_cold | met |
+| access_time, clock to Q | at most 3.0 ns | 2.66 ns [2.48] (tt 1.89 ns [1.75]) | ss_cold | met |
 | read_250mhz (stretch) | at least 64 | 64 words | ss_cold | met |
-| bitline_split_0 (stretch), 20 samples | at least 50 mV | 94.7 mV [113.9] | sf_hot [ss_cold] | met |
-| bitline_split_1 (stretch), 20 samples | at least 50 mV | 97.0 mV [89.7] | sf_hot | met |
-| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.99 mV [9.48] | ff_hot | met |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 79.7 mV [85.5] | sf_hot, ff_hot | met |
-| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 82.0 mV [61.3] | sf_hot, ff_hot | met |
-| equalization | at most 20 mV | 13.7 mV [12.8] | ss_cold | met |
+| bitline_split_0 (stretch), 20 samples | at least 50 mV | 99.3 mV [113.9] | sf_hot [ss_cold] | met |
+| bitline_split_1 (stretch), 20 samples | at least 50 mV | 101.2 mV [89.7] | ss_cold [sf_hot] | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.94 mV [9.48] | ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 84.5 mV [85.5] | sf_hot, ff_hot | met |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 86.4 mV [61.3] | ss_cold, ff_hot | met |
+| equalization | at most 20 mV | 12.6 mV [12.8] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
-| read_power | at most 0.6 mW | 0.488 mW [0.460] | tt | met |
+| read_power | at most 0.6 mW | 0.423 mW [0.460] | tt | met |
 | bist_idle_power (stretch) | at most 0.05 mW | 0.042 mW | tt | met |
-| supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.530 mW [0.502] | tt | met |
-| model_access, model against transistors | at most 15% | 2.08% [2.68] | sf_hot | met |
+| supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.465 mW [0.502] | tt | met |
+| model_access, model against transistors | at most 15% | 2.19% [2.68] | sf_hot | met |
 | bist_bench, bist_signature, bist_reset | 0, 1, 0 | 0, 1 (0x6474), 0 | Icarus, model at tt | met |
 | flow_violations | 0 | 0 | routed rom_bist | met |
 | flow_setup_slack, 5% derate | at least 0 ns | 1.130 ns | slow Liberty | met |
@@ -111,19 +111,19 @@ The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
 | Project row or goal | Bound | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | the three weak-cell rows at every corner | 1 each | 1 each | every corner | met |
-| tm_high_margin_CORNER_mv, nominal TM-high split less 3 sigma | none | 5.8 mV (tt 13.8) [15.5, tt 28.1] | ff_hot | printed |
-| tm_weak_margin_CORNER_mv, 60% cell's TM-high split, negated, less 3 sigma | none | 8.3 mV (tt 10.8) | sf_hot | printed |
-| tm_window_centre_tt_mv, the two worst TM-high splits added at tt | -5 to 5 mV | 3.0 mV | tt | met |
-| sense_margin_0_aim_mv | at least 75 mV | 79.7 mV [85.5] | sf_hot, ff_hot | met, held |
-| sense_margin_1_aim_mv | at least 75 mV | 82.0 mV [61.3] | sf_hot, ff_hot | met, held |
-| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 4.99 mV [9.48] | ff_hot | met, held |
+| tm_high_margin_CORNER_mv, nominal TM-high split less 3 sigma | none | 9.2 mV (tt 16.7) [15.5, tt 28.1] | ff_hot | printed |
+| tm_weak_margin_CORNER_mv, 60% cell's TM-high split, negated, less 3 sigma | none | 12.8 mV (tt 17.2) | sf_hot | printed |
+| tm_window_centre_tt_mv, the two worst TM-high splits added at tt | -5 to 5 mV | -0.5 mV | tt | met |
+| sense_margin_0_aim_mv | at least 75 mV | 84.5 mV [85.5] | sf_hot, ff_hot | met, held |
+| sense_margin_1_aim_mv | at least 75 mV | 86.4 mV [61.3] | ss_cold, ff_hot | met, held |
+| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 4.94 mV [9.48] | ff_hot | met, held |
 | standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.8 uA | ff_hot | met |
 
-The worst-case access time is 2.970 ns [2.724], at ss with 1.08 V and 85 C,
+The worst-case access time is 2.967 ns [2.724], at ss with 1.08 V and 85 C,
 which no locked corner holds (read bench at the ss_hot crossing, `signoff
-sim` at 54e9ae6). The drawn latch and keeper cost 0.25 ns there against the
-0.05 ns that the plan allows them, and that aim stands open in the pending
-list. The offset is lower with the drawn latch than with its schematic
+sim` at 99a8f48; 2.970 ns with DIS at 54e9ae6). The drawn latch and keeper
+cost 0.25 ns there against the 0.05 ns that the plan allows them, and that
+aim stands open in the pending list. The offset is lower with the drawn latch than with its schematic
 (8.43 mV at ff_hot on the same bench, `signoff sim` at 698ce97), a change
 whose cause has not been analysed. The datasheet gives every corner, the
 power of each block, the TM window, the standby current and the layout.
@@ -140,10 +140,9 @@ reset device drawn on sae instead of saeb, caught by LVS of sense_amp).
 ### 2.1 DIS removed
 
 The table below gives the figures with DIS, from the clean-clone CI run at
-7cece46, and without it, from `signoff run signoff/tiller_rom.toml` in the
-work tree at 99a8f48 (the model row from `signoff sim` of the model bench at
-every corner on a693aef, the crossing from `signoff sim` of the read bench
-at ss_hot on 99a8f48).
+7cece46, and without it, from the clean-clone CI run at cb7b4e5 (the
+crossing from `signoff sim` of the read bench at ss_hot on 99a8f48, whose
+slice is that of cb7b4e5).
 
 | Figure | With DIS (7cece46) | Without DIS |
 |--------|--------------------|-------------|
@@ -260,9 +259,9 @@ The plan is followed with these changes.
 The project's sign-off is the command `signoff`, which is a required tool.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints. It now holds two of the project's own
-aims, the access time at ss, 1.08 V and 85 C with the latch drawn and the
-sign-off's CPU budget, each with its figure.
+`signoff/pending`, which CI prints. It now holds one of the project's own
+aims, the access time at ss, 1.08 V and 85 C with the latch drawn, with its
+figure, and the plan's row-invert encoding, which is not built.
 `signoff/tiller_rom.toml` is the configuration of the slice, and it includes
 `signoff/tiller_rom.limits.toml`, the committed copy of the locked limits.
 `signoff/rom_core.toml` is the configuration of the drawn core, where DRC,
@@ -312,22 +311,22 @@ margin sample and the precharge deck at ff_hot, both moved by KLU, so after
 c28e99f those two decks went back to the default solver (design failures,
 entry 25).
 
-| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) | 7cece46 (min) |
-|-------|------|---------------|---------------|---------------|---------------|---------------|
-| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 | 44.9 |
-| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 | 47.5 |
-| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 | 27.4 |
-| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 | 10.7 |
-| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 | 8.6 |
-| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 | 7.9 |
-| standby | 5 | | | 4.7 | 7.2 | 6.0 |
-| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 | 2.9 |
-| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 | 0.7 |
-| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below | see below |
-| margin_weak | 40 | | | | 11.1 | 9.8 |
-| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 | 170.7 (clean clone) |
-| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) | not measured |
-| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) | 26 |
+| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) | 7cece46 (min) | cb7b4e5 (min) |
+|-------|------|---------------|---------------|---------------|---------------|---------------|---------------|
+| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 | 44.9 | 38.4 |
+| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 | 47.5 | 40.3 |
+| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 | 27.4 | 22.3 |
+| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 | 10.7 | 6.3 |
+| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 | 8.6 | 6.0 |
+| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 | 7.9 | 5.8 |
+| standby | 5 | | | 4.7 | 7.2 | 6.0 | 4.7 |
+| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 | 2.9 | 2.0 |
+| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 | 0.7 | 0.4 |
+| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below | see below | see below |
+| margin_weak | 40 | | | | 11.1 | 9.8 | 8.1 |
+| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 | 170.7 (clean clone) | 140.2 (clean clone) |
+| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) | not measured | not measured |
+| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) | 26 | 21 |
 
 At a52afe4 the run folders add up to more than the CPU time, because up to
 16 runs shared the eight cores and a folder's span then includes waiting.
@@ -364,8 +363,15 @@ standby decks run at a reltol of 2e-4 (design failures, entries 40 and
 41). A whole `make signoff` in the work tree an hour earlier, with these
 changes but the reltol one, took 198.4 CPU minutes, and every deck
 that had not changed took longer there than at 585889b, so this machine's
-CPU time moves with its host's load by as much as the cuts. The budget
-stays open in the pending list.
+CPU time moves with its host's load by as much as the cuts.
+
+The column at cb7b4e5 is the clean-clone run of `.ci/run` with an empty
+HOME on the slice without DIS (sign-off 20 minutes of wall time and 140.2
+CPU minutes, SIGNOFF PASS for every configuration), with nothing else
+running on the machine. Without DIS a bitline moves only when a read
+discharges it, and every slice bench took less time; the sign-off is
+within its budget of 150 CPU minutes there, by less than this machine's
+run-to-run spread.
 
 One run of the read, margin and offset benches at tt was timed with
 `signoff sim` before and after the first drawing of the latch and keeper,
