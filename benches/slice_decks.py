@@ -250,9 +250,14 @@ def read_deck():
 # Precharge testbench
 # ----------------------------------------------------------------------------
 # The operating point stands for a long idle, so the first access starts from
-# the fully crept precharge. The column changes at every access, rows are all
-# different, and TM is high for the fifth access only.
-PRECHARGE_ACCESSES = [(4, 0), (9, 0), (14, 0), (19, 0), (36, 1), (41, 0), (30, 0), (47, 0)]
+# the fully crept precharge. The first eight accesses change column at every
+# access on rows that are all different, with TM high for the fifth. The last
+# six are the design review's history without DIS: column 2, unselected for
+# six accesses while the reference and the other columns were discharged,
+# is read as a stored 1 at word 34. It binds at ss_cold (13.6 against
+# 12.6 mV for the first eight).
+PRECHARGE_ACCESSES = [(4, 0), (9, 0), (14, 0), (19, 0), (36, 1), (41, 0), (30, 0), (47, 0),
+                      (24, 0), (29, 0), (25, 0), (7, 0), (24, 0), (34, 0)]
 STOPPED_IDLE       = 5e-9
 
 
@@ -261,7 +266,7 @@ def precharge_deck():
     cycles += [cycle(address, tm=tm) for address, tm in PRECHARGE_ACCESSES]
 
     nets = ["v(vdd)", "v(xdut.eq)"] + [f"v(xdut.cs{column})" for column in range(4)]
-    nets += [f"v(xdut.wl{address >> 2})" for address, _ in PRECHARGE_ACCESSES]
+    nets += list(dict.fromkeys(f"v(xdut.wl{address >> 2})" for address, _ in PRECHARGE_ACCESSES))
     for group in range(4):
         nets += [f"v(xdut.in{group})", f"v(xdut.ref{group})", f"v(xdut.xcore.rbl{group})"]
         nets += [f"v(xdut.xcore.bl{group}_{column})" for column in range(4)]
@@ -269,12 +274,15 @@ def precharge_deck():
                "let tenth = 0.1*v(vdd)[0]", "let half = 0.5*v(vdd)[0]", "let ninety = 0.9*v(vdd)[0]",
                "let eq_mv = 0", "let bitline_to_ref_mv = 0", "let eq_after_cs_ns = 1"]
 
+    # a row read again is measured on its own rise of the wordline
     previous_column = PRECHARGE_ACCESSES[0][0] & 3
+    rises = {}
     for index, (address, _) in enumerate(PRECHARGE_ACCESSES, start=1):
         row, column = address >> 2, address & 3
+        rises[row] = rises.get(row, 0) + 1
         edge = STOPPED_IDLE + (index - 0.5) * CLOCK_PERIOD
         control += ["", f"* access {index}, address {address}",
-                    f"meas tran t_wl{index} when v(xdut.wl{row})=$&tenth rise=1",
+                    f"meas tran t_wl{index} when v(xdut.wl{row})=$&tenth rise={rises[row]}",
                     f"meas tran t_eq{index} when v(xdut.eq)=$&half fall={index}"]
         for group in range(4):
             control += [f"let sense = abs(v(xdut.in{group})-v(xdut.ref{group}))",

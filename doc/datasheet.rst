@@ -405,8 +405,14 @@ every access. Without DIS a bitline is recharged only after a read has
 discharged it, so the core draws 39% less. The latches draw 17% less as
 well, a change whose cause has not been analysed.
 The slowest access at the ss_hot crossing is 2.967 ns without DIS
-(``signoff sim`` at 99a8f48), the equalization at ss_cold 12.6 mV against
-13.7 mV with it, and the standby currents are unchanged.
+(``signoff sim`` at 99a8f48), and the standby currents are unchanged.
+Without DIS the precharge bench also replays the design review's history
+of section 10 (a column left unselected for six accesses while the
+reference and the other columns were discharged, then read as a stored 1),
+which binds at ss_cold: the equalization there is 13.6 mV (``signoff sim``
+of the precharge bench at every corner on the work tree after cb7b4e5),
+against 12.6 mV for the bench's first eight accesses alone and 13.7 mV with
+DIS.
 
 The standby current with CE low is given in the table below, from the
 standby bench in the clean-clone CI run at 41adb2e (the same figures as
@@ -1127,7 +1133,7 @@ because they are judged on the filled chip.
 =========
 
 The core (array, reference columns, precharge followers, bleeders,
-discharge, 4:1 mux, reference and dummy switches, equalizers) is drawn by
+4:1 mux, reference and dummy switches, equalizers) is drawn by
 ``scripts/draw_core.py`` from the golden image and the generator's device
 table. It measures 52.5 by 35.1 um (1,846 um2 against the plan's 1,500 um2).
 The mux, reference and dummy switches are drawn 0.30 um long in the same
@@ -1301,7 +1307,7 @@ review, section 10).
 
 The core is about 23% over its area budget, and the four latches and
 keepers take about as much again. The equalization figure at
-ss_cold is 13.7 mV against 20, more than before the switches were
+ss_cold is 13.6 mV against 20, more than before the switches were
 lengthened, and the matched reference follower that the review proposes is
 not built. At ff_hot and sf_hot SAE can come below 0.8 bitline time
 constants. The screen of a weak cell is specified at tt, and its escape

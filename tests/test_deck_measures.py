@@ -269,6 +269,11 @@ PRECHARGE_CASES = {
         "bitline": [(3, 1, 0.045), (8, 2, -0.077)],
         "glitch":  [(2, 0.65), (8, 0.75)],
     },
+    # access 13 reads row 6 for the third time, so only its own rise finds it
+    "worst_on_a_repeated_row": {
+        "sense":   [(13, 1, -0.009)],
+        "bitline": [(13, 2, 0.077)],
+    },
 }
 
 
@@ -300,9 +305,12 @@ def precharge_waves(case, eq_falls=None):
     waves["xdut.eq"] = steps(VDD, [change for edge in edges[:eq_falls]
                                    for change in ((edge + 1.0, edge + 1.2, 0), (edge + 4.0, edge + 4.2, VDD))],
                              stop)
+    pulses = {}
     for index, row in enumerate(rows):
         edge = edges[index]
-        waves[f"xdut.wl{row}"] = steps(0, [(edge + 1.3, edge + 1.7, VDD), (edge + 3.5, edge + 3.7, 0)], stop)
+        pulses.setdefault(row, []).extend([(edge + 1.3, edge + 1.7, VDD), (edge + 3.5, edge + 3.7, 0)])
+    for row, changes in pulses.items():
+        waves[f"xdut.wl{row}"] = steps(0, changes, stop)
 
     # column selects, with a glitch on a select that is neither the old nor the new one
     selects = {column: [(0.0, VDD if column == columns[0] else 0.0)] for column in range(4)}
@@ -349,7 +357,7 @@ def precharge_expected(case):
 
 
 def test_precharge_accesses_change_column_and_row():
-    accesses = [address for address, _ in slice_decks.PRECHARGE_ACCESSES]
+    accesses = [address for address, _ in slice_decks.PRECHARGE_ACCESSES[:8]]
     assert len({address >> 2 for address in accesses}) == len(accesses)
     assert all((first & 3) != (second & 3) for first, second in zip(accesses, accesses[1:]))
 

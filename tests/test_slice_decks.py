@@ -45,12 +45,23 @@ def test_read_deck_clock_and_stop_time():
 
 
 def test_precharge_accesses_change_column_and_row_every_time():
-    columns = [address & 3 for address, _ in slice_decks.PRECHARGE_ACCESSES]
-    rows = [address >> 2 for address, _ in slice_decks.PRECHARGE_ACCESSES]
+    # the first eight accesses; the six after them are a history of their own
+    first = slice_decks.PRECHARGE_ACCESSES[:8]
+    columns = [address & 3 for address, _ in first]
+    rows = [address >> 2 for address, _ in first]
     assert all(a != b for a, b in zip(columns, columns[1:]))
-    # each wordline is measured with rise=1, so no row may repeat
     assert len(set(rows)) == len(rows)
     assert sum(tm for _, tm in slice_decks.PRECHARGE_ACCESSES) == 1
+
+
+def test_precharge_measures_each_access_on_its_own_wordline_rise():
+    deck = slice_decks.precharge_deck()
+    seen = {}
+    for index, (address, _) in enumerate(slice_decks.PRECHARGE_ACCESSES, start=1):
+        row = address >> 2
+        seen[row] = seen.get(row, 0) + 1
+        assert f"meas tran t_wl{index} when v(xdut.wl{row})=$&tenth rise={seen[row]}\n" in deck
+    assert max(seen.values()) > 1
 
 
 def expected_reads():

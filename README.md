@@ -90,7 +90,7 @@ the latch and keeper were drawn.
 | latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.94 mV [9.48] | ff_hot | met |
 | sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 84.5 mV [85.5] | sf_hot, ff_hot | met |
 | sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 86.4 mV [61.3] | ss_cold, ff_hot | met |
-| equalization | at most 20 mV | 12.6 mV [12.8] | ss_cold | met |
+| equalization | at most 20 mV | 13.6 mV [12.8] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
 | read_power | at most 0.6 mW | 0.423 mW [0.460] | tt | met |
 | bist_idle_power (stretch) | at most 0.05 mW | 0.042 mW | tt | met |
@@ -153,12 +153,17 @@ slice is that of cb7b4e5).
 | Worst stored-1 split, 20 samples | 97.0 mV (sf_hot) | 101.2 mV (ss_cold) |
 | Offset sigma, 30 samples, worst corner | 4.99 mV (ff_hot) | 4.94 mV (ff_hot) |
 | sense_margin_0_mv, sense_margin_1_mv | 79.7, 82.0 mV | 84.5, 86.4 mV |
-| Equalization, worst corner | 13.7 mV (ss_cold) | 12.6 mV (ss_cold) |
+| Equalization, worst corner | 13.7 mV (ss_cold) | 13.6 mV (ss_cold), 12.6 mV on the first eight accesses |
 | Read power at tt | 0.488 mW | 0.423 mW |
 | timing, rom_core, sense_amp at tt | 0.170, 0.100, 0.084 mW | 0.158, 0.061, 0.070 mW |
 | clk_buffer, input_register, predecoder, wl_driver, keeper at tt | 0.025, 0.029, 0.021, 0.030, 0.029 mW | the same |
 | Standby, stopped and clocked, ff_hot | 69.7, 109.8 uA | 69.7, 109.8 uA |
 | Model access error, worst corner | 2.08% (sf_hot) | 2.19% (sf_hot) |
+
+Without DIS the precharge bench also replays the design review's history
+(section 10 of `doc/design_review.rst`): a column left unselected for six
+accesses, then read as a stored 1. It binds at ss_cold, so the equalization
+figure in both tables is that of the bench with it.
 
 The planned row-invert encoding, the second half of that change, was not
 built: its design review found the planned swap of the latch outputs 231 ps
