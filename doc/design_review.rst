@@ -843,4 +843,9 @@ without DIS, nor any corner but ss_cold.
 DIS was then removed (``circuits/rom_core.spice``, ``circuits/timing.spice``,
 ``scripts/draw_core.py``), and the whole sign-off was run on the change.
 The precharge rows of the drawing keep the place of the discharge devices,
-so nothing else in the core moved.
+so nothing else in the core moved. Every row held, except the model bench's
+reference fit at sf_hot (design failures, entry 43), which was refitted.
+The reviewer's history was added to the precharge bench, whose wordlines
+are now measured on each access's own rise, because a row is read more
+than once in it. It binds at ss_cold, with 13.6 mV against 12.6 mV for the
+bench's earlier accesses.
