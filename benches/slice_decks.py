@@ -254,7 +254,7 @@ def read_deck():
 # access on rows that are all different, with TM high for the fifth. The last
 # six are the design review's history without DIS: column 2, unselected for
 # six accesses while the reference and the other columns were discharged,
-# is read as a stored 1 at word 34. It binds at ss_cold (13.6 against
+# is read as a stored 1 at word 34. It binds at ss_cold (13.5 against
 # 12.6 mV for the first eight).
 PRECHARGE_ACCESSES = [(4, 0), (9, 0), (14, 0), (19, 0), (36, 1), (41, 0), (30, 0), (47, 0),
                       (24, 0), (29, 0), (25, 0), (7, 0), (24, 0), (34, 0)]

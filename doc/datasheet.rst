@@ -409,8 +409,8 @@ The slowest access at the ss_hot crossing is 2.967 ns without DIS
 Without DIS the precharge bench also replays the design review's history
 of section 10 (a column left unselected for six accesses while the
 reference and the other columns were discharged, then read as a stored 1),
-which binds at ss_cold: the equalization there is 13.6 mV (``signoff sim``
-of the precharge bench at every corner on the work tree after cb7b4e5),
+which binds at ss_cold: the equalization there is 13.5 mV (clean-clone CI
+run at eb5b11a),
 against 12.6 mV for the bench's first eight accesses alone and 13.7 mV with
 DIS.
 
@@ -1307,7 +1307,7 @@ review, section 10).
 
 The core is about 23% over its area budget, and the four latches and
 keepers take about as much again. The equalization figure at
-ss_cold is 13.6 mV against 20, more than before the switches were
+ss_cold is 13.5 mV against 20, more than before the switches were
 lengthened, and the matched reference follower that the review proposes is
 not built. At ff_hot and sf_hot SAE can come below 0.8 bitline time
 constants. The screen of a weak cell is specified at tt, and its escape

@@ -847,5 +847,5 @@ so nothing else in the core moved. Every row held, except the model bench's
 reference fit at sf_hot (design failures, entry 43), which was refitted.
 The reviewer's history was added to the precharge bench, whose wordlines
 are now measured on each access's own rise, because a row is read more
-than once in it. It binds at ss_cold, with 13.6 mV against 12.6 mV for the
+than once in it. It binds at ss_cold, with 13.5 mV against 12.6 mV for the
 bench's earlier accesses.

@@ -754,3 +754,15 @@ after idle, and the TM-high reference keeps 0.90 and 0.74. tau_ref is then
 1.61 ns at sf_hot, and the model bench met its row at every corner
 (access error 1.40 to 2.19%, ``signoff sim signoff/tiller_rom.toml model``
 at every corner on the change).
+
+44 Precharge figures first taken on a stale layout
+=================================================
+
+The precharge bench with the design review's history was first run with
+``signoff sim`` in the work tree after DIS had been merged there, whose
+``build/layout`` still held the core drawn with DIS. Its figures (13.6 mV
+at ss_cold) went into the README and the datasheet, and the clean-clone CI
+run at eb5b11a, which draws the layout afresh, gave 13.5 mV. Cause: ``signoff
+sim`` extracts whatever GDS ``build/layout`` holds, and a merge that changes
+the drawing does not redraw it. Fix: the documents now quote the CI run,
+and ``make layout`` is run after any merge that touches a drawing script.

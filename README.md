@@ -66,9 +66,9 @@ committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
 
-The table below holds the figures of the clean-clone CI run at cb7b4e5
+The table below holds the figures of the clean-clone CI run at eb5b11a
 (`bash .ci/run` with an empty HOME: exit 0, SIGNOFF PASS for all four
-configurations, 381 tests passed), on the slice without DIS. Every bench simulates the C-only
+configurations, 383 tests passed), on the slice without DIS. Every bench simulates the C-only
 extraction of the drawn core, sense latch and keeper, the other blocks as
 schematics with estimated wire loads, and the routing estimate between the
 blocks. Worst is over the five corners (tt, ss_cold, ff_hot, sf_hot,
@@ -90,7 +90,7 @@ the latch and keeper were drawn.
 | latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.94 mV [9.48] | ff_hot | met |
 | sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 84.5 mV [85.5] | sf_hot, ff_hot | met |
 | sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 86.4 mV [61.3] | ss_cold, ff_hot | met |
-| equalization | at most 20 mV | 13.6 mV [12.8] | ss_cold | met |
+| equalization | at most 20 mV | 13.5 mV [12.8] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
 | read_power | at most 0.6 mW | 0.423 mW [0.460] | tt | met |
 | bist_idle_power (stretch) | at most 0.05 mW | 0.042 mW | tt | met |
@@ -140,9 +140,10 @@ reset device drawn on sae instead of saeb, caught by LVS of sense_amp).
 ### 2.1 DIS removed
 
 The table below gives the figures with DIS, from the clean-clone CI run at
-7cece46, and without it, from the clean-clone CI run at cb7b4e5 (the
-crossing from `signoff sim` of the read bench at ss_hot on 99a8f48, whose
-slice is that of cb7b4e5).
+7cece46, and without it, from the clean-clone CI runs at cb7b4e5 and
+eb5b11a, whose figures are the same but for the precharge bench's added
+history (the crossing from `signoff sim` of the read bench at ss_hot on
+99a8f48, whose slice is that of both).
 
 | Figure | With DIS (7cece46) | Without DIS |
 |--------|--------------------|-------------|
@@ -153,7 +154,7 @@ slice is that of cb7b4e5).
 | Worst stored-1 split, 20 samples | 97.0 mV (sf_hot) | 101.2 mV (ss_cold) |
 | Offset sigma, 30 samples, worst corner | 4.99 mV (ff_hot) | 4.94 mV (ff_hot) |
 | sense_margin_0_mv, sense_margin_1_mv | 79.7, 82.0 mV | 84.5, 86.4 mV |
-| Equalization, worst corner | 13.7 mV (ss_cold) | 13.6 mV (ss_cold), 12.6 mV on the first eight accesses |
+| Equalization, worst corner | 13.7 mV (ss_cold) | 13.5 mV (ss_cold), 12.6 mV on the first eight accesses |
 | Read power at tt | 0.488 mW | 0.423 mW |
 | timing, rom_core, sense_amp at tt | 0.170, 0.100, 0.084 mW | 0.158, 0.061, 0.070 mW |
 | clk_buffer, input_register, predecoder, wl_driver, keeper at tt | 0.025, 0.029, 0.021, 0.030, 0.029 mW | the same |
@@ -316,22 +317,22 @@ margin sample and the precharge deck at ff_hot, both moved by KLU, so after
 c28e99f those two decks went back to the default solver (design failures,
 entry 25).
 
-| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) | 7cece46 (min) | cb7b4e5 (min) |
-|-------|------|---------------|---------------|---------------|---------------|---------------|---------------|
-| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 | 44.9 | 38.4 |
-| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 | 47.5 | 40.3 |
-| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 | 27.4 | 22.3 |
-| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 | 10.7 | 6.3 |
-| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 | 8.6 | 6.0 |
-| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 | 7.9 | 5.8 |
-| standby | 5 | | | 4.7 | 7.2 | 6.0 | 4.7 |
-| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 | 2.9 | 2.0 |
-| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 | 0.7 | 0.4 |
-| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below | see below | see below |
-| margin_weak | 40 | | | | 11.1 | 9.8 | 8.1 |
-| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 | 170.7 (clean clone) | 140.2 (clean clone) |
-| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) | not measured | not measured |
-| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) | 26 | 21 |
+| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) | 7cece46 (min) | cb7b4e5 (min) | eb5b11a (min) |
+|-------|------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|
+| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 | 44.9 | 38.4 | 33.5 |
+| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 | 47.5 | 40.3 | 38.6 |
+| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 | 27.4 | 22.3 | 19.7 |
+| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 | 10.7 | 6.3 | 9.5 |
+| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 | 8.6 | 6.0 | 5.9 |
+| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 | 7.9 | 5.8 | 5.5 |
+| standby | 5 | | | 4.7 | 7.2 | 6.0 | 4.7 | 4.6 |
+| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 | 2.9 | 2.0 | 1.8 |
+| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 | 0.7 | 0.4 | 0.3 |
+| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below | see below | see below | see below |
+| margin_weak | 40 | | | | 11.1 | 9.8 | 8.1 | 8.0 |
+| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 | 170.7 (clean clone) | 140.2 (clean clone) | 132.9 (clean clone) |
+| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) | not measured | not measured | not measured |
+| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) | 26 | 21 | 20 |
 
 At a52afe4 the run folders add up to more than the CPU time, because up to
 16 runs shared the eight cores and a folder's span then includes waiting.
@@ -376,7 +377,9 @@ CPU minutes, SIGNOFF PASS for every configuration), with nothing else
 running on the machine. Without DIS a bitline moves only when a read
 discharges it, and every slice bench took less time; the sign-off is
 within its budget of 150 CPU minutes there, by less than this machine's
-run-to-run spread.
+run-to-run spread. The column at eb5b11a adds the precharge bench's six
+accesses of the design review's history (sign-off 19 minutes of wall time
+and 132.9 CPU minutes on a machine that ran faster than an hour before).
 
 One run of the read, margin and offset benches at tt was timed with
 `signoff sim` before and after the first drawing of the latch and keeper,
