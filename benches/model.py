@@ -56,8 +56,8 @@ EVENT = re.compile(r"^(edge|q|end)\s+(.*)$")
 # by SAE (a fit through 0.1 and 0.3 gave 7.6 ns), so it takes the idle
 # fit's levels; the TM-high reference falls faster and keeps its own.
 CELL_LEVELS      = (0.2, 0.5)
-REFERENCE_LEVELS = (0.05, 0.15)
 IDLE_LEVELS      = (0.05, 0.15)
+REFERENCE_LEVELS = IDLE_LEVELS
 TM_LEVELS        = (0.1, 0.3)
 
 PATH_CONTROL = """\

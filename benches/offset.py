@@ -30,6 +30,11 @@ SENSE_NODES = {"in0": "sa_in", "ref0": "sa_ref"}
 CORE        = "rom_core"
 CORE_NAME   = "XCORE"
 
+# the latch deck sets these keeper nets by .ic, which ngspice skips with a
+# warning when a net is missing
+KEEPER      = "keeper"
+KEEPER_NETS = ("qb", "qhold")
+
 # replay window: from before the first read's EQB rises to after the judged
 # read's SAE falls, so the steady read's deck holds the first read as well;
 # the deck holds the window's first values for a moment after its operating
@@ -137,6 +142,15 @@ def instance_ports(lines, instance, ports):
                 raise BenchError(f"{instance} in the path deck does not match the core's {len(ports)} ports")
             return dict(zip(ports, nodes))
     raise BenchError(f"no {instance} in the path deck")
+
+
+def check_keeper(netlist_lines):
+    """The keeper nets that the latch deck presets must exist in the netlist's keeper."""
+    _, body = subcircuit(netlist_lines, KEEPER)
+    nets = {word for line in body for word in line.split()[1:]}
+    missing = [net for net in KEEPER_NETS if net not in nets]
+    if missing:
+        raise BenchError(f"the keeper has no net {', '.join(missing)} for the latch deck's preset")
 
 
 def sense_network(netlist_lines, path_lines):
@@ -342,7 +356,7 @@ def replay_points(time, values, start, stop):
 
 
 def replay_sources(time, columns, replayed, start, edges):
-    """PWL sources from start to after the judged read's SAE falls, and its read times."""
+    """Replay sources from start to after the judged read's SAE falls, and its read times."""
     _, sae_rise, sae_fall = edges
     stop = sae_fall + WINDOW_TAIL
     lines = []
@@ -409,6 +423,7 @@ def run(folder, header, netlist):
     except OSError as error:
         raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
     path_lines = circuit_lines(PATH_DECK)
+    check_keeper(netlist_lines)
     network, replayed = sense_network(netlist_lines, path_lines)
     vectors, copies = path_vectors(replayed)
 

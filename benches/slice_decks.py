@@ -218,7 +218,6 @@ READ_RELTOL = 2e-4
 # time for the weak-cell deck (design failures, entry 41). The precharge
 # deck keeps 1e-4, where 2e-4 moved its slack of EQ after the column
 # select by 4%.
-SLOW_DECK_RELTOL = READ_RELTOL
 
 
 def read_deck():
@@ -354,7 +353,7 @@ def weakcell_deck():
     control += ["", 'echo "tm_low_reads = $&tm_low_reads"', 'echo "tm_high_fails = $&tm_high_fails"',
                 'echo "nominal_tm_high_reads = $&nominal_tm_high_reads"']
     return deck("tiller-rom weak cell testbench", "slice_decks.py", cycles, STOPPED_IDLE, 0, control,
-                slice_name="rom_slice_weak", reltol=SLOW_DECK_RELTOL)
+                slice_name="rom_slice_weak", reltol=READ_RELTOL)
 
 
 # ----------------------------------------------------------------------------
@@ -436,7 +435,7 @@ def standby_deck():
                     f'  echo "standby {name} window failed: {reason}"',
                     "end"]
     return deck("tiller-rom standby testbench", "slice_decks.py", levels, STANDBY_STOPPED, 0, control,
-                max_step=STANDBY_MAX_STEP, reltol=SLOW_DECK_RELTOL)
+                max_step=STANDBY_MAX_STEP, reltol=READ_RELTOL)
 
 
 # ----------------------------------------------------------------------------

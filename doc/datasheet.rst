@@ -350,9 +350,9 @@ at 200 MHz is 0.465 mW at tt without DIS (0.530 mW with it), against 0.6 mW.
 
 The read bench gives every block its own supply source, so each read run
 prints the power of each block, and the blocks add up to the slice's read
-power. The table below is the tt run at 200 MHz of the sign-off at 99a8f48
-(``signoff run signoff/tiller_rom.toml`` in the work tree, drawn core, latch
-and keeper, DIS removed), beside the same run of the clean-clone CI run at
+power. The table below is the tt run at 200 MHz of the clean-clone CI run
+at eb5b11a (extracted core, latch and keeper, the other blocks as
+schematics, DIS removed), beside the same run of the clean-clone CI run at
 7cece46 with DIS.
 
 .. list-table::
@@ -485,7 +485,8 @@ aims are met and held. The table below is from the clean-clone CI run at
      - 82.0 mV
      - 50 mV min (project aim 75)
 
-Without DIS (sign-off at 99a8f48 in the work tree) the worst splits are
+Without DIS (clean-clone CI run at eb5b11a, extracted core, latch and
+keeper) the worst splits are
 99.3 mV for a stored 0 (sf_hot) and 101.2 mV for a stored 1 (ss_cold), the
 offset sigma is 4.01, 2.55, 4.94, 4.02 and 3.39 mV at tt, ss_cold, ff_hot,
 sf_hot and fs_cold, and the margins are 84.5 and 86.4 mV. At tt the worst
@@ -528,9 +529,12 @@ path run's points and set no breakpoints (design failures, entry 40).
 Until that entry the keeper was preset by an SAE pulse 2 ns before a replay
 of the judged read alone. The latch had not come back to the state of a
 long idle by then: on sample 1 at tt the offset of the first read moved
-from 3.2 to 6.3 mV as that wait grew from 2 to 10 ns, and the mean offset
-at ff_hot was -3.0 mV against -0.5 mV with the slice's history, for a
-sigma that moved by 0.1 mV (4.87 to 4.97 mV).
+from 3.2 to 6.3 mV as that wait grew from 2 to 10 ns (latch decks rerun on
+the path run of the clean-clone CI run at a03755c), and the mean offset at
+ff_hot was -3.0 mV against -0.5 mV with the slice's history, for a sigma
+that moved by 0.1 mV (4.87 to 4.97 mV; ``signoff sim`` of the offset bench
+at ff_hot on 1c0b13c and on the change). All of these ran on the extracted
+core, latch and keeper.
 
 A DC source in series with the latch gate that SA_IN drives is searched for
 the value at which the decision turns, once with the latch connected as in

@@ -779,7 +779,8 @@ and its keeper swapping d and db when the flag is high. The reviewer ran
 the precharge bench at ss_cold with DIS and on copies of its deck with DIS
 tied to VSS, at 200 and 250 MHz, a six-access history of its own at
 ss_cold, and a deck of the extracted latch and keeper with the swap, all at
-one core and without mismatch. The table gives its findings.
+one core and without mismatch, on the extracted core, latch and keeper with
+the other blocks as schematics. The table gives its findings.
 
 .. list-table::
    :header-rows: 1

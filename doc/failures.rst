@@ -668,8 +668,9 @@ by one cycle. Fix: both decks now start from the operating point with the
 keeper set by an initial condition, and the steady read's deck replays the
 path from before the first read, so its latch decides the first read too.
 At ff_hot over 30 samples (``signoff sim signoff/tiller_rom.toml offset
---corner ff_hot``, work tree on 1c0b13c) the mean offset went from -3.0 to
--0.5 mV and the sigma from 4.87 to 4.97 mV.
+--corner ff_hot``, work tree on 1c0b13c, extracted core, latch and keeper)
+the mean offset went from -3.0 to -0.5 mV and the sigma from 4.87 to
+4.97 mV.
 
 The replayed waveforms were PWL voltage sources, each of whose corners is
 a breakpoint after which ngspice cuts its step tenfold; the steady read's
@@ -753,7 +754,7 @@ is fitted through 0.95 and 0.86 of its start, the levels of the first read
 after idle, and the TM-high reference keeps 0.90 and 0.74. tau_ref is then
 1.61 ns at sf_hot, and the model bench met its row at every corner
 (access error 1.40 to 2.19%, ``signoff sim signoff/tiller_rom.toml model``
-at every corner on the change).
+at every corner on the change, extracted core, latch and keeper).
 
 44 Precharge figures first taken on a stale layout
 =================================================

@@ -294,7 +294,8 @@ def draw_array(canvas, plan, image, weak):
 # ----------------------------------------------------------------------------
 # The rows keep the place of the discharge devices that stood between the
 # tie rail and the followers, so the bleeders and the rails above did not
-# move when DIS was removed. That strip is left for the periphery's drawing.
+# move when DIS was removed. The strip stays empty until the core is
+# compacted.
 DISCHARGE_PLACE = (0.30, 0.13)
 
 

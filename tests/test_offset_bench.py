@@ -270,3 +270,14 @@ def test_broken_deck_fails(tmp_path):
     assert broken != text
     with pytest.raises(ngspice_run.BenchError, match="not a valid"):
         ngspice_run.simulate(tmp_path, "broken", broken)
+
+
+def test_keeper_nets_of_the_preset_are_checked():
+    keeper = (ROOT / "circuits" / "keeper.spice").read_text()
+    offset.check_keeper(keeper.splitlines())
+    renamed = keeper.replace(" qhold ", " held ")
+    assert renamed != keeper
+    with pytest.raises(ngspice_run.BenchError, match="no net qhold"):
+        offset.check_keeper(renamed.splitlines())
+    with pytest.raises(ngspice_run.BenchError, match="no subcircuit keeper"):
+        offset.check_keeper(keeper.replace("keeper", "latch").splitlines())

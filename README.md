@@ -143,7 +143,9 @@ The table below gives the figures with DIS, from the clean-clone CI run at
 7cece46, and without it, from the clean-clone CI runs at cb7b4e5 and
 eb5b11a, whose figures are the same but for the precharge bench's added
 history (the crossing from `signoff sim` of the read bench at ss_hot on
-99a8f48, whose slice is that of both).
+99a8f48, whose slice is that of both). Every figure is from the extracted
+core, sense latch and keeper, with the other blocks as schematics and the
+routing estimate between them.
 
 | Figure | With DIS (7cece46) | Without DIS |
 |--------|--------------------|-------------|
