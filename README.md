@@ -382,6 +382,10 @@ within its budget of 150 CPU minutes there, by less than this machine's
 run-to-run spread. The column at eb5b11a adds the precharge bench's six
 accesses of the design review's history (sign-off 19 minutes of wall time
 and 132.9 CPU minutes on a machine that ran faster than an hour before).
+Clean-clone runs of the same benches later printed 130.4 (at 9f808f2) and
+148.8 CPU minutes (at 1c83645, which changes no deck), so the sign-off
+stays within its budget of 150 on this machine, but by as little as
+1.2 minutes when the host is busy.
 
 One run of the read, margin and offset benches at tt was timed with
 `signoff sim` before and after the first drawing of the latch and keeper,
