@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECKS   := benches/read.sp benches/precharge.sp benches/weakcell.sp benches/model_slice.sp \
-           benches/standby.sp
+           benches/standby.sp benches/margin.sp benches/margin_weak.sp
 
 .PHONY: all netlists decks layout read check signoff test pending crossings inplace plots selftest clean
 

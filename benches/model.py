@@ -41,29 +41,30 @@ EVENT = re.compile(r"^(edge|q|end)\s+(.*)$")
 
 
 # ----------------------------------------------------------------------------
-# Path run: clock buffer, timing, wordline drivers, core, group 0 latch
+# Path run: the margin bench's slice path
 # ----------------------------------------------------------------------------
-# The margin bench's short path, without mismatch: access 1 is the first read
+# The margin bench's path, without mismatch: access 1 is the first read
 # after idle (stored 0), access 2 a stored 1 in a column never selected, and
 # access 3 the same word with TM high.
 # Each decay is fitted as vp exp(-(t - lag) / tau) after the wordline's 50%
 # point, through two crossings that every corner passes before SAE, so the
-# latch's kickback stays out of the fit.
+# latch's kickback stays out of the fit. At sf_hot, the slowest corner for
+# all three, the stored 1's sense input has fallen by exp(-0.41) at SAE, the
+# idle reference by exp(-0.12) and the TM-high reference by exp(-0.32)
+# (median of the margin bench's 20 samples).
 # The first read after idle starts from the bleeders' higher level, where the
-# reference switch conducts less, so its reference has a fit of its own, on
-# levels that ss_cold reaches before SAE.
-# Without DIS the steady read's reference at sf_hot falls by less than 26%
-# by SAE (a fit through 0.1 and 0.3 gave 7.6 ns), so it takes the idle
-# fit's levels; the TM-high reference falls faster and keeps its own.
-CELL_LEVELS      = (0.2, 0.5)
-IDLE_LEVELS      = (0.05, 0.15)
+# reference switch conducts less, so its reference has a fit of its own.
+# The steady read's reference falls as slowly at sf_hot, so it takes the
+# idle fit's levels; the TM-high reference falls faster and keeps its own.
+CELL_LEVELS      = (0.1, 0.3)
+IDLE_LEVELS      = (0.05, 0.1)
 REFERENCE_LEVELS = IDLE_LEVELS
 TM_LEVELS        = (0.1, 0.3)
 
 PATH_CONTROL = """\
 .control
 save v(vdd) v(clk) v(sae) v(eqb) v(wl1) v(wl2) v(in0) v(ref0)
-tran 10p 17n 0 50p
+tran 10p 18n 0 50p
 let half = 0.5*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
@@ -303,6 +304,18 @@ def model_split(parameters, stored_one, margin_read, after_idle=False):
     return sense - reference
 
 
+def first_read_gap(path_mv, slice_mv):
+    """The margin path's split of the first read after idle less the whole slice's, in mV.
+
+    Both are SA_IN - SA_REF at SAE of a stored 0, so a right read is positive
+    in each; a path whose wordline rises early against SAE splits more.
+    """
+    for name, value in (("path", path_mv), ("slice", slice_mv)):
+        if not value > 0:
+            raise BenchError(f"the {name}'s first read splits {value:.4g} mV at SAE, not a stored 0 read right")
+    return path_mv - slice_mv
+
+
 def split_check(parameters, path):
     """Path-run and model splits at SAE in mV, each positive when it reads right."""
     # the path run's stored 0 is its first read after idle
@@ -363,9 +376,12 @@ def sequence():
 
 
 def transistor_reads(folder, header, netlist, vdd):
-    ngspice_run.simulate(folder, "model_slice", slice_deck(header, netlist))
+    log = ngspice_run.simulate(folder, "model_slice", slice_deck(header, netlist))
+    first_split_mv, = ngspice_run.need(ngspice_run.figures(log), ["first_split_mv"], "model_slice")
     waves = read_post.load_waveforms(folder / SLICE_DATA)
-    return read_post.measure(waves, sequence(), vdd, rom_image.words())
+    measured = read_post.measure(waves, sequence(), vdd, rom_image.words())
+    measured["first_split_mv"] = first_split_mv
+    return measured
 
 
 # ----------------------------------------------------------------------------
@@ -490,6 +506,8 @@ def run(folder, header, netlist, vdd):
             results[f"read{index}_transistor_ns"] = transistor
             results[f"read{index}_model_ns"] = model
     results.update(split_check(parameters, path))
+    results["split_zero_slice_mv"] = measured["first_split_mv"]
+    results["first_read_gap_mv"] = first_read_gap(path["split0_mv"], measured["first_split_mv"])
     results.update({f"{name}_model": value for name, value in parameters.items()})
     return results, measured["failures"]
 

@@ -18,12 +18,12 @@ PATH_DATA   = "path.dat"
 
 # the first two accesses of the margin path: the first read after idle
 # (stored 0) and a read after it (stored 1); the replay needs the second
-# until SAE has fallen, near 11 ns for ss at 1.08 V and 85 C. The run
+# until SAE has fallen, near 12 ns for ss at 1.08 V and 85 C. The run
 # pauses at each SAE edge (0.7 V lies between half of the highest supply
 # and the lowest) and ends 0.3 ns after the second SAE has fallen, or at
 # PATH_STOP. Voltage conditions add no time points, so the waveforms up to
 # the end are those of a run to PATH_STOP (sample 1 at tt, row for row).
-PATH_STOP   = "12n"
+PATH_STOP   = "13n"
 
 # group-0 sense nodes of the core, and the latch's own names for them
 SENSE_NODES = {"in0": "sa_in", "ref0": "sa_ref"}
@@ -235,10 +235,6 @@ def path_deck(header, netlist, vectors, copies):
     lines = ["offset replay path", f".include {header}", f".include {netlist}"]
     lines += circuit_lines(PATH_DECK)
     lines += ["* copies of top-level nodes for the record"] + copies
-
-    # KLU moved one margin-bench split by 1.6 mV, so only this path run,
-    # which gives the replayed waveforms, takes it
-    lines.append(".option klu")
     control = PATH_CONTROL.format(saves=" ".join(vectors.values()), stop=PATH_STOP, data=PATH_DATA)
     return "\n".join(lines) + "\n" + control
 

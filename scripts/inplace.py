@@ -12,6 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from benches import slice_decks
 from benches.ngspice_run import BenchError, figures, need, simulate, write_spiceinit
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -21,10 +22,13 @@ OUT    = Path("build/inplace")
 LATCH   = re.compile(r"^(XSA0\s+)in0(\s+ref0\s.*)$", re.MULTILINE)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL)
 
-# Q is read 0.2 ns before the clock edge that starts the next access; the
-# margin deck's clock rises at 2.5, 7.5 and 12.5 ns
-READS = {"first": {"split": "split0_mv", "sign": 1, "q_at": 7.3e-9, "sae": 1},
-         "steady": {"split": "split1_mv", "sign": -1, "q_at": 12.3e-9, "sae": 2}}
+# Q is read 0.2 ns before the clock edge that starts the next access
+def edge(access):
+    return slice_decks.MARGIN_IDLE + (access - 0.5) * slice_decks.CLOCK_PERIOD
+
+
+READS = {"first": {"split": "split0_mv", "sign": 1, "q_at": edge(2) - 0.2e-9, "sae": 1},
+         "steady": {"split": "split1_mv", "sign": -1, "q_at": edge(3) - 0.2e-9, "sae": 2}}
 SPAN  = 0.12
 STEPS = 9
 

@@ -111,7 +111,7 @@ def assert_clean(run, names):
 # Margin bench
 # ----------------------------------------------------------------------------
 # SAE crosses half of VDD at 3.5, 7.85 and 13.5 ns, where in0 - ref0 is
-# +60, -110 and -40 mV. PRE falls for the second time at 6.6 ns, where bl0_1
+# +60, -110 and -40 mV, and WL1 at 3.0 ns. PRE falls for the second time at 6.6 ns, where bl0_1
 # ends a ramp from 600 mV at 4 ns to 720 mV, and from WL2 at 7.2 ns the
 # bitline decays with a 0.5 ns time constant. An early dip below 720/e mV
 # checks that the decay is timed from the wordline.
@@ -126,6 +126,7 @@ MARGIN_FIGURES = {
     "precharge_mv": 720.0,
     "tau_ns":       MARGIN_TAU,
     "sae_tau":      (7.85 - MARGIN_WL2) / MARGIN_TAU,
+    "wl_to_sae_ps": 500.0,
 }
 
 
@@ -186,6 +187,68 @@ def test_margin_fails_without_reference_net(tmp_path):
     waves = margin_waves()
     del waves["ref0"]
     run = simulate(tmp_path, waves, margin_control(), MARGIN_STOP)
+    assert run.problems
+
+
+def test_margin_fails_without_first_wordline(tmp_path):
+    waves = margin_waves()
+    waves["wl1"] = steps(0, [], MARGIN_STOP)
+    run = simulate(tmp_path, waves, margin_control(), MARGIN_STOP)
+    assert run.problems
+    assert "wl_to_sae_ps" not in run.figures
+
+
+# ----------------------------------------------------------------------------
+# Model bench's slice run, first read after idle
+# ----------------------------------------------------------------------------
+# SAE crosses half of VDD first at 8.2 ns, where in0 - ref0 is +75 mV, and
+# again at 13.0 ns, where it is -120 mV.
+FIRST_READ_STOP = 16.0
+
+
+def first_read_waves(split=0.075):
+    stop = FIRST_READ_STOP
+    return {
+        "vdd":           steps(VDD, [], stop),
+        "xdut.xper.sae": steps(0, [(7.7, 8.7, VDD), (9.5, 9.7, 0), (12.5, 13.5, VDD), (14.5, 14.7, 0)], stop),
+        "xdut.in0":      [(0, 0.8), (7.7, 0.8), (8.7, 0.8 + 2 * split), (9.5, 0.8), (12.5, 0.8), (13.5, 0.56),
+                          (14.5, 0.8), (stop, 0.8)],
+        "xdut.ref0":     steps(0.8, [], stop),
+    }
+
+
+def first_read_control():
+    # the measures alone; the rest of the block writes the bits and currents
+    lines = control_block(slice_decks.model_slice_deck())
+    start = lines.index("let half = 0.5*v(vdd)[0]")
+    stop = lines.index('echo "first_split_mv = $&first_split_mv"')
+    return ["run"] + lines[start:stop + 1]
+
+
+def test_slice_first_split_known_answer(tmp_path):
+    run = simulate(tmp_path, first_read_waves(), first_read_control(), FIRST_READ_STOP)
+    assert_clean(run, ["first_split_mv"])
+    assert run.figures["first_split_mv"] == pytest.approx(75.0, rel=5e-3)
+
+
+def test_slice_first_split_keeps_its_sign(tmp_path):
+    run = simulate(tmp_path, first_read_waves(split=-0.04), first_read_control(), FIRST_READ_STOP)
+    assert_clean(run, ["first_split_mv"])
+    assert run.figures["first_split_mv"] == pytest.approx(-40.0, rel=5e-3)
+
+
+def test_slice_first_split_fails_without_sense_enable(tmp_path):
+    waves = first_read_waves()
+    waves["xdut.xper.sae"] = steps(0, [], FIRST_READ_STOP)
+    run = simulate(tmp_path, waves, first_read_control(), FIRST_READ_STOP)
+    assert run.problems
+    assert "first_split_mv" not in run.figures
+
+
+def test_slice_first_split_fails_without_reference_net(tmp_path):
+    waves = first_read_waves()
+    del waves["xdut.ref0"]
+    run = simulate(tmp_path, waves, first_read_control(), FIRST_READ_STOP)
     assert run.problems
 
 

@@ -33,14 +33,14 @@ def test_source_goes_in_series_with_the_group_0_gate_only():
     assert text.count("Vplant in0_gate in0 {vplant}") == 1
     assert text.count(".control") == 1 and "run\n" not in text
     assert "let lo    = -0.32\n" in text and "let hi    = -0.08\n" in text
-    assert "tran 10p 7.3e-09 0 50p" in text
+    assert "tran 10p 8.3e-09 0 50p" in text
 
 
 def test_search_range_follows_the_read():
     # a stored 1 reads SA_IN below SA_REF, so the cancelling value is positive
     text = inplace.planted_deck(SAMPLE_DECK, "steady", 130.0)
     assert "let lo    = 0.01\n" in text and "let hi    = 0.25\n" in text
-    assert "tran 10p 1.23e-08 0 50p" in text
+    assert "tran 10p 1.33e-08 0 50p" in text
 
 
 def test_deck_without_the_latch_or_control_fails():

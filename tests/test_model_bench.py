@@ -122,6 +122,18 @@ def test_split_check_against_the_path_run():
     assert figures["split_error_mv"] == pytest.approx(worst)
 
 
+def test_first_read_gap_known_answer_both_orders():
+    # a path whose wordline rises early splits more than the slice
+    assert model.first_read_gap(120.0, 88.0) == pytest.approx(32.0)
+    assert model.first_read_gap(88.0, 120.0) == pytest.approx(-32.0)
+
+
+def test_first_read_gap_refuses_a_wrong_read():
+    for path_mv, slice_mv in ((-90.0, 88.0), (90.0, -88.0), (0.0, 88.0), (float("nan"), 88.0)):
+        with pytest.raises(ngspice_run.BenchError):
+            model.first_read_gap(path_mv, slice_mv)
+
+
 def test_parameter_file_needs_every_parameter(tmp_path):
     values = dict(PARAMETERS)
     del values["tau_ref_tm"]

@@ -197,6 +197,56 @@ def test_other_decks_keep_the_slice_whole():
         assert "Vdd vdd 0 {vdd}" in deck
 
 
+# ----------------------------------------------------------------------------
+# Margin decks
+# ----------------------------------------------------------------------------
+def slice_leaves(top, core):
+    expected = []
+    for fields in file_instances(top):
+        if fields[-1] == "rom_periphery":
+            expected += file_instances("rom_periphery")
+        else:
+            expected.append(fields)
+    assert expected[-1][-1] == core
+    return expected
+
+
+@pytest.mark.parametrize("build, top, core", [(slice_decks.margin_deck, "rom_slice", "rom_core"),
+                                               (slice_decks.margin_weak_deck, "rom_slice_weak", "rom_core_weak")])
+def test_margin_decks_run_the_whole_slice_on_one_supply(build, top, core):
+    deck = build()
+    assert deck_instances(deck) == slice_leaves(top, core)
+    assert "Vdd vdd 0 {vdd}" in deck and "vdd_" not in deck
+    assert ".include" not in deck and "XDUT" not in deck
+    assert deck.count("mos_tt_mismatch") == 1
+
+
+def test_margin_first_read_is_that_of_the_read_and_model_slice_decks():
+    assert slice_decks.MARGIN_ACCESSES[0] == (read_sequence.accesses()[0], 0)
+    assert slice_decks.MARGIN_WEAK_ACCESSES[0] == slice_decks.MARGIN_ACCESSES[0]
+    assert slice_decks.MODEL_ACCESSES[0] == slice_decks.MARGIN_ACCESSES[0]
+
+
+def test_margin_deck_starts_with_ce_low_and_edges_after_the_idle():
+    deck = slice_decks.margin_deck()
+    ce = re.search(r"^Vce ce_src 0 pwl\(\n((?:\+.*\n)+)", deck, re.MULTILINE).group(1)
+    assert ce.split("\n")[0] == "+ 0 {0*vdd}"
+    assert "+ {idle+0*tclk+100p} {1*vdd}" in ce
+    assert ".param idle=1e-09" in deck
+    assert "pulse(0 {vdd} {idle-0*tclk+tclk/2-50p}" in deck
+    # third edge at 1 + 12.5 ns
+    assert "stop when time > 13.6n when v(sae) > 0.7" in deck
+    tm = re.search(r"^Vtm tm_src 0 pwl\(\n((?:\+.*\n)+)", deck, re.MULTILINE).group(1)
+    assert "+ {idle+2*tclk+100p} {1*vdd}" in tm
+
+
+def test_margin_weak_deck_reads_the_weak_word_with_tm_low_then_high():
+    accesses = slice_decks.MARGIN_WEAK_ACCESSES
+    assert [address for address, _ in accesses[1:]] == [0, 0]
+    assert [tm for _, tm in accesses] == [0, 0, 1]
+    assert rom_image.words()[0] >> slice_decks.WEAK_BIT & 1
+
+
 def test_slice_parse_refuses_a_taken_inner_net():
     # ck is inner to rom_periphery, so a deck net of that name would join it
     with pytest.raises(ValueError, match="taken"):
