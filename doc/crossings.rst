@@ -58,7 +58,10 @@ twice their value with fast ones. The core's extraction is not scaled.
 2 Results
 =========
 
-The crossings were run again once the sense path changed (tail keeper on
+The margin and offset figures of this section and of section 3 were taken
+on the margin bench's earlier short path, whose wordline rose early against
+SAE, and read high (design failures, entry 45); section 4 gives the
+whole-slice path at ss_hot. The crossings were run again once the sense path changed (tail keeper on
 EQB, 0.5/0.30 um mux and reference switches, EQB driver doubled), at commit
 c28e99f with ``python3 -m scripts.crossings``. Every block worked at every
 crossing, and no row of the specification was missed. The table below
@@ -171,3 +174,34 @@ to it, so the sense path is the one of section 2.
 
 The access time there was 2.748 ns before the sense path changed, in a run
 of the review of a52afe4. It is the datasheet's worst-case access time.
+
+4 The margin path on the whole slice
+====================================
+
+Once the margin bench ran the whole slice, its deck was run at the
+crossing ss_hot with 20 samples (``signoff sim`` of the margin bench on the
+configuration that ``scripts/crossings.py`` writes for ss_hot, with the
+margin deck of 52eeee5, extracted core, latch and keeper). The other
+crossings and the offset bench were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - Limit
+   * - Stored-0 split at SAE, worst of 20 (mV)
+     - 74.3
+     - 50 min
+   * - Stored-1 split at SAE, worst of 20 (mV)
+     - 83.5
+     - 50 min
+   * - Stored-1 split with TM high, worst of 20 (mV)
+     - 24.6
+     -
+   * - SAE after the wordline, time constants
+     - 0.78 to 1.03
+     - 0.8 to 2.0 (plan)
+
+Both splits are above the worst of the locked corners (61.3 mV at ss_cold
+and 83.2 mV at sf_hot), so the crossing does not set the sense margin.

@@ -214,21 +214,16 @@ ns and hold of 0.15 ns at ck are design numbers that no bench measures.
 5 Electrical characteristics
 ============================
 
-The figures below come from one whole sign-off (``make signoff``, which
-runs ``signoff run`` on every configuration) at commit 585889b, whose
-figures the clean-clone CI run of the README at 7cece46 repeats, except the
-offset figures of section 6, which the bench change of that commit moved,
-and the clocked standby current, within 0.2%. Those runs hold DIS. The
-slice has since lost it, and the clean-clone CI run at cb7b4e5 gives its
-figures without DIS: the README's table of section 2.1 sets them beside
-those with DIS, the power table below is without it, and section 6 gives
-its splits, offset and margins. Every bench simulates
-the C-only extraction of the drawn core, sense latch and keeper with the
-schematics of the other blocks, which carry estimated wire loads, and the
-routing estimate between the blocks. The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_hot (1.08 V,
-85 C) and fs_cold (1.08 V, -40 C). Split figures are the worst of 20
-fixed-seed mismatch samples, and offsets are the sigma of 30.
+The figures below come from the clean-clone CI run at 52eeee5 (``bash
+.ci/run``, which runs ``signoff run`` on every configuration), on the slice
+without DIS. Every bench simulates the C-only extraction of the drawn core,
+sense latch and keeper with the schematics of the other blocks, which carry
+estimated wire loads, and the routing estimate between the blocks. The
+margin, weak-cell margin, offset and model benches run the whole slice, as
+the read bench does. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C), ff_hot (1.32 V, 85 C), sf_hot (1.08 V, 85 C) and fs_cold (1.08 V,
+-40 C). Split figures are the worst of 20 fixed-seed mismatch samples, and
+offsets are the sigma of 30.
 
 .. list-table::
    :header-rows: 1
@@ -249,99 +244,106 @@ fixed-seed mismatch samples, and offsets are the sigma of 30.
      - 64
    * - Clock-to-Q access time (ns)
      - 1.89
-     - 2.67
-     - 1.50
+     - 2.66
+     - 1.49
      - 2.40
-     - 2.20
+     - 2.19
      - 3.0 max
    * - Words read at 250 MHz
+     - not run
      - 64
-     - 64
-     - 64
-     - 64
-     - 64
-     - 64 (stretch)
+     - not run
+     - not run
+     - not run
+     - 64 (stretch, ss_cold)
    * - Supply power reading at 200 MHz (mW)
-     - 0.488
-     - 0.353
-     - 0.668
-     - 0.383
-     - 0.378
+     - 0.423
+     - 0.312
+     - 0.575
+     - 0.331
+     - 0.334
      - 0.6 max at tt
    * - Stored-0 split at SAE (mV)
-     - 132.2
-     - 97.5
-     - 146.7
-     - 94.7
-     - 143.6
+     - 105.6
+     - 61.3
+     - 122.9
+     - 74.2
+     - 108.2
      - 50 min (stretch)
    * - Stored-1 split at SAE (mV)
-     - 128.4
-     - 100.0
-     - 135.2
-     - 97.0
-     - 113.5
+     - 111.3
+     - 84.5
+     - 120.8
+     - 83.2
+     - 98.9
      - 50 min (stretch)
    * - Stored-1 split with TM high (mV)
-     - 26.0
-     - 27.3
-     - 20.8
-     - 22.9
-     - 19.8
+     - 33.0
+     - 26.1
+     - 29.3
+     - 26.3
+     - 21.2
      -
    * - SAE after the wordline, bitline time constants
-     - 0.86 to 0.99
-     - 1.04 to 1.23
-     - 0.72 to 0.81
-     - 0.77 to 0.90
-     - 1.07 to 1.24
+     - 0.76 to 0.96
+     - 0.95 to 1.24
+     - 0.64 to 0.76
+     - 0.71 to 0.92
+     - 0.92 to 1.18
      - 0.8 to 2.0 (plan)
    * - Latch offset sigma (mV)
-     - 4.1
-     - 2.5
-     - 4.9
-     - 4.2
-     - 3.8
+     - 3.97
+     - 2.45
+     - 4.93
+     - 4.05
+     - 3.33
      - 10 max (stretch)
    * - Sense input to reference at the wordline's 10% (mV)
-     - 5.8
-     - 13.7
-     - 2.3
-     - 7.7
-     - 8.9
+     - 5.5
+     - 13.5
+     - 2.2
+     - 6.6
+     - 8.6
      - 20 max
    * - Selected bitline to reference bitline at the same time (mV)
-     - 9.4
-     - 17.9
-     - 7.8
-     - 13.9
-     - 10.9
+     - 8.7
+     - 16.6
+     - 7.3
+     - 12.3
+     - 10.3
      -
    * - Column select settled to EQ falling (ns)
      - 0.15
      - 0.19
      - 0.15
      - 0.21
-     - 0.13
+     - 0.14
      - above 0
    * - Model access error (%)
-     - 1.6
-     - 1.1
-     - 1.4
-     - 2.1
-     - 1.2
+     - 4.97
+     - 4.83
+     - 4.58
+     - 3.51
+     - 5.37
      - 15 max
+   * - Margin path's first-read split less the whole slice's (mV)
+     - -0.62
+     - +0.37
+     - +0.09
+     - +0.17
+     - -0.48
+     - -3 to 3 (project)
 
 The slowest access is not at a locked corner. Slow process at 1.08 V and
-85 C reads all 64 words with an access time of 2.970 ns, which is the
+85 C reads all 64 words with an access time of 2.967 ns, which is the
 worst-case access time of the slice (the crossing ss_hot of the crossings
-document, read bench run with ``signoff sim`` at commit 54e9ae6). With the
+document, read bench run with ``signoff sim`` at commit 99a8f48). With the
 schematic latch and keeper it was 2.724 ns, so the drawn latch and keeper
-cost 0.25 ns there, against an aim of 0.05 ns that stands open.
+cost 0.24 ns there, against an aim of 0.05 ns that stands open.
 
-The power at ff_hot is above 0.6 mW, which the specification bounds at tt
-only. At ff_hot and sf_hot some samples place SAE below 0.8 time constants,
-the lower edge of the plan's window, with stored-1 splits of 90 mV and
+SAE comes 0.64 to 0.76 bitline time constants after the wordline at ff_hot,
+below the lower edge of the plan's window in every sample, and below it in
+some samples at tt and sf_hot, where the stored-1 splits are 83 mV and
 more. The 0.5/0.30 um switches couple the sense inputs to the bitline while
 the wordline rises, so the bitline's time constant is longer than with the
 0.13 um switches of earlier runs, and SAE sits earlier in time constants.
@@ -460,11 +462,10 @@ maxima.
 =========================
 
 The sense margin is the worst split less three sigma of latch offset, each
-taken at its worst corner. Both goals of the specification are met on the
-extracted core, sense latch and keeper. The project holds its own aim of
-75 mV as a goal on both margins and 7 mV on the offset sigma, and all three
-aims are met and held. The table below is from the clean-clone CI run at
-7cece46.
+taken at its worst corner. On the extracted core, sense latch and keeper the
+specification's goal is met for a 1 read and missed for a 0 read, and the
+project's aims of 75 mV are missed on both; the offset aim of 7 mV is met.
+The table below is from the clean-clone CI run at 52eeee5.
 
 .. list-table::
    :header-rows: 1
@@ -475,40 +476,68 @@ aims are met and held. The table below is from the clean-clone CI run at
      - Margin
      - Limit
    * - sense_margin_0_mv
-     - 94.7 mV (sf_hot)
-     - 4.99 mV (ff_hot)
-     - 79.7 mV
+     - 61.3 mV (ss_cold)
+     - 4.93 mV (ff_hot)
+     - 46.5 mV, unmet
      - 50 mV min (project aim 75)
    * - sense_margin_1_mv
-     - 97.0 mV (sf_hot)
-     - 4.99 mV (ff_hot)
-     - 82.0 mV
+     - 83.2 mV (sf_hot)
+     - 4.93 mV (ff_hot)
+     - 68.4 mV
      - 50 mV min (project aim 75)
 
-Without DIS (clean-clone CI run at eb5b11a, extracted core, latch and
-keeper) the worst splits are
-99.3 mV for a stored 0 (sf_hot) and 101.2 mV for a stored 1 (ss_cold), the
-offset sigma is 4.01, 2.55, 4.94, 4.02 and 3.39 mV at tt, ss_cold, ff_hot,
-sf_hot and fs_cold, and the margins are 84.5 and 86.4 mV. At tt the worst
-TM-high splits are 28.8 mV (nominal) and -29.2 mV (60% cell), so the TM
-window's centre is -0.5 mV, and the good and weak sides are at least
-9.2 mV (ff_hot) and 12.8 mV (sf_hot). The tables of this section are those
-with DIS.
+The goals take the worst split and the worst sigma from any corner. Taken
+at one corner, the split less three sigma of that corner's offset is given
+in the table below, from the same run.
 
-The two worst splits are 2.3 mV apart, because the half cell (0.15/1.15 um)
-makes the reference fall by half a stored 1's fall at SAE. The offset sigma
-is 4.05, 2.45, 4.99, 4.12 and 3.41 mV at tt, ss_cold, ff_hot, sf_hot and
-fs_cold. It is lower with the drawn latch than with the schematic one of
-section 6.1, whose sizes are the same, and the cause has not been analysed.
-Every layout change renumbers the extracted devices, so each fixed seed
-draws its mismatch on other devices and the samples of two layouts are not
-paired (design failures, entry 35).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stored 0 (mV)
+     - Stored 1 (mV)
+   * - tt
+     - 93.7
+     - 99.4
+   * - ss_cold
+     - 53.9
+     - 77.2
+   * - ff_hot
+     - 108.1
+     - 106.1
+   * - sf_hot
+     - 62.0
+     - 71.0
+   * - fs_cold
+     - 98.2
+     - 88.9
+
+The stored-0 split is taken over the first read after idle (word 4 from the
+operating point) and the stored-1 split over word 9, a column that no
+earlier access selected. The bench does not read word 1 right after word 0,
+which discharged its column one access before, nor word 4 right after
+word 1. In a hand run of the whole slice at ss_cold without mismatch (words
+4, 0, 1 and 4 after idle, on the margin deck's circuit at 52eeee5) word 1
+split 97.6 mV against 100.4 mV for word 9 in the model bench's path run, and
+word 4 after word 1 split 102.2 mV against 88.8 mV after idle, so the
+stored-1 figures may be some 3 mV high and the stored-0 figures hold.
+
+The two worst splits are 22 mV apart. The first read after idle spreads
+most: at ss_cold its 20 samples run from 61.3 to 112.6 mV, because the two
+sense inputs sit near their own bitlines through a long idle, where the
+equalizer conducts weakly against the mux and reference switches, and they
+start the read up to 30 mV apart (design failures, entry 47). The
+equalization row is measured without mismatch and reads 13.5 mV at
+ss_cold. Every change of the simulated netlist renumbers its devices, so
+each fixed seed draws its mismatch on other devices, and the samples of the
+whole-slice path are not paired with those of the earlier short path or of
+an earlier layout (design failures, entry 35).
 
 6.1 Offset bench
 ----------------
 
 The offset bench measures the latch as the slice drives it. It first runs
-the margin bench's short slice path at the same corner and sample, and
+the margin bench's path, the whole slice, at the same corner and sample, and
 records the group-0 bitlines, the reference bitline, the column selects,
 EQ, EQB and SAE. For the first read after idle (a stored 0) and for the read
 after it (a stored 1), a latch deck replays these waveforms into a copy of
@@ -651,7 +680,8 @@ in series with the group-0 latch's SA_IN gate in the sample's own deck, and
 searches, for the first read after idle and for the steady read, the
 planted value at which Q turns, to 0.47 mV. That value less the sample's
 split at SAE is the in-place figure, the bench's flip figure. The script of
-698ce97, run at ff_hot on the margin bench's sample decks (86 CPU minutes),
+698ce97, run at ff_hot on the margin bench's sample decks of the short path
+(86 CPU minutes),
 gave the figures below, with the bench's flip figures beside them.
 
 .. list-table::
@@ -697,8 +727,10 @@ With TM high every reference column adds its quarter leg, so a stored 1 must
 pull its bitline down faster to read correctly. The quarter cell is 0.15/1.07
 um (about 0.48 of a cell's current at tt in a DC run, more than the
 0.15/1.15 um half cell's 0.45, so the name is that of its place in the
-plan), which places the TM-high reference midway between a nominal cell and a
-cell of 60% width at tt, where the screen is specified. At tt on the
+plan). It was sized to place the TM-high reference midway between a nominal
+cell and a cell of 60% width at tt, where the screen is specified, on the
+earlier short margin path; on the whole slice the reference lies nearer the
+60% cell (table below). At tt on the
 extracted core a cell of 60% width reads correctly with TM low and fails
 with TM high, and nominal cells read correctly with TM high (the weakcell
 bench, nominal slice, no mismatch). The project's rows hold the same three
@@ -719,7 +751,7 @@ worst 60% split add to zero, which the goal tm_window_centre_tt_mv holds
 within 5 mV at tt.
 
 The table below gives both sides at each corner, from the clean-clone CI
-run at 7cece46. The nominal split is the worst of 20 samples, the 60% cell's the
+run at 52eeee5. The nominal split is the worst of 20 samples, the 60% cell's the
 worst of 20 at tt and of 5 elsewhere (fewer samples away from tt keep the
 sign-off's CPU time down), and the offset sigma is of 30.
 
@@ -733,43 +765,43 @@ sign-off's CPU time down), and the offset sigma is of 30.
      - Good side (mV)
      - Weak side (mV)
    * - tt
-     - 26.0
-     - -22.9
-     - 4.05
-     - 13.8
-     - 10.8
+     - 33.0
+     - -13.7
+     - 3.97
+     - 21.1
+     - 1.8
    * - ss_cold
-     - 27.3
-     - -19.6
+     - 26.1
+     - -11.2
      - 2.45
-     - 19.9
-     - 12.2
+     - 18.7
+     - 3.8
    * - ff_hot
-     - 20.8
-     - -42.3
-     - 4.99
-     - 5.8
-     - 27.2
+     - 29.3
+     - -31.4
+     - 4.93
+     - 14.5
+     - 16.6
    * - sf_hot
-     - 22.9
-     - -20.6
-     - 4.12
-     - 10.6
-     - 8.3
+     - 26.3
+     - -14.9
+     - 4.05
+     - 14.2
+     - 2.8
    * - fs_cold
-     - 19.8
-     - -31.6
-     - 3.41
-     - 9.6
-     - 21.4
+     - 21.2
+     - -23.4
+     - 3.33
+     - 11.2
+     - 13.4
 
-At tt the two worst splits add to 3.0 mV (goal tm_window_centre_tt_mv,
-within 5 mV), and both sides hold three sigma of offset with 10.8 mV or
-more to spare. Both sides are positive at every corner, so a good slice
-passes self-test, and a 60% cell fails its screen, at any corner of the
-operating range, with the least in hand at ff_hot on the good side
-(5.8 mV) and at sf_hot on the weak side (8.3 mV). The screen of a weak cell
-is specified at tt, and a production screen should be run there.
+At tt the two worst splits add to 19.3 mV, against the 5 mV of the goal
+tm_window_centre_tt_mv, which stands open in the pending list (design
+failures, entry 48). Both sides are positive at every corner, so under
+these samples a good slice passes self-test and a 60% cell fails its
+screen at any corner of the operating range, but the weak side has little
+in hand: 1.8 mV at tt and 2.8 mV at sf_hot. The screen of a weak cell is
+specified at tt, and a production screen should be run there.
 
 Self-test is run as follows.
 
@@ -922,21 +954,21 @@ corner it runs at, from block runs through the configuration's own netlists
    * - Parameter
      - Block run that gives it
    * - t_clk_wl, t_clk_sae, t_sae_high
-     - Path run: clock buffer, timing, two wordline drivers, the core and
-       the group 0 latch with the other latches as loads (the margin bench's
-       short path, nominal devices). CLK to the wordline and to SAE at 50%,
-       and SAE's high time, on a stored-1 read.
+     - Path run: the margin bench's circuit, the whole slice, with nominal
+       devices. CLK to the wordline and to SAE at 50%, and SAE's high time,
+       on a stored-1 read.
    * - vp, vp_ref, tau_cell, delay_cell, tau_ref, delay_ref, tau_ref_tm,
        delay_ref_tm
      - The same path run. vp and vp_ref are SA_IN and SA_REF when the
        wordline rises. Each decay is fitted through its crossings of
-       exp(-0.2) and exp(-0.5) of its start (the cell) or exp(-0.1) and
-       exp(-0.3) (the reference), which every corner reaches before SAE, on
-       the stored-1 read and on the same read with TM high.
+       exp(-0.1) and exp(-0.3) of its start (the cell and the TM-high
+       reference) or exp(-0.05) and exp(-0.1) (the TM-low reference), which
+       every corner reaches before SAE, on the stored-1 read and on the same
+       read with TM high.
    * - vp_idle, droop, tau_ref_idle, delay_ref_idle
      - The same path run, on its first access, a stored 0 read from the
        operating point: the start level, the stored-0 input's change by SAE,
-       and the reference fitted through exp(-0.05) and exp(-0.15).
+       and the reference fitted through exp(-0.05) and exp(-0.1).
    * - t_rise_fit, tau_rise, t_fall_fit, tau_fall
      - Latch runs: the sense latch and keeper with 20 fF on Q, inputs at the
        path run's common modes at SAE through 3 kohm and 12 fF, and the path
@@ -960,7 +992,7 @@ operating point (the first read after idle, word 4, then words 9, 12 and 1,
 and words 13 and 8 with TM high, each moving all four bits), runs the model
 on the same accesses, and prints the largest relative difference of the
 clock-to-Q times. The table gives the figures of the clean-clone CI run at
-c28e99f (extracted core).
+52eeee5 (extracted core, the path run on the whole slice).
 
 .. list-table::
    :header-rows: 1
@@ -973,50 +1005,50 @@ c28e99f (extracted core).
      - Stored-1 split, path and model (mV)
      - TM-high split, path and model (mV)
    * - tt
-     - 1.745
-     - 1.706
-     - 2.57
-     - 186.8, 173.9
-     - 129.1, 125.0
-     - 58.5, 50.9
+     - 1.877
+     - 1.918
+     - 4.97
+     - 119.5, 112.8
+     - 124.3, 122.5
+     - 39.3, 21.9
    * - ss_cold
-     - 2.475
-     - 2.425
-     - 2.04
-     - 146.5, 140.0
-     - 104.6, 99.1
-     - 51.6, 42.7
+     - 2.635
+     - 2.713
+     - 4.83
+     - 88.8, 84.5
+     - 100.4, 98.1
+     - 40.5, 19.4
    * - ff_hot
-     - 1.379
-     - 1.349
-     - 2.68
-     - 208.9, 186.7
-     - 133.1, 130.5
-     - 57.5, 48.5
+     - 1.483
+     - 1.501
+     - 4.58
+     - 138.6, 128.2
+     - 133.0, 132.8
+     - 35.1, 19.0
    * - sf_hot
-     - 2.214
-     - 2.157
-     - 2.56
-     - 135.2, 129.2
-     - 97.8, 95.9
-     - 47.4, 39.6
+     - 2.389
+     - 2.394
+     - 3.51
+     - 87.0, 82.6
+     - 96.1, 95.7
+     - 33.2, 18.4
    * - fs_cold
-     - 2.040
-     - 2.005
-     - 2.26
-     - 199.1, 183.2
-     - 114.8, 105.4
-     - 48.4, 41.2
+     - 2.180
+     - 2.266
+     - 5.37
+     - 127.3, 117.7
+     - 112.0, 111.1
+     - 32.6, 15.0
 
-The error is at most 2.68% (ff_hot) against the limit of 15%, and the model
-is early at every corner by 1 to 3%. The splits agree within 22.3 mV. The
-largest difference is the stored-0 split after idle at ff_hot, where the
-model is 22 mV low (10.3 mV was the largest difference before the sense
-path changed). With the tail keeper off during the read the stored-0 input
-is now lifted by 5 to 13 mV by SAE instead of drooping (droop is negative
-at every corner). The cause of the larger difference has not been analysed,
-and no row bounds the split. The main parameters at three corners were the
-following (ns and V).
+The error is at most 5.37% (fs_cold) against the limit of 15%, and the
+model's slowest read is later than the transistors' at every corner, by
+0.2 to 4%. The stored-0 and stored-1 splits agree within 10.4 mV, but the
+model's TM-high split is 15 to 21 mV below the path's at every corner. In
+the run at c28e99f, on the short path with the earlier fit levels (design
+failures, entry 46), it was within 9 mV; the cause has not been analysed,
+and no row bounds the split. At tt, ss_cold and ff_hot the stored-0 input
+is lifted by 14 to 17 mV by SAE instead of drooping (droop is negative).
+The main parameters at three corners were the following (ns and V).
 
 .. list-table::
    :header-rows: 1
@@ -1026,61 +1058,61 @@ following (ns and V).
      - ss_cold
      - ff_hot
    * - t_clk_wl
-     - 0.787
-     - 1.175
-     - 0.608
+     - 0.882
+     - 1.312
+     - 0.677
    * - t_clk_sae
-     - 1.264
-     - 1.723
-     - 1.034
+     - 1.295
+     - 1.773
+     - 1.054
    * - vp
-     - 0.627
-     - 0.465
-     - 0.790
+     - 0.637
+     - 0.481
+     - 0.796
    * - vp_idle
-     - 0.625
-     - 0.482
-     - 0.781
+     - 0.631
+     - 0.489
+     - 0.787
    * - tau_cell
-     - 0.446
-     - 0.430
-     - 0.488
+     - 0.567
+     - 0.555
+     - 0.603
    * - delay_cell
-     - 0.152
-     - 0.182
-     - 0.135
+     - 0.134
+     - 0.164
+     - 0.120
    * - tau_ref
-     - 0.820
-     - 0.789
-     - 0.854
+     - 1.178
+     - 1.190
+     - 1.211
    * - tau_ref_idle
-     - 0.954
-     - 0.985
-     - 0.986
+     - 1.376
+     - 1.427
+     - 1.423
    * - tau_ref_tm
-     - 0.534
-     - 0.523
-     - 0.562
+     - 0.588
+     - 0.581
+     - 0.614
    * - t_rise_fit
-     - 0.296
-     - 0.459
-     - 0.211
+     - 0.392
+     - 0.583
+     - 0.289
    * - tau_rise
-     - 0.043
-     - 0.070
-     - 0.026
+     - 0.048
+     - 0.065
+     - 0.031
    * - t_fall_fit
-     - 0.461
-     - 0.714
-     - 0.330
+     - 0.619
+     - 0.937
+     - 0.451
    * - tau_fall
-     - 0.053
-     - 0.077
-     - 0.035
+     - 0.072
+     - 0.117
+     - 0.050
    * - t_sae_high
-     - 0.704
-     - 0.885
-     - 0.608
+     - 0.659
+     - 0.819
+     - 0.575
 
 Every corner's full set, with the reference lags, vp_ref, the droop and the
 offset, is printed in the model bench's log of that run.
@@ -1272,8 +1304,9 @@ Figure 6 the worst clock-to-Q of the model bench's six transistor reads and
 of the model on the same reads, against supply at three temperatures (tt
 process, nine runs of ``signoff sim`` of the model bench at 081736b).
 Figures 3 to 5 are from the clean-clone CI run at c28e99f, before the
-reference was balanced and the latch and keeper were drawn, and have not
-been redrawn since, so their figures differ from the tables of section 5.
+reference was balanced and the latch and keeper were drawn, and Figures 4
+and 5 from the short margin path of design failures, entry 45. They have
+not been redrawn since, so their figures differ from the tables of section 5.
 
 .. figure:: plots/read_ss_cold.png
 
@@ -1297,23 +1330,27 @@ been redrawn since, so their figures differ from the tables of section 5.
 12 Not yet met
 ==============
 
-Every row of the specification is met, and so are the stretch rows (reads at
-250 MHz, the two splits, the latch offset and the self-test logic's idle
-power), which gate nothing. The project's aims of 75 mV on both margins and
-7 mV on the offset sigma are met and held by goals. Two items stand open in
-``signoff/pending``, the access aim below and the row-invert encoding. With the latch and keeper drawn, the access at ss,
-1.08 V and 85 C is 2.970 ns against the project's aim of 2.85 ns, although
-within the specification's 3.0 ns. The sign-off took 170.7 CPU minutes in
-the clean-clone CI run at 7cece46 after three recorded cuts (design
-failures, entries 39 and 41), and 140.2 at cb7b4e5 without DIS, within its
-budget of 150. The row-invert encoding of the plan is not built (design
-review, section 10).
+Every row of the specification is met but one: the sense margin of a 0
+read is 46.5 mV against 50 mV (section 6), because the first read after a
+long idle can start with its sense inputs up to 30 mV apart under mismatch
+(design failures, entry 47). No circuit change has been tried for it yet.
+The stretch rows (reads at 250 MHz, the two splits, the latch offset and the
+self-test logic's idle power) are met, and gate nothing. The project's aims
+of 75 mV on both margins are missed (46.5 and 68.4 mV), its aim of 7 mV on
+the offset sigma is met, and its goal of a TM window centred within 5 mV at
+tt is missed (19.3 mV, section 7). With the latch and keeper drawn, the
+access at ss, 1.08 V and 85 C is 2.967 ns against the project's aim of
+2.85 ns, although within the specification's 3.0 ns. The whole-slice margin
+path takes the sign-off over its budget of 150 CPU minutes (README, section
+6). Each of these stands open in ``signoff/pending`` with its figure, and so
+does the plan's row-invert encoding, which is not built (design review,
+section 10).
 
 The core is about 23% over its area budget, and the four latches and
 keepers take about as much again. The equalization figure at
 ss_cold is 13.5 mV against 20, more than before the switches were
 lengthened, and the matched reference follower that the review proposes is
-not built. At ff_hot and sf_hot SAE can come below 0.8 bitline time
-constants. The screen of a weak cell is specified at tt, and its escape
+not built. At ff_hot SAE comes below 0.8 bitline time constants, and at tt
+and sf_hot it can. The screen of a weak cell is specified at tt, and its escape
 rate under latch mismatch is not measured. The model bench bounds the
 access time only. Its split at SAE is printed, and no row holds it.

@@ -850,3 +850,25 @@ The reviewer's history was added to the precharge bench, whose wordlines
 are now measured on each access's own rise, because a row is read more
 than once in it. It binds at ss_cold, with 13.5 mV against 12.6 mV for the
 bench's earlier accesses.
+
+11 Finding in the landed benches
+================================
+
+The case below was found in the benches after they had landed, not by a
+review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - B.1
+     - The margin path drove WLEN with 2 of 16 wordline drivers and no
+       input register, so its first-read split read 19 to 32 mV high.
+     - serious
+     - The margin decks run the whole slice (design failures, entry 45).
+     - ``model``, row margin_path_first_read.

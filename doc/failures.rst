@@ -767,3 +767,95 @@ run at eb5b11a, which draws the layout afresh, gave 13.5 mV. Cause: ``signoff
 sim`` extracts whatever GDS ``build/layout`` holds, and a merge that changes
 the drawing does not redraw it. Fix: the documents now quote the CI run,
 and ``make layout`` is run after any merge that touches a drawing script.
+
+45 Margin path lighter than the slice
+=====================================
+
+The margin bench ran a short path: the clock buffer, the timing block, the
+wordline drivers of rows 1 and 2 with the other fourteen wordlines tied to
+VSS, the core and the four latches, with no input register. WLEN carried 2
+of its 16 NAND3 inputs and the clock buffer drove the timing block alone,
+and the weak-cell margin, offset and model benches ran the same path. Its
+wordline rose early against SAE, and without mismatch it split the first
+read after idle 25.3, 28.7, 20.7, 18.8 and 32.3 mV more than the whole
+slice at tt, ss_cold, ff_hot, sf_hot and fs_cold (117.2 against 88.5 mV at
+ss_cold; ``signoff sim`` of the model bench at every corner on a copy of
+the change with the earlier margin deck and fit levels, extracted core,
+latch and keeper).
+No bench compared the path with the slice, so the README's and the
+datasheet's margins of 84.5 and 86.4 mV and splits of 99.3 and 101.2 mV
+were the path's, and the 75 mV aims read as met. Cause: the path was cut
+down to save simulation time, and the loads it left out are the ones that
+set when the wordline rises. Fix: ``benches/slice_decks.py`` writes both
+margin decks from the slice's own blocks, and the model bench prints the
+path's first-read split less the whole slice's, which the row
+margin_path_first_read holds within 3 mV at every corner (-0.62 to
++0.37 mV in the clean-clone CI run at 52eeee5).
+
+Three things came up on the way. The read bench reads the same word first,
+but hand runs of the margin path at ss_cold with the read bench's history
+(four CE-low cycles) gave 88.77 mV at reltol 1e-4 with 50 ps steps and
+91.44 mV, the read bench's own figure, at its reltol of 2e-4 with 100 ps
+steps, so the read bench is not the reference. With the default solver the
+slice's operating point failed at ss_cold on two mismatch samples, one with
+CE high and one with CE low in it, and KLU found both, so the margin decks
+take KLU (its splits were within 0.2 mV of the default solver's on sample
+1 at tt and ss_cold). The whole slice costs more to simulate: in the
+clean-clone CI run at 52eeee5, against the one at eb5b11a and scaled by the
+unchanged benches (2.3 to 2.7 times slower on this machine that day), the
+margin bench took about 1.8 times as long, the weak-cell margin bench 1.8
+and the offset bench 1.4. A 100 ps step limit on the margin deck saved
+nothing (50.6 against 51.6 s on sample 1 at tt), and the CPU budget stands
+open in the pending list.
+
+46 Model bench's cell fit failed at sf_hot on the whole-slice path
+==================================================================
+
+The first sign-off with the whole-slice path (``make signoff`` in the work
+tree on the change) stopped the model bench at sf_hot with a cell time
+constant of 17.3 ns. Cause: the sense input of the stored 1 falls by only
+exp(-0.41) by SAE at sf_hot (median of the margin bench's 20 samples), so
+its fit level of exp(-0.5) was crossed in the next access; the idle
+reference's level of exp(-0.15) came 20 ps after SAE there as well. Fix:
+the cell is fitted through exp(-0.1) and exp(-0.3) and the idle and steady
+reference through exp(-0.05) and exp(-0.1), all reached before SAE at every
+corner, and the TM-high reference keeps exp(-0.1) and exp(-0.3). The model's
+access error is 3.5 to 5.4% (clean-clone CI run at 52eeee5), against 1.4
+to 2.2% on the short path.
+
+47 Sense margin of a 0 read below the specification on the whole slice
+======================================================================
+
+On the whole-slice path the worst stored-0 split is 61.3 mV (the first
+read after idle, ss_cold sample 13), so sense_margin_0_mv, the worst split
+less three sigma of the worst corner's offset (4.93 mV at ff_hot), is
+46.5 mV against the specification's 50 mV. At ss_cold the 20 samples
+spread from 61.3 to 112.6 mV. Cause: after a long idle the two sense inputs
+do not start equal. In the operating point of sample 13 SA_IN sits at
+493 mV on a bitline at 491 mV and SA_REF at 521 mV on a reference bitline
+at 524 mV, because at ss_cold and about 0.5 V the equalizer conducts weakly
+against the mux and reference switches, which tie each input to a bitline
+whose follower and bleeder hold a level of their own under mismatch. The
+difference is still -30 mV when the wordline rises and comes off the split
+(sample 5 starts at +16 mV and splits 112.6 mV). The equalization row of
+the precharge bench is nominal and reads 13.5 mV at ss_cold. Fix: none yet.
+The bench's mend changed no circuit, and the goal stands open in the
+pending list with its figure (figures of the clean-clone CI run at
+52eeee5; waveforms of the margin bench's samples 5 and 13 at ss_cold from
+``make signoff`` in the work tree on the same decks, whose figures equal
+that run's).
+
+48 TM window off centre on the whole-slice path
+===============================================
+
+The quarter leg (0.15/1.07 um) was sized to centre the margin-read window
+at tt on the short path, where the goal tm_window_centre_tt_mv read
+-0.5 mV. On the whole-slice path the worst nominal TM-high split at tt is
+33.0 mV and the worst TM-high split of the 60% cell -13.7 mV, so the centre
+is 19.3 mV against the goal's 5 mV, and the weak side less three sigma of
+offset is 1.8 mV. On the short path the two worst splits had been 28.8 and
+-29.2 mV. Cause: the window was centred on a path whose wordline rose early
+against SAE; why the 60% cell's worst split moved by 15.5 mV and the
+nominal one by 4.2 mV has not been analysed. The locked weak-cell rows, on
+the nominal slice, hold at every corner. Fix: none in this change, which
+changed no circuit; the goal stands open in the pending list.

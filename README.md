@@ -7,7 +7,7 @@ beside a receiver's multiply-accumulate datapath. Four slices make a 16-bit
 store.
 
 NMOS followers precharge the bitlines to VDD minus Vt, so no bitline swings
-above about 0.82 V (ff_hot, margin bench of the CI run below), and a PRE-gated diode bleeder on every bitline holds that
+above about 0.83 V (ff_hot, margin bench of the CI run below), and a PRE-gated diode bleeder on every bitline holds that
 level through any idle time. A transmission gate equalizes each sense input
 with its reference during precharge, and PMOS-input StrongARM latches compare
 the selected bitline with a reference column of half-strength cells. TM adds
@@ -60,24 +60,32 @@ draws both cores from the same image and device table into `build/layout`,
 and `scripts/draw_sense.py` draws the sense latch and the keeper at the
 core's group pitch (`make layout`; the GDS is never committed). The slice-level decks
 `benches/read.sp`, `benches/precharge.sp`, `benches/weakcell.sp`,
-`benches/model_slice.sp` and `benches/standby.sp` are written by
-`benches/slice_decks.py`. The generated netlists and decks are
+`benches/model_slice.sp`, `benches/standby.sp`, `benches/margin.sp` and
+`benches/margin_weak.sp` are written by `benches/slice_decks.py`. The margin
+decks place the slice's blocks at the top level, so the offset and model
+benches, which run the margin deck's circuit, reach the core and its sense
+nodes by name. The generated netlists and decks are
 committed, and CI rebuilds them and fails if they differ.
 
 ## 2 Results
 
-The table below holds the figures of the clean-clone CI run at eb5b11a
-(`bash .ci/run` with an empty HOME: exit 0, SIGNOFF PASS for all four
-configurations, 383 tests passed), on the slice without DIS. Every bench simulates the C-only
+The table below holds the figures of the clean-clone CI run at 52eeee5
+(`bash .ci/run` with an empty HOME: exit 0, 396 tests passed). Every bench simulates the C-only
 extraction of the drawn core, sense latch and keeper, the other blocks as
 schematics with estimated wire loads, and the routing estimate between the
-blocks. Worst is over the five corners (tt, ss_cold, ff_hot, sf_hot,
-fs_cold) and, where the row has samples, over the fixed-seed mismatch
-samples. Every configuration ends with SIGNOFF PASS, because every row and
-goal is met. One aim of the project that no row of signoff holds, and the
-plan's row-invert encoding, stand open in the pending list (below). The figures in brackets are those
-of the clean-clone CI run at f253590, before the reference was balanced and
-the latch and keeper were drawn.
+blocks. The margin, weak-cell margin, offset and model benches run the whole
+slice, as the read bench does. Worst is over the five corners (tt, ss_cold,
+ff_hot, sf_hot, fs_cold) and, where the row has samples, over the
+fixed-seed mismatch samples. The rom_core, sense_amp and keeper
+configurations end with SIGNOFF PASS. tiller_rom ends with SIGNOFF OPEN:
+the specification's sense margin for a 0 read is unmet (46.5 mV against
+50 mV), and it stands in the pending list (below) with the project's
+missed aims, the TM window's centre, the CPU budget and the plan's
+row-invert encoding. The figures in brackets are those of the clean-clone
+CI run at f253590, before the reference was balanced and the latch and
+keeper were drawn. The split and margin rows have none, because until
+52eeee5 those figures came from a margin path lighter than the slice
+(design failures, entry 45).
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -85,17 +93,17 @@ the latch and keeper were drawn.
 | read_corners, words read at 200 MHz | at least 64 | 64 words | every corner | met |
 | access_time, clock to Q | at most 3.0 ns | 2.66 ns [2.48] (tt 1.89 ns [1.75]) | ss_cold | met |
 | read_250mhz (stretch) | at least 64 | 64 words | ss_cold | met |
-| bitline_split_0 (stretch), 20 samples | at least 50 mV | 99.3 mV [113.9] | sf_hot [ss_cold] | met |
-| bitline_split_1 (stretch), 20 samples | at least 50 mV | 101.2 mV [89.7] | ss_cold [sf_hot] | met |
-| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.94 mV [9.48] | ff_hot | met |
-| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 84.5 mV [85.5] | sf_hot, ff_hot | met |
-| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 86.4 mV [61.3] | ss_cold, ff_hot | met |
+| bitline_split_0 (stretch), 20 samples | at least 50 mV | 61.3 mV | ss_cold | met |
+| bitline_split_1 (stretch), 20 samples | at least 50 mV | 83.2 mV | sf_hot | met |
+| latch_offset (stretch), sigma of 30 samples | at most 10 mV | 4.93 mV [9.48] | ff_hot | met |
+| sense_margin_0_mv (split less 3 sigma) | at least 50 mV | 46.5 mV | ss_cold, ff_hot | unmet, pending |
+| sense_margin_1_mv (split less 3 sigma) | at least 50 mV | 68.4 mV | sf_hot, ff_hot | met |
 | equalization | at most 20 mV | 13.5 mV [12.8] | ss_cold | met |
 | weak_cell_tm_low, weak_cell_tm_high, nominal_cell_tm_high | 1 each | 1 each | tt | met |
 | read_power | at most 0.6 mW | 0.423 mW [0.460] | tt | met |
 | bist_idle_power (stretch) | at most 0.05 mW | 0.042 mW | tt | met |
 | supply_power_mw (read plus idle self-test) | at most 0.6 mW | 0.465 mW [0.502] | tt | met |
-| model_access, model against transistors | at most 15% | 2.19% [2.68] | sf_hot | met |
+| model_access, model against transistors | at most 15% | 5.37% [2.68] | fs_cold | met |
 | bist_bench, bist_signature, bist_reset | 0, 1, 0 | 0, 1 (0x6474), 0 | Icarus, model at tt | met |
 | flow_violations | 0 | 0 | routed rom_bist | met |
 | flow_setup_slack, 5% derate | at least 0 ns | 1.130 ns | slow Liberty | met |
@@ -111,22 +119,37 @@ The project adds rows and goals of its own in `signoff/tiller_rom.toml`.
 | Project row or goal | Bound | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | the three weak-cell rows at every corner | 1 each | 1 each | every corner | met |
-| tm_high_margin_CORNER_mv, nominal TM-high split less 3 sigma | none | 9.2 mV (tt 16.7) [15.5, tt 28.1] | ff_hot | printed |
-| tm_weak_margin_CORNER_mv, 60% cell's TM-high split, negated, less 3 sigma | none | 12.8 mV (tt 17.2) | sf_hot | printed |
-| tm_window_centre_tt_mv, the two worst TM-high splits added at tt | -5 to 5 mV | -0.5 mV | tt | met |
-| sense_margin_0_aim_mv | at least 75 mV | 84.5 mV [85.5] | sf_hot, ff_hot | met, held |
-| sense_margin_1_aim_mv | at least 75 mV | 86.4 mV [61.3] | ss_cold, ff_hot | met, held |
-| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 4.94 mV [9.48] | ff_hot | met, held |
+| margin_path_first_read, the margin path's first-read split less the whole slice's (model bench, no mismatch) | -3 to 3 mV | -0.62 to +0.37 mV | every corner | met |
+| tm_high_margin_CORNER_mv, nominal TM-high split less 3 sigma | none | 11.2 mV (tt 21.1) | fs_cold | printed |
+| tm_weak_margin_CORNER_mv, 60% cell's TM-high split, negated, less 3 sigma | none | 1.8 mV | tt | printed |
+| tm_window_centre_tt_mv, the two worst TM-high splits added at tt | -5 to 5 mV | 19.3 mV | tt | unmet, pending |
+| sense_margin_0_aim_mv | at least 75 mV | 46.5 mV | ss_cold, ff_hot | unmet, pending |
+| sense_margin_1_aim_mv | at least 75 mV | 68.4 mV | sf_hot, ff_hot | unmet, pending |
+| latch_offset_aim, sigma of 30 at every corner | at most 7 mV | 4.93 mV [9.48] | ff_hot | met, held |
 | standby_stopped, standby_clocked (stretch) | at most 80 and 120 uA | 69.7 and 109.8 uA | ff_hot | met |
 
 The worst-case access time is 2.967 ns [2.724], at ss with 1.08 V and 85 C,
 which no locked corner holds (read bench at the ss_hot crossing, `signoff
 sim` at 99a8f48; 2.970 ns with DIS at 54e9ae6). The drawn latch and keeper
-cost 0.25 ns there against the 0.05 ns that the plan allows them, and that
+cost 0.24 ns there against the 0.05 ns that the plan allows them, and that
 aim stands open in the pending list. The offset is lower with the drawn latch than with its schematic
 (8.43 mV at ff_hot on the same bench, `signoff sim` at 698ce97), a change
 whose cause has not been analysed. The datasheet gives every corner, the
 power of each block, the TM window, the standby current and the layout.
+
+The stored-0 split is taken over the first read after idle (word 4 from
+the operating point) and the stored-1 split over word 9, a column that no
+earlier access selected. The margin bench does not read word 1 right after
+word 0, which discharged its column one access before, nor word 4 right
+after word 1. In a hand run of the whole slice at ss_cold without mismatch
+(words 4, 0, 1 and 4 after idle, on the margin deck's circuit at 52eeee5),
+word 1 split 97.6 mV against 100.4 mV for word 9 in the model bench's path
+run, and word 4 after word 1 split 102.2 mV against 88.8 mV after idle, so
+the stored-1 figure above may be some 3 mV high. The worst stored-0 split of 20 samples
+is the first read after idle at ss_cold, where the two sense inputs can
+start up to 30 mV apart (design failures, entry 47). The margin path at the
+crossing ss, 1.08 V and 85 C splits no worse than the locked corners
+(74.3 and 83.5 mV, 20 samples, section 4 of `doc/crossings.rst`).
 
 The planted faults are latch_never_fires (one latch's enable tied low,
 caught by nominal_cell_tm_high of the weakcell bench), reference_cell_full_width
@@ -143,25 +166,28 @@ The table below gives the figures with DIS, from the clean-clone CI run at
 7cece46, and without it, from the clean-clone CI runs at cb7b4e5 and
 eb5b11a, whose figures are the same but for the precharge bench's added
 history (the crossing from `signoff sim` of the read bench at ss_hot on
-99a8f48, whose slice is that of both). Every figure is from the extracted
-core, sense latch and keeper, with the other blocks as schematics and the
+99a8f48, whose slice is that of both). The split, offset, margin and model
+rows of those runs came from the short margin path of design failures,
+entry 45, so the last column gives the same slice on the whole-slice path
+(clean-clone CI run at 52eeee5). Every figure is from the extracted core,
+sense latch and keeper, with the other blocks as schematics and the
 routing estimate between them.
 
-| Figure | With DIS (7cece46) | Without DIS |
-|--------|--------------------|-------------|
-| Access time, ss_cold | 2.667 ns | 2.663 ns |
-| Access time, ss at 1.08 V and 85 C (crossing) | 2.970 ns | 2.967 ns |
-| Access time, tt | 1.890 ns | 1.889 ns |
-| Worst stored-0 split, 20 samples | 94.7 mV (sf_hot) | 99.3 mV (sf_hot) |
-| Worst stored-1 split, 20 samples | 97.0 mV (sf_hot) | 101.2 mV (ss_cold) |
-| Offset sigma, 30 samples, worst corner | 4.99 mV (ff_hot) | 4.94 mV (ff_hot) |
-| sense_margin_0_mv, sense_margin_1_mv | 79.7, 82.0 mV | 84.5, 86.4 mV |
-| Equalization, worst corner | 13.7 mV (ss_cold) | 13.5 mV (ss_cold), 12.6 mV on the first eight accesses |
-| Read power at tt | 0.488 mW | 0.423 mW |
-| timing, rom_core, sense_amp at tt | 0.170, 0.100, 0.084 mW | 0.158, 0.061, 0.070 mW |
-| clk_buffer, input_register, predecoder, wl_driver, keeper at tt | 0.025, 0.029, 0.021, 0.030, 0.029 mW | the same |
-| Standby, stopped and clocked, ff_hot | 69.7, 109.8 uA | 69.7, 109.8 uA |
-| Model access error, worst corner | 2.08% (sf_hot) | 2.19% (sf_hot) |
+| Figure | With DIS (7cece46) | Without DIS (eb5b11a) | Without DIS, whole-slice margin path (52eeee5) |
+|--------|--------------------|-----------------------|------------------------------------------------|
+| Access time, ss_cold | 2.667 ns | 2.663 ns | 2.663 ns |
+| Access time, ss at 1.08 V and 85 C (crossing) | 2.970 ns | 2.967 ns | not run again (read bench unchanged) |
+| Access time, tt | 1.890 ns | 1.889 ns | 1.889 ns |
+| Worst stored-0 split, 20 samples | 94.7 mV (sf_hot), short path | 99.3 mV (sf_hot), short path | 61.3 mV (ss_cold) |
+| Worst stored-1 split, 20 samples | 97.0 mV (sf_hot), short path | 101.2 mV (ss_cold), short path | 83.2 mV (sf_hot) |
+| Offset sigma, 30 samples, worst corner | 4.99 mV (ff_hot), short path | 4.94 mV (ff_hot), short path | 4.93 mV (ff_hot) |
+| sense_margin_0_mv, sense_margin_1_mv | 79.7, 82.0 mV, short path | 84.5, 86.4 mV, short path | 46.5, 68.4 mV |
+| Equalization, worst corner | 13.7 mV (ss_cold) | 13.5 mV (ss_cold), 12.6 mV on the first eight accesses | 13.5 mV (ss_cold) |
+| Read power at tt | 0.488 mW | 0.423 mW | 0.423 mW |
+| timing, rom_core, sense_amp at tt | 0.170, 0.100, 0.084 mW | 0.158, 0.061, 0.070 mW | the same |
+| clk_buffer, input_register, predecoder, wl_driver, keeper at tt | 0.025, 0.029, 0.021, 0.030, 0.029 mW | the same | the same |
+| Standby, stopped and clocked, ff_hot | 69.7, 109.8 uA | 69.7, 109.8 uA | 69.7, 109.8 uA |
+| Model access error, worst corner | 2.08% (sf_hot), short path | 2.19% (sf_hot), short path | 5.37% (fs_cold) |
 
 Without DIS the precharge bench also replays the design review's history
 (section 10 of `doc/design_review.rst`): a column left unselected for six
@@ -267,9 +293,14 @@ The plan is followed with these changes.
 The project's sign-off is the command `signoff`, which is a required tool.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints. It now holds one of the project's own
-aims, the access time at ss, 1.08 V and 85 C with the latch drawn, with its
-figure, and the plan's row-invert encoding, which is not built.
+`signoff/pending`, which CI prints. It now holds the specification's
+sense margin for a 0 read (sense_margin_0_mv, 46.5 mV against 50 mV), the
+project's aims of 75 mV on both margins and of 2.85 ns at ss, 1.08 V and
+85 C, the project's goal of a centred TM window at tt, the CPU budget, each
+with its figure, and the plan's row-invert encoding, which is not built.
+The row margin_path_first_read holds the margin path to the whole slice: the
+model bench runs both without mismatch into the same first read after idle
+and prints the path's split at SAE less the slice's.
 `signoff/tiller_rom.toml` is the configuration of the slice, and it includes
 `signoff/tiller_rom.limits.toml`, the committed copy of the locked limits.
 `signoff/rom_core.toml` is the configuration of the drawn core, where DRC,
@@ -319,22 +350,22 @@ margin sample and the precharge deck at ff_hot, both moved by KLU, so after
 c28e99f those two decks went back to the default solver (design failures,
 entry 25).
 
-| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) | 7cece46 (min) | cb7b4e5 (min) | eb5b11a (min) |
-|-------|------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|
-| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 | 44.9 | 38.4 | 33.5 |
-| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 | 47.5 | 40.3 | 38.6 |
-| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 | 27.4 | 22.3 | 19.7 |
-| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 | 10.7 | 6.3 | 9.5 |
-| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 | 8.6 | 6.0 | 5.9 |
-| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 | 7.9 | 5.8 | 5.5 |
-| standby | 5 | | | 4.7 | 7.2 | 6.0 | 4.7 | 4.6 |
-| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 | 2.9 | 2.0 | 1.8 |
-| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 | 0.7 | 0.4 | 0.3 |
-| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below | see below | see below | see below |
-| margin_weak | 40 | | | | 11.1 | 9.8 | 8.1 | 8.0 |
-| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 | 170.7 (clean clone) | 140.2 (clean clone) | 132.9 (clean clone) |
-| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) | not measured | not measured | not measured |
-| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) | 26 | 21 | 20 |
+| Bench | Runs | a52afe4 (min) | c28e99f (min) | 41adb2e (min) | 585889b (min) | 7cece46 (min) | cb7b4e5 (min) | eb5b11a (min) | 52eeee5 (min) |
+|-------|------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|---------------|
+| read | 10, then 6 | 86.1 | 57.3 | 59.2 | 47.4 | 44.9 | 38.4 | 33.5 | 78.0 |
+| offset | 150 | 40.5 | 31.3 | 27.8 | 64.1 | 47.5 | 40.3 | 38.6 | 130.1 |
+| margin | 100 | 26.3 | 19.6 | 23.1 | 29.4 | 27.4 | 22.3 | 19.7 | 89.8 |
+| precharge | 5 | 8.4 | 6.6 | 6.9 | 7.4 | 10.7 | 6.3 | 9.5 | 25.2 |
+| model | 5 | 8.2 | 7.5 | 5.2 | 8.0 | 8.6 | 6.0 | 5.9 | 17.0 |
+| weakcell | 1, then 5 | 2.3 | 7.8 | 6.2 | 8.7 | 7.9 | 5.8 | 5.5 | 13.8 |
+| standby | 5 | | | 4.7 | 7.2 | 6.0 | 4.7 | 4.6 | 11.0 |
+| flow | 1 | 2.5 | 3.0 | 2.1 | 2.3 | 2.9 | 2.0 | 1.8 | 4.7 |
+| bist | 1 | 0.3 | 0.4 | 0.3 | 0.5 | 0.7 | 0.4 | 0.3 | 1.4 |
+| rom_core: core_tau, kit_rules | 6 | 1.7 | 3.3 | 2.3 | see below | see below | see below | see below | see below |
+| margin_weak | 40 | | | | 11.1 | 9.8 | 8.1 | 8.0 | 34.5 |
+| `make signoff`, CPU (user and system) | | not measured alone | 123.6 | 139.1 | 194.0 | 170.7 (clean clone) | 140.2 (clean clone) | 132.9 (clean clone) | 417.7 (clean clone) |
+| `.ci/run`, CPU | | 165.3 | 124.4 | 140.1 | 210.5 (a03755c) | not measured | not measured | not measured | not measured |
+| `.ci/run`, wall | | 25 | 22 | 22 | 33 (a03755c) | 26 | 21 | 20 | 64 |
 
 At a52afe4 the run folders add up to more than the CPU time, because up to
 16 runs shared the eight cores and a folder's span then includes waiting.
@@ -384,8 +415,20 @@ accesses of the design review's history (sign-off 19 minutes of wall time
 and 132.9 CPU minutes on a machine that ran faster than an hour before).
 Clean-clone runs of the same benches later printed 130.4 (at 9f808f2) and
 148.8 CPU minutes (at 1c83645, which changes no deck), so the sign-off
-stays within its budget of 150 on this machine, but by as little as
-1.2 minutes when the host is busy.
+stayed within its budget of 150 on this machine with the short margin
+path, but by as little as 1.2 minutes when the host was busy.
+
+The column at 52eeee5 is the clean-clone run of `.ci/run` with an empty
+HOME on the whole-slice margin path (sign-off 62 minutes of wall time and
+417.7 CPU minutes; SIGNOFF PASS for rom_core, sense_amp and keeper and
+SIGNOFF OPEN for tiller_rom, 396 tests passed, exit 0). The machine ran
+slower that day: the read, precharge, weak-cell, standby and flow benches,
+which did not change, took 2.3 to 2.7 times their minutes at eb5b11a.
+Scaled by that, the sign-off would take about 160 to 180 CPU minutes on the
+machine of the earlier columns, with the margin bench about 1.8 times, the
+weak-cell margin bench 1.8 and the offset bench 1.4 times their cost on the
+short path, so the budget stands open in the pending list (design
+failures, entry 45).
 
 One run of the read, margin and offset benches at tt was timed with
 `signoff sim` before and after the first drawing of the latch and keeper,
