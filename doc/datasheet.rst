@@ -465,7 +465,8 @@ The sense margin is the worst split less three sigma of latch offset, each
 taken at its worst corner. On the extracted core, sense latch and keeper the
 specification's goal is met for a 1 read and missed for a 0 read, and the
 project's aims of 75 mV are missed on both; the offset aim of 7 mV is met.
-The table below is from the clean-clone CI run at 52eeee5.
+The table below is from the clean-clone CI run at 52eeee5 (extracted core,
+latch and keeper).
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +518,8 @@ operating point) and the stored-1 split over word 9, a column that no
 earlier access selected. The bench does not read word 1 right after word 0,
 which discharged its column one access before, nor word 4 right after
 word 1. In a hand run of the whole slice at ss_cold without mismatch (words
-4, 0, 1 and 4 after idle, on the margin deck's circuit at 52eeee5) word 1
+4, 0, 1 and 4 after idle, on the margin deck's circuit at 52eeee5,
+extracted core, latch and keeper) word 1
 split 97.6 mV against 100.4 mV for word 9 in the model bench's path run, and
 word 4 after word 1 split 102.2 mV against 88.8 mV after idle, so the
 stored-1 figures may be some 3 mV high and the stored-0 figures hold.
@@ -751,7 +753,7 @@ worst 60% split add to zero, which the goal tm_window_centre_tt_mv holds
 within 5 mV at tt.
 
 The table below gives both sides at each corner, from the clean-clone CI
-run at 52eeee5. The nominal split is the worst of 20 samples, the 60% cell's the
+run at 52eeee5 (extracted core, latch and keeper). The nominal split is the worst of 20 samples, the 60% cell's the
 worst of 20 at tt and of 5 elsewhere (fewer samples away from tt keep the
 sign-off's CPU time down), and the offset sigma is of 30.
 

@@ -793,7 +793,8 @@ margin_path_first_read holds within 3 mV at every corner (-0.62 to
 +0.37 mV in the clean-clone CI run at 52eeee5).
 
 Three things came up on the way. The read bench reads the same word first,
-but hand runs of the margin path at ss_cold with the read bench's history
+but hand runs of the margin path at ss_cold (extracted core, latch and
+keeper) with the read bench's history
 (four CE-low cycles) gave 88.77 mV at reltol 1e-4 with 50 ps steps and
 91.44 mV, the read bench's own figure, at its reltol of 2e-4 with 100 ps
 steps, so the read bench is not the reference. With the default solver the
@@ -820,7 +821,8 @@ reference's level of exp(-0.15) came 20 ps after SAE there as well. Fix:
 the cell is fitted through exp(-0.1) and exp(-0.3) and the idle and steady
 reference through exp(-0.05) and exp(-0.1), all reached before SAE at every
 corner, and the TM-high reference keeps exp(-0.1) and exp(-0.3). The model's
-access error is 3.5 to 5.4% (clean-clone CI run at 52eeee5), against 1.4
+access error is 3.5 to 5.4% (clean-clone CI run at 52eeee5, extracted
+core, latch and keeper), against 1.4
 to 2.2% on the short path.
 
 47 Sense margin of a 0 read below the specification on the whole slice
@@ -841,7 +843,7 @@ difference is still -30 mV when the wordline rises and comes off the split
 the precharge bench is nominal and reads 13.5 mV at ss_cold. Fix: none yet.
 The bench's mend changed no circuit, and the goal stands open in the
 pending list with its figure (figures of the clean-clone CI run at
-52eeee5; waveforms of the margin bench's samples 5 and 13 at ss_cold from
+52eeee5, extracted core, latch and keeper; waveforms of the margin bench's samples 5 and 13 at ss_cold from
 ``make signoff`` in the work tree on the same decks, whose figures equal
 that run's).
 
@@ -850,7 +852,8 @@ that run's).
 
 The quarter leg (0.15/1.07 um) was sized to centre the margin-read window
 at tt on the short path, where the goal tm_window_centre_tt_mv read
--0.5 mV. On the whole-slice path the worst nominal TM-high split at tt is
+-0.5 mV. On the whole-slice path (clean-clone CI run at 52eeee5, extracted
+core, latch and keeper) the worst nominal TM-high split at tt is
 33.0 mV and the worst TM-high split of the 60% cell -13.7 mV, so the centre
 is 19.3 mV against the goal's 5 mV, and the weak side less three sigma of
 offset is 1.8 mV. On the short path the two worst splits had been 28.8 and

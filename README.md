@@ -142,7 +142,8 @@ the operating point) and the stored-1 split over word 9, a column that no
 earlier access selected. The margin bench does not read word 1 right after
 word 0, which discharged its column one access before, nor word 4 right
 after word 1. In a hand run of the whole slice at ss_cold without mismatch
-(words 4, 0, 1 and 4 after idle, on the margin deck's circuit at 52eeee5),
+(words 4, 0, 1 and 4 after idle, on the margin deck's circuit at 52eeee5,
+extracted core, latch and keeper),
 word 1 split 97.6 mV against 100.4 mV for word 9 in the model bench's path
 run, and word 4 after word 1 split 102.2 mV against 88.8 mV after idle, so
 the stored-1 figure above may be some 3 mV high. The worst stored-0 split of 20 samples
@@ -428,7 +429,9 @@ Scaled by that, the sign-off would take about 160 to 180 CPU minutes on the
 machine of the earlier columns, with the margin bench about 1.8 times, the
 weak-cell margin bench 1.8 and the offset bench 1.4 times their cost on the
 short path, so the budget stands open in the pending list (design
-failures, entry 45).
+failures, entry 45). The clean-clone run at 432edac, which changes only documents and
+the pending list's reasons, printed 377.4 CPU minutes (55 minutes of wall
+time), the same verdicts and figures, and exit 0.
 
 One run of the read, margin and offset benches at tt was timed with
 `signoff sim` before and after the first drawing of the latch and keeper,
